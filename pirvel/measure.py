@@ -1,0 +1,559 @@
+# =============================================================================
+# measure.py  Line, transfer and jitter figures of Pirvel
+# =============================================================================
+
+from __future__ import annotations
+
+import math
+import re
+from collections.abc import Iterable, Iterator, Mapping, Sequence
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# =============================================================================
+# Constants
+# =============================================================================
+
+ACTIVE_STAGES  = 64
+LINE_NODES     = ACTIVE_STAGES + 2
+ACTIVE_NODES   = ACTIVE_STAGES + 1
+FIRST_CODE     = 1
+LAST_CODE      = ACTIVE_STAGES - 2
+TOP_CODE       = ACTIVE_STAGES - 1
+QUARTER        = ACTIVE_STAGES // 4
+FAILED_FIGURE  = 99.0
+MINIMUM_POINTS = 3
+
+PICO           = 1e-12
+BOLTZMANN      = 1.380649e-23
+ZERO_CELSIUS   = 273.15
+
+IN_RANGE       = "in_range"
+UNDERFLOW      = "underflow"
+OVERFLOW       = "overflow"
+KINDS          = (IN_RANGE, UNDERFLOW, OVERFLOW)
+EDGES          = ("rise", "fall", "cross")
+
+
+# =============================================================================
+# Input checks
+# =============================================================================
+
+def _checked_vector(values, name: str, size: int | None = None,
+                    minimum: int = 1) -> np.ndarray:
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric") from error
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if size is not None and array.size != size:
+        raise ValueError(f"{name} holds {array.size} values, expected {size}")
+    if array.size < minimum:
+        raise ValueError(f"{name} holds {array.size} values, at least {minimum} needed")
+
+    bad = np.flatnonzero(~np.isfinite(array))
+    if bad.size:
+        raise ValueError(f"{name} is not finite at index {bad.tolist()[:8]}")
+    return array
+
+
+def _check_increasing(array: np.ndarray, name: str) -> None:
+    bad = np.flatnonzero(np.diff(array) <= 0)
+    if bad.size:
+        index = int(bad[0]) + 1
+        raise ValueError(f"{name} is not strictly increasing at index {index} "
+                         f"({array[index - 1]:.6g} then {array[index]:.6g})")
+
+
+def _checked_number(value, name: str) -> float:
+    if value is None or isinstance(value, (bool, np.bool_)):
+        raise ValueError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric: {value!r}") from error
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not finite: {number}")
+    return number
+
+
+# =============================================================================
+# Line figures from crossing times
+# =============================================================================
+
+@dataclass(frozen=True, eq=False)
+class LineFigures:
+    start_delay_ps:   np.ndarray
+    stop_delay_ps:    np.ndarray
+    vernier_ps:       np.ndarray
+    lsb_ps:           float
+    codes:            np.ndarray
+    dnl_lsb:          np.ndarray
+    dnl_max_lsb:      float
+    dnl_max_code:     int
+    first_quarter_ps: float
+    last_quarter_ps:  float
+
+
+def line_figures(start_times, stop_times, *, with_dummies: bool) -> LineFigures:
+    """Stage delays, LSB and DNL from half-supply crossing times (s).
+
+    With with_dummies=True each line gives 66 nodes, the leading dummy output,
+    the 64 active outputs and the trailing dummy output. With False it gives 65,
+    the node entering active stage 0 and the 64 active outputs.
+    """
+    if not isinstance(with_dummies, bool):
+        raise ValueError("with_dummies must be True or False")
+    nodes = LINE_NODES if with_dummies else ACTIVE_NODES
+    start = _checked_vector(start_times, "start line crossing times", size=nodes)
+    stop = _checked_vector(stop_times, "stop line crossing times", size=nodes)
+    _check_increasing(start, "start line crossing times")
+    _check_increasing(stop, "stop line crossing times")
+
+    # Stage delays
+    start_delay = np.diff(start[:ACTIVE_NODES]) / PICO
+    stop_delay = np.diff(stop[:ACTIVE_NODES]) / PICO
+    vernier = start_delay - stop_delay
+    lsb = float(np.mean(vernier))
+    if lsb == 0.0 or not math.isfinite(lsb):
+        raise ValueError(f"mean Vernier step is {lsb} ps, the line has no step")
+
+    # Code widths
+    codes = np.arange(FIRST_CODE, LAST_CODE + 1)
+    dnl = vernier[codes] / lsb - 1.0
+    worst = int(np.argmax(np.abs(dnl)))
+
+    return LineFigures(
+        start_delay_ps   = start_delay,
+        stop_delay_ps    = stop_delay,
+        vernier_ps       = vernier,
+        lsb_ps           = lsb,
+        codes            = codes,
+        dnl_lsb          = dnl,
+        dnl_max_lsb      = float(abs(dnl[worst])),
+        dnl_max_code     = int(codes[worst]),
+        first_quarter_ps = float(np.mean(vernier[:QUARTER])),
+        last_quarter_ps  = float(np.mean(vernier[-QUARTER:])),
+    )
+
+
+# =============================================================================
+# Best-fit transfer error
+# =============================================================================
+
+@dataclass(frozen=True)
+class Conversion:
+    interval_ps: float
+    kind:        str
+    code:        int | None
+    overflow:    bool
+    valid:       bool
+
+
+@dataclass(frozen=True)
+class TransferPoint:
+    interval_ps: float
+    kind:        str
+    code:        int | None
+    fitted_code: float
+    error_lsb:   float
+    fault:       str
+
+
+@dataclass(frozen=True)
+class TransferFigures:
+    worst_error_lsb: float
+    lsb_ps:          float
+    offset_code:     float
+    points:          tuple[TransferPoint, ...]
+    faults:          tuple[str, ...]
+
+
+def _checked_conversion(conversion, position: int) -> Conversion:
+    where = f"conversion {position}"
+    if not isinstance(conversion, Conversion):
+        raise ValueError(f"{where} is not a Conversion: {conversion!r}")
+    _checked_number(conversion.interval_ps, f"{where} interval")
+    if conversion.kind not in KINDS:
+        raise ValueError(f"{where} has kind {conversion.kind!r}, expected one of {KINDS}")
+
+    code = conversion.code
+    if code is not None:
+        if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)):
+            raise ValueError(f"{where} code is not an integer: {code!r}")
+        if not 0 <= code <= TOP_CODE:
+            raise ValueError(f"{where} code {code} lies outside 0 to {TOP_CODE}")
+    for flag in ("overflow", "valid"):
+        if not isinstance(getattr(conversion, flag), (bool, np.bool_)):
+            raise ValueError(f"{where} {flag} flag is not a boolean")
+    return conversion
+
+
+def _conversion_fault(conversion: Conversion) -> str:
+    if conversion.code is None or not conversion.valid:
+        return "missing"
+    if conversion.kind == UNDERFLOW:
+        if conversion.overflow:
+            return "overflow flag on an underflow"
+        if conversion.code != 0:
+            return f"underflow gave code {conversion.code}"
+    if conversion.kind == OVERFLOW and not conversion.overflow:
+        return "overflow flag missing"
+    if conversion.kind == IN_RANGE and conversion.overflow:
+        return "overflow flag on an in-range interval"
+    return ""
+
+
+def transfer_error(conversions: Sequence[Conversion]) -> TransferFigures:
+    """Worst code error against the least-squares line, 99 on a bad flag or gap."""
+    if conversions is None or len(conversions) == 0:
+        raise ValueError("no conversions given")
+    checked = [_checked_conversion(item, position)
+               for position, item in enumerate(conversions)]
+
+    in_range = [item for item in checked if item.kind == IN_RANGE]
+    if len(in_range) < MINIMUM_POINTS:
+        raise ValueError(f"{len(in_range)} in-range conversions, "
+                         f"at least {MINIMUM_POINTS} needed for a fit")
+    if np.ptp([item.interval_ps for item in in_range]) == 0:
+        raise ValueError("all in-range intervals are equal, no slope can be fitted")
+
+    faults = [_conversion_fault(item) for item in checked]
+    usable = [item for item, fault in zip(checked, faults)
+              if item.kind == IN_RANGE and not fault]
+
+    # Least-squares line
+    slope = offset = math.nan
+    intervals = np.array([item.interval_ps for item in usable], dtype=float)
+    if len(usable) >= MINIMUM_POINTS and np.ptp(intervals) > 0:
+        codes = np.array([item.code for item in usable], dtype=float)
+        centred = intervals - intervals.mean()
+        slope = float(np.sum(centred * (codes - codes.mean())) / np.sum(centred ** 2))
+        offset = float(codes.mean() - slope * intervals.mean())
+
+    # Per-point errors
+    points = []
+    for item, fault in zip(checked, faults):
+        fitted = offset + slope * item.interval_ps
+        error = math.nan
+        if item.kind == IN_RANGE and not fault and math.isfinite(fitted):
+            error = abs(item.code - fitted)
+        points.append(TransferPoint(float(item.interval_ps), item.kind, item.code,
+                                    fitted, error, fault))
+
+    summary = [f"{point.interval_ps:g} ps {point.kind}: {point.fault}"
+               for point in points if point.fault]
+    if math.isnan(slope):
+        summary.append("too few good in-range conversions to fit a line")
+    elif slope <= 0:
+        # A stuck or reversed code fits its own flat line closely, so it must not pass.
+        summary.append(f"codes do not rise with the interval (slope {slope:.4g} per ps)")
+
+    if summary:
+        worst = FAILED_FIGURE
+    else:
+        worst = float(max(point.error_lsb for point in points
+                          if point.kind == IN_RANGE))
+
+    if math.isnan(slope):
+        lsb = math.nan
+    elif slope == 0:
+        lsb = math.inf
+    else:
+        lsb = 1.0 / slope
+
+    return TransferFigures(
+        worst_error_lsb = worst,
+        lsb_ps          = lsb,
+        offset_code     = offset,
+        points          = tuple(points),
+        faults          = tuple(summary),
+    )
+
+
+# =============================================================================
+# Jitter from .noise
+# =============================================================================
+
+@dataclass(frozen=True, eq=False)
+class JitterFigures:
+    sigma_s: np.ndarray
+    rms_s:   float
+    rms_lsb: float
+
+
+def jitter_figures(noise_rms, slope, lsb_ps: float) -> JitterFigures:
+    """Timing jitter of a conversion from per-crossing noise (V rms) and slope (V/s)."""
+    noise = _checked_vector(noise_rms, "integrated noise voltages")
+    rate = _checked_vector(slope, "crossing slopes", size=noise.size)
+    lsb = _checked_number(lsb_ps, "LSB")
+    if lsb <= 0:
+        raise ValueError(f"LSB must be positive, got {lsb} ps")
+    if np.any(noise < 0):
+        raise ValueError("an integrated noise voltage is negative")
+    flat = np.flatnonzero(rate == 0)
+    if flat.size:
+        raise ValueError(f"crossing slope is zero at index {flat.tolist()[:8]}")
+
+    sigma = noise / np.abs(rate)
+    total = float(np.sqrt(np.sum(sigma ** 2)))
+    return JitterFigures(sigma_s=sigma, rms_s=total, rms_lsb=total / (lsb * PICO))
+
+
+def ktc_noise_voltage(temperature_celsius: float, capacitance: float) -> float:
+    """RMS kT/C noise voltage (V) of a capacitance (F) at a temperature (C)."""
+    kelvin = _checked_number(temperature_celsius, "temperature") + ZERO_CELSIUS
+    farad = _checked_number(capacitance, "capacitance")
+    if kelvin <= 0:
+        raise ValueError(f"temperature {temperature_celsius} C is at or below absolute zero")
+    if farad <= 0:
+        raise ValueError(f"capacitance must be positive, got {farad} F")
+    return math.sqrt(BOLTZMANN * kelvin / farad)
+
+
+# =============================================================================
+# ngspice printed output
+# =============================================================================
+
+_VALUE_LINE   = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)")
+_FAILED_VALUE = re.compile(r"^\s*([^\s=]+)\s*=\s*failed\b", re.IGNORECASE)
+_FAILED_ERROR = re.compile(r"^\s*Error:\s*measure\s+(\S+)", re.IGNORECASE)
+_FAILED_CARD  = re.compile(r"^\s*\.?meas(?:ure)?\s+\S+\s+(\S+)\s.*\bfailed!?\s*$",
+                           re.IGNORECASE)
+_AGREEMENT    = 1e-4
+
+
+class MissingMeasure(KeyError, ValueError):
+    pass
+
+
+class Measures(Mapping):
+    """Printed ngspice values by lower-case name; failed names raise on lookup."""
+
+    def __init__(self, values: dict[str, float], problems: dict[str, str]):
+        self._values = dict(values)
+        self._problems = dict(problems)
+
+    @property
+    def problems(self) -> dict[str, str]:
+        return dict(self._problems)
+
+    def __getitem__(self, name: str) -> float:
+        key = str(name).lower()
+        if key in self._problems:
+            raise ValueError(f"ngspice measure {key}: {self._problems[key]}")
+        if key not in self._values:
+            raise MissingMeasure(f"ngspice printed no value for {key}")
+        return self._values[key]
+
+    def __contains__(self, name) -> bool:
+        return str(name).lower() in self._values
+
+    def __iter__(self) -> Iterator[str]:
+        return iter(self._values)
+
+    def __len__(self) -> int:
+        return len(self._values)
+
+
+def parse_printed(text: str) -> Measures:
+    """Values of `name = number` lines from ngspice stdout and stderr."""
+    if text is None:
+        raise ValueError("ngspice output is missing")
+    if not isinstance(text, str):
+        raise ValueError("ngspice output must be text")
+    if not text.strip():
+        raise ValueError("ngspice output is empty")
+
+    values: dict[str, float] = {}
+    problems: dict[str, str] = {}
+
+    for line in text.splitlines():
+        failed = (_FAILED_ERROR.match(line) or _FAILED_CARD.match(line)
+                  or _FAILED_VALUE.match(line))
+        if failed:
+            problems[failed.group(1).lower()] = "failed"
+            continue
+
+        match = _VALUE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            number = float(match.group(2))
+        except ValueError:
+            continue
+        name = match.group(1).lower()
+
+        # A batch deck with a control section can run its measures twice, so
+        # a repeat is kept when it agrees to the printed precision.
+        if name in values and not math.isclose(values[name], number,
+                                               rel_tol=_AGREEMENT, abs_tol=0.0):
+            problems.setdefault(name, f"printed as both {values[name]:.6g} and {number:.6g}")
+        values.setdefault(name, number)
+
+    # Unusable names
+    for name, number in values.items():
+        if not math.isfinite(number) and name not in problems:
+            problems[name] = f"not finite ({number})"
+
+    # A name that failed in any run stays failed, even where another run printed it.
+    for name in problems:
+        values.pop(name, None)
+    return Measures(values, problems)
+
+
+def require(values: Mapping, names: Iterable[str]) -> dict[str, float]:
+    """The named values as floats, raising with every missing or bad name at once."""
+    if values is None:
+        raise ValueError("no measures given")
+    wanted = [names] if isinstance(names, str) else list(names or [])
+    if not wanted:
+        raise ValueError("no measure names requested")
+
+    found: dict[str, float] = {}
+    wrong: list[str] = []
+    for name in wanted:
+        try:
+            number = float(values[name])
+        except (KeyError, ValueError, TypeError) as error:
+            reason = getattr(values, "problems", {}).get(str(name).lower(), "missing")
+            wrong.append(f"{name} ({reason})")
+            continue
+        if not math.isfinite(number):
+            wrong.append(f"{name} (not finite, {number})")
+            continue
+        found[name] = number
+
+    if wrong:
+        raise ValueError("ngspice measures unusable: " + ", ".join(wrong))
+    return found
+
+
+# =============================================================================
+# ngspice wrdata files
+# =============================================================================
+
+@dataclass(frozen=True, eq=False)
+class Waveforms:
+    time:   np.ndarray
+    values: np.ndarray
+    names:  tuple[str, ...]
+
+
+def read_wrdata(path, *, header: bool = False, single_scale: bool = False) -> Waveforms:
+    """Columns of an ngspice wrdata file as one time axis and one column per vector.
+
+    header=True expects the name row of `set wr_vecnames`, single_scale=True the
+    single time column of `set wr_singlescale`.
+    """
+    if path is None:
+        raise ValueError("wrdata path is missing")
+    source = Path(path)
+    if not source.is_file():
+        raise ValueError(f"wrdata file {source} does not exist")
+
+    lines = [(number, line.split())
+             for number, line in enumerate(source.read_text().splitlines(), start=1)
+             if line.strip()]
+    if not lines:
+        raise ValueError(f"wrdata file {source} is empty")
+
+    names: tuple[str, ...] = ()
+    if header:
+        _, words = lines.pop(0)
+        names = tuple(words)
+
+    # Numeric rows
+    width = len(lines[0][1]) if lines else 0
+    rows = []
+    for number, words in lines:
+        if len(words) != width:
+            raise ValueError(f"{source}:{number} has {len(words)} columns, expected {width}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError as error:
+            raise ValueError(f"{source}:{number} is not numeric: {' '.join(words)}") from error
+    if not rows:
+        raise ValueError(f"wrdata file {source} holds no data rows")
+    table = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"wrdata file {source} holds non-finite values")
+
+    # Time and value columns
+    if single_scale:
+        if width < 2:
+            raise ValueError(f"{source} has {width} columns, a time and a value needed")
+        time, values = table[:, 0], table[:, 1:]
+        vector_names = names[1:]
+    else:
+        if width < 2 or width % 2:
+            raise ValueError(f"{source} has {width} columns, expected time and value pairs")
+        time, values = table[:, 0], table[:, 1::2]
+        scales = table[:, 0::2]
+        if not np.array_equal(scales, np.repeat(time[:, None], scales.shape[1], axis=1)):
+            raise ValueError(f"{source} time columns differ between vectors")
+        vector_names = names[1::2]
+    if header and len(names) != width:
+        raise ValueError(f"{source} header names {len(names)} columns, data has {width}")
+    _check_increasing(time, f"{source} time")
+
+    return Waveforms(time=time, values=values, names=tuple(vector_names))
+
+
+# =============================================================================
+# Threshold crossings
+# =============================================================================
+
+def crossing_times(time, values, threshold: float, edge: str, *,
+                   after: float | None = None, count: int | None = None) -> np.ndarray:
+    """Linearly interpolated times where a waveform passes a threshold.
+
+    edge is rise, fall or cross. With count, the first count crossings after
+    the given time are returned and fewer raise, without it all of them, and
+    none raises.
+    """
+    axis = _checked_vector(time, "time", minimum=2)
+    wave = _checked_vector(values, "waveform", size=axis.size)
+    _check_increasing(axis, "time")
+    level = _checked_number(threshold, "threshold")
+    if edge not in EDGES:
+        raise ValueError(f"edge {edge!r} is not one of {EDGES}")
+    if count is not None and (isinstance(count, bool)
+                              or not isinstance(count, (int, np.integer)) or count < 1):
+        raise ValueError(f"crossing count must be a positive integer, got {count!r}")
+
+    below = wave < level
+    if edge == "rise":
+        hits = below[:-1] & ~below[1:]
+    elif edge == "fall":
+        hits = ~below[:-1] & below[1:]
+    else:
+        hits = below[:-1] != below[1:]
+    index = np.flatnonzero(hits)
+
+    t0, t1 = axis[index], axis[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    found = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    if after is not None:
+        found = found[found > _checked_number(after, "start time")]
+
+    wanted = 1 if count is None else count
+    if found.size < wanted:
+        window = "" if after is None else f" after {after:.6g} s"
+        raise ValueError(f"{found.size} {edge} crossings of {level:g}{window}, "
+                         f"{wanted} requested")
+    return found if count is None else found[:count]
+
+
+def crossing_time(time, values, threshold: float, edge: str, *,
+                  after: float | None = None, number: int = 1) -> float:
+    """Time of the numbered crossing, counting from 1."""
+    found = crossing_times(time, values, threshold, edge, after=after, count=number)
+    return float(found[number - 1])

@@ -1,0 +1,148 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pv_stop_stage.sch  Stop-line stage with isolation and enable} 0 -200 0 0 0.4 0.4 {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=A}
+C {opin.sym} -150 40 0 0 {name=p2 lab=Y}
+C {opin.sym} -150 80 0 0 {name=p3 lab=F}
+C {opin.sym} -150 120 0 0 {name=p4 lab=EN}
+C {iopin.sym} -300 160 0 0 {name=p5 lab=VVDD}
+C {iopin.sym} -300 200 0 0 {name=p6 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=M1
+l=0.13u
+w=1.2u
+ng=1
+m=1
+as=0.408p ad=0.408p ps=3.08u pd=3.08u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 120 -30 2 0 {name=l_M1_S sig_type=std_logic lab=VVDD}
+C {lab_pin.sym} 80 0 0 0 {name=l_M1_G sig_type=std_logic lab=A}
+C {lab_pin.sym} 120 30 2 0 {name=l_M1_D sig_type=std_logic lab=N1}
+C {lab_pin.sym} 120 0 2 0 {name=l_M1_B sig_type=std_logic lab=VVDD}
+T {W 1.2u: rise matched to the start line's freeze PMOS} 160 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2
+l=0.13u
+w=0.8u
+ng=1
+m=1
+as=0.168p ad=0.272p ps=0.42u pd=2.28u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 520 -30 2 0 {name=l_M2_D sig_type=std_logic lab=N1}
+C {lab_pin.sym} 480 0 0 0 {name=l_M2_G sig_type=std_logic lab=A}
+C {lab_pin.sym} 520 30 2 0 {name=l_M2_S sig_type=std_logic lab=X}
+C {lab_pin.sym} 520 0 2 0 {name=l_M2_B sig_type=std_logic lab=VSS}
+T {W 0.8u: 0.1 um2 of gate for the 2.4 ps sigma} 560 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M3
+l=0.13u
+w=0.8u
+ng=1
+m=1
+as=0.272p ad=0.168p ps=2.28u pd=0.42u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 920 -30 2 0 {name=l_M3_D sig_type=std_logic lab=X}
+C {lab_pin.sym} 880 0 0 0 {name=l_M3_G sig_type=std_logic lab=VVDD}
+C {lab_pin.sym} 920 30 2 0 {name=l_M3_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 0 2 0 {name=l_M3_B sig_type=std_logic lab=VSS}
+T {footer held on: same stack as the start line} 960 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M4
+l=0.13u
+w=0.9u
+ng=1
+m=1
+as=0.306p ad=0.306p ps=2.48u pd=2.48u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1320 -30 2 0 {name=l_M4_S sig_type=std_logic lab=VVDD}
+C {lab_pin.sym} 1280 0 0 0 {name=l_M4_G sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1320 30 2 0 {name=l_M4_D sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1320 0 2 0 {name=l_M4_B sig_type=std_logic lab=VVDD}
+T {W 0.9u: drives the next stage and one isolation inverter} 1360 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M5
+l=0.13u
+w=0.6u
+ng=1
+m=1
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 120 170 2 0 {name=l_M5_D sig_type=std_logic lab=Y}
+C {lab_pin.sym} 80 200 0 0 {name=l_M5_G sig_type=std_logic lab=N1}
+C {lab_pin.sym} 120 230 2 0 {name=l_M5_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 200 2 0 {name=l_M5_B sig_type=std_logic lab=VSS}
+T {W 0.6u: reset edge only} 160 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=M6
+l=0.13u
+w=0.3u
+ng=1
+m=1
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 520 170 2 0 {name=l_M6_S sig_type=std_logic lab=VVDD}
+C {lab_pin.sym} 480 200 0 0 {name=l_M6_G sig_type=std_logic lab=A}
+C {lab_pin.sym} 520 230 2 0 {name=l_M6_D sig_type=std_logic lab=F}
+C {lab_pin.sym} 520 200 2 0 {name=l_M6_B sig_type=std_logic lab=VVDD}
+T {isolation: small, its delay sets the zero offset} 560 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M7
+l=0.13u
+w=0.2u
+ng=1
+m=1
+as=0.068p ad=0.068p ps=1.08u pd=1.08u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 920 170 2 0 {name=l_M7_D sig_type=std_logic lab=F}
+C {lab_pin.sym} 880 200 0 0 {name=l_M7_G sig_type=std_logic lab=A}
+C {lab_pin.sym} 920 230 2 0 {name=l_M7_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 200 2 0 {name=l_M7_B sig_type=std_logic lab=VSS}
+T {W 0.2u: F falls late enough to centre code 0} 960 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=M8
+l=0.13u
+w=0.3u
+ng=1
+m=1
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1320 170 2 0 {name=l_M8_S sig_type=std_logic lab=VVDD}
+C {lab_pin.sym} 1280 200 0 0 {name=l_M8_G sig_type=std_logic lab=F}
+C {lab_pin.sym} 1320 230 2 0 {name=l_M8_D sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1320 200 2 0 {name=l_M8_B sig_type=std_logic lab=VVDD}
+T {enable inverter: one feedback gate of load} 1360 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=M9
+l=0.13u
+w=0.2u
+ng=1
+m=1
+as=0.068p ad=0.068p ps=1.08u pd=1.08u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 120 370 2 0 {name=l_M9_D sig_type=std_logic lab=EN}
+C {lab_pin.sym} 80 400 0 0 {name=l_M9_G sig_type=std_logic lab=F}
+C {lab_pin.sym} 120 430 2 0 {name=l_M9_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 400 2 0 {name=l_M9_B sig_type=std_logic lab=VSS}
+T {minimum-size partner} 160 390 0 0 0.2 0.2 {}
