@@ -7,7 +7,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD     := build
 LEAVES    := pv_inbuf pv_start_stage pv_stop_stage pv_header
 
-.PHONY: all netlists clean
+.PHONY: all netlists test convert clean
 all: netlists
 
 # -----------------------------------------------------------------------------
@@ -22,6 +22,21 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 include $(wildcard mk/*.mk)
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Every configuration is run whole, and the open list is printed either way.
+test: all
+	python3 -m pytest -q tests
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+# Typical conversions of the whole macro, with interval, code and flags
+convert: all
+	signoff sim signoff/pirvel.toml transfer --corner typical
 
 clean:
 	rm -rf $(BUILD)

@@ -557,3 +557,24 @@ def crossing_time(time, values, threshold: float, edge: str, *,
     """Time of the numbered crossing, counting from 1."""
     found = crossing_times(time, values, threshold, edge, after=after, count=number)
     return float(found[number - 1])
+
+
+# =============================================================================
+# Line crossing tables
+# =============================================================================
+
+def read_line_crossings(path) -> tuple[np.ndarray, np.ndarray]:
+    """Start and stop line crossing times (s) from the line bench's table.
+
+    The table is ngspice wrdata of two vectors over the node number 1 to 66,
+    so each row reads: node, start time, node, stop time.
+    """
+    table = read_wrdata(path)
+    if table.values.shape[1] != 2:
+        raise ValueError(f"{path} holds {table.values.shape[1]} vectors, expected start and stop")
+    nodes = np.arange(1, LINE_NODES + 1, dtype=float)
+    if table.time.size != LINE_NODES or not np.array_equal(table.time, nodes):
+        raise ValueError(f"{path} does not list nodes 1 to {LINE_NODES} in order")
+    start = _checked_vector(table.values[:, 0], "start line crossing times", size=LINE_NODES)
+    stop = _checked_vector(table.values[:, 1], "stop line crossing times", size=LINE_NODES)
+    return start, stop

@@ -23,6 +23,7 @@ from pirvel.measure import (  # noqa: E402
     ktc_noise_voltage,
     line_figures,
     parse_printed,
+    read_line_crossings,
     read_wrdata,
     require,
     transfer_error,
@@ -416,3 +417,62 @@ def test_crossings_reject_absent_or_bad_input():
         crossing_times(TIME, np.array([0.0, np.nan, 0.0, 1.0, 0.0]), 0.5, "rise")
     with pytest.raises(ValueError, match="expected 5"):
         crossing_times(TIME, TRIANGLE[:4], 0.5, "rise")
+
+
+# =============================================================================
+# Line crossing tables
+# =============================================================================
+
+def _write_table(path, start, stop):
+    rows = [f" {node:.10e}  {a:.10e}  {node:.10e}  {b:.10e} "
+            for node, a, b in zip(range(1, len(start) + 1), start, stop)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_line_table_ramp_gives_known_lsb(tmp_path):
+    start = 1e-9 + 91e-12 * np.arange(66)
+    stop = 3e-9 + 79e-12 * np.arange(66)
+    table = _write_table(tmp_path / "line_crossings.txt", start, stop)
+    read_start, read_stop = read_line_crossings(table)
+    figures = line_figures(read_start, read_stop, with_dummies=True)
+    assert figures.lsb_ps == pytest.approx(12.0, abs=1e-6)
+    assert figures.dnl_max_lsb < 1e-6
+
+
+def test_line_table_swapped_lines_give_negative_lsb(tmp_path):
+    start = 1e-9 + 91e-12 * np.arange(66)
+    stop = 3e-9 + 79e-12 * np.arange(66)
+    table = _write_table(tmp_path / "line_crossings.txt", stop, start)
+    figures = line_figures(*read_line_crossings(table), with_dummies=True)
+    assert figures.lsb_ps == pytest.approx(-12.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing", "short_row", "order", "text", "extra", "three"])
+def test_line_table_rejects_garbled(tmp_path, damage):
+    start = 1e-9 + 91e-12 * np.arange(66)
+    stop = 3e-9 + 79e-12 * np.arange(66)
+    table = _write_table(tmp_path / "line_crossings.txt", start, stop)
+    lines = table.read_text().splitlines()
+    if damage == "missing":
+        del lines[40]
+    elif damage == "short_row":
+        lines[5] = " 6.0e+00  1.5e-09  6.0e+00 "
+    elif damage == "order":
+        lines[3], lines[4] = lines[4], lines[3]
+    elif damage == "text":
+        lines[20] = lines[20].replace("e-09", "e-O9", 1)
+    elif damage == "extra":
+        lines.append(" 6.7e+01  1.0e-08  6.7e+01  1.1e-08 ")
+    else:
+        lines = [line + f" {index + 1:.1e}  1.0e-09" for index, line in enumerate(lines)]
+    table.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        read_line_crossings(table)
+
+
+def test_line_table_absent(tmp_path):
+    with pytest.raises(ValueError):
+        read_line_crossings(tmp_path / "none.txt")
+    with pytest.raises(ValueError):
+        read_line_crossings(None)

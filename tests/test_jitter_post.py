@@ -1,0 +1,148 @@
+# =============================================================================
+# test_jitter_post.py  Checks of the jitter bench's post script
+# =============================================================================
+
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+SPEC = importlib.util.spec_from_file_location("jitter_post", ROOT / "benches" / "jitter_post.py")
+jitter_post = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(jitter_post)
+
+BOLTZMANN = 1.380649e-23
+
+
+def bench_log(**changes):
+    """Printed lines of a run: start crossings 0.2 ps each, stop crossings 0.1 ps."""
+    values = {
+        "jitter_lsb_ps":        "12.5",
+        "start_freeze_noise_v": "4e-3",
+        "start_second_noise_v": "2e-3",
+        "stop_first_noise_v":   "1e-3",
+        "stop_second_noise_v":  "3e-3",
+        "start_freeze_slope":   "-2e10",
+        "start_second_slope":   "1e10",
+        "stop_first_slope":     "-1e10",
+        "stop_second_slope":    "3e10",
+        "stop_second_node_f":   "5e-15",
+    }
+    values.update(changes)
+    lines = ["Circuit: * jitter", "starts              =  4.417484e-10"]
+    lines += [f"{name} = {value}" for name, value in values.items() if value is not None]
+    lines.append("Note: Simulation executed from .control section")
+    return "\n".join(lines) + "\n"
+
+
+# =============================================================================
+# Known answers
+# =============================================================================
+
+def test_known_sum_over_crossings():
+    result = jitter_post.conversion_jitter(bench_log(), 25.0)
+
+    # 128 start crossings of 0.2 ps and 130 stop crossings of 0.1 ps
+    rms_ps = math.sqrt(128 * 0.2 ** 2 + 130 * 0.1 ** 2)
+    assert result.crossings == 258
+    assert result.figures.rms_s == pytest.approx(rms_ps * 1e-12, rel=1e-9)
+    assert result.figures.rms_lsb == pytest.approx(rms_ps / 12.5, rel=1e-9)
+    assert result.lsb_ps == 12.5
+    for kind, sigma in (("start_freeze", 200.0), ("start_second", 200.0),
+                        ("stop_first", 100.0), ("stop_second", 100.0)):
+        assert result.sigma_fs[kind] == pytest.approx(sigma, rel=1e-9)
+
+
+@pytest.mark.parametrize("quiet, loud", [("start", "stop"), ("stop", "start")])
+def test_stage_counts_are_not_swapped(quiet, loud):
+    # One line silent, the other at 1 mV over 1e10 V/s (0.1 ps a crossing).
+    changes = {}
+    for kind, _ in jitter_post.CROSSINGS:
+        line = kind.split("_")[0]
+        changes[f"{kind}_noise_v"] = "0" if line == quiet else "1e-3"
+        changes[f"{kind}_slope"] = "1e10"
+    result = jitter_post.conversion_jitter(bench_log(**changes), 25.0)
+
+    crossings = 2 * (65 if loud == "stop" else 64)
+    assert result.figures.rms_s == pytest.approx(math.sqrt(crossings) * 1e-13, rel=1e-9)
+
+
+def test_falling_slope_counts_as_its_size():
+    rising = jitter_post.conversion_jitter(bench_log(start_freeze_slope="2e10"), 25.0)
+    falling = jitter_post.conversion_jitter(bench_log(), 25.0)
+    assert rising.figures.rms_s == pytest.approx(falling.figures.rms_s, rel=1e-12)
+
+
+def test_probe_against_ktc():
+    result = jitter_post.conversion_jitter(bench_log(), 85.0)
+    ktc = math.sqrt(BOLTZMANN * (85.0 + 273.15) / 5e-15)
+    assert result.probe_ktc_uv == pytest.approx(ktc * 1e6, rel=1e-9)
+    assert result.probe_noise_uv == pytest.approx(3000.0, rel=1e-9)
+    assert result.probe_cap_ff == pytest.approx(5.0, rel=1e-9)
+
+
+# =============================================================================
+# Bad runs
+# =============================================================================
+
+@pytest.mark.parametrize("changes, message", [
+    ({"stop_first_noise_v": None},     "stop_first_noise_v"),
+    ({"jitter_lsb_ps": None},          "jitter_lsb_ps"),
+    ({"start_second_slope": "abc"},    "start_second_slope"),
+    ({"stop_second_slope": "nan"},     "stop_second_slope"),
+    ({"start_freeze_slope": "0"},      "zero"),
+    ({"jitter_lsb_ps": "-12.0"},       "positive"),
+    ({"stop_first_noise_v": "-1e-3"},  "negative"),
+    ({"stop_second_node_f": "0"},      "positive"),
+])
+def test_bad_values_fail(changes, message):
+    with pytest.raises(ValueError, match=message):
+        jitter_post.conversion_jitter(bench_log(**changes), 25.0)
+
+
+def test_failed_measure_fails():
+    text = bench_log() + "Error: measure  start_second_slope  when(WHEN) : out of interval\n"
+    with pytest.raises(ValueError, match="start_second_slope"):
+        jitter_post.conversion_jitter(text, 25.0)
+
+
+def test_empty_log_and_bad_temperature_fail():
+    with pytest.raises(ValueError):
+        jitter_post.conversion_jitter("", 25.0)
+    with pytest.raises(ValueError, match="temperature"):
+        jitter_post.conversion_jitter(bench_log(), "hot")
+
+
+# =============================================================================
+# Command line
+# =============================================================================
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(bench_log())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    assert jitter_post.main() == 0
+
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    rms_ps = math.sqrt(128 * 0.2 ** 2 + 130 * 0.1 ** 2)
+    assert float(printed["rms_lsb"]) == pytest.approx(rms_ps / 12.5, abs=1e-4)
+    assert printed["crossings"] == "258"
+
+
+def test_main_fails_without_a_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    assert jitter_post.main() != 0
+
+    (tmp_path / "run.log").write_text("jitter: a crossing, trip point or node capacitance was not found\n")
+    assert jitter_post.main() != 0
+
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert jitter_post.main() != 0
+    assert "rms_lsb" not in capsys.readouterr().out
