@@ -129,8 +129,8 @@ XLD  nd  DONE aon 0 sg13g2_inv_1
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* A 20 ps step ceiling keeps every stage delay within 0.03 LSB of a 1 ps run.
-.option method=gear reltol=1e-4
+* A 20 ps ceiling with trtol=1 keeps every stage within 0.02 LSB of a 1 ps run.
+.option method=gear reltol=1e-4 trtol=1
 .tran 20p {tend}
 
 .control

@@ -1,0 +1,81 @@
+# Pirvel
+
+Pirvel is a 6-bit fine time-to-digital converter hard macro for IHP SG13G2
+(sg13_lv devices, 1.2 V). It resolves where an external event falls inside one
+500 ps slot of a microcontroller's capture timer, with a nominal step of 12 ps.
+The converter is a Freeze Vernier delay line, so it needs no arbiter on any
+stage. Each stop-line node cuts the NMOS footer of a start-line freeze inverter
+through an isolation inverter, so the stop edge freezes the start line at the
+stage where it catches up, and a latch in every start stage regenerates the
+frozen nodes into a thermometer code.
+
+## 1 Block diagram
+
+```
+ VDD ──┬────────────────────────────────────────────────────┐
+       │ pv_header: stacked PMOS header, soft start,        │ VVDD, 100 pF MOS decap
+ PD ───┤ power-good detector ─────────────── LRST ──────────┤
+       │                                                    │
+ ARM_START ─┐                                               │
+ START ─────┤ pv_inbuf ── SA ──► start stages 0..65 (freeze, latch) ──► T[63:0]
+            │                        ▲ footer F, enables EN/ENB (isolated side)
+ ARM_STOP ──┐                        │
+ STOP ──────┤ pv_inbuf ── SB ──► stop stages 0..65 (isolation, EN) ──► DONE
+
+ clk, rst_n, en ──► pirvel_ctrl ──► PD, ARM_START, ARM_STOP
+ T[63:0], DONE ───►             ──► code[5:0], overflow, valid, ready
+```
+
+The four analog leaf cells are xschem schematics (xschem/). The line
+(spice/pv_line.spice, one dummy pair, 64 active pairs, one dummy pair) and the
+macro (spice/pv_afe.spice) are hand-written SPICE above them. The control is
+synthesisable SystemVerilog (rtl/pirvel_ctrl.sv) and runs inside ngspice through
+d_cosim with Icarus (spice/pv_ctrl.spice).
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Ports
+
+The macro's ports are listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V timer supply |
+| PD | in | power-down, high turns the header off and holds LRST |
+| ARM_START, ARM_STOP | in | arm the input buffers; ARM_START falls a clock before ARM_STOP |
+| START, STOP | in | rising edges bound the interval; low when armed |
+| T[63:0] | out | thermometer code of the frozen start line, low in power-down |
+| DONE | out | stop edge at the far end of the stop line |
+
+The control's ports are listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 100 MHz bench clock |
+| rst_n | in | asynchronous reset, active low |
+| en | in | enable; PD falls and both ARMs rise on the next clock |
+| code[5:0] | out | ones in T[62:0], held until the next capture |
+| overflow | out | T[63], held with the code |
+| valid | out | one-clock strobe with each new code |
+| ready | out | high eight clocks after en; falls with each capture and rises once both ARMs are high again |
+
+The timer must wait for ready to fall and rise after each STOP before it sends
+the next START, and START and STOP must be low while ready is low.
+
+## 4 Tools
+
+The project needs ngspice, xschem, Icarus Verilog, python3 with numpy and
+pytest, GNU make, patch, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command installed on the machine. Only the last line
+`SIGNOFF PASS` of `signoff run` is a sign-off. Rows that are not met yet are
+listed with their best figure and reason in signoff/pending, which CI prints.
+
+## 5 Commands
+
+On a fresh machine, `make convert` builds everything and runs the typical
+conversions of the whole macro with its control, printing the interval, code
+and flags of each conversion. `.ci/run` installs what it uses and then runs
+`make test`, the test command: the pytest tests, `signoff run` on every
+configuration in signoff/, and a print of signoff/pending.
