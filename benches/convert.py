@@ -1,0 +1,329 @@
+#!/usr/bin/env python3
+# =============================================================================
+# convert.py  Whole-macro conversions through the control in d_cosim
+# =============================================================================
+
+"""Convert and transfer benches: pv_afe with pirvel_ctrl in d_cosim."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pirvel.measure import (Conversion, IN_RANGE, OVERFLOW, UNDERFLOW,  # noqa: E402
+                            parse_printed, require, transfer_error)
+
+# =============================================================================
+# Bench settings
+# =============================================================================
+
+CLOCK_NS        = 10.0     # 100 MHz bench clock
+FIRST_EDGE_NS   = 5.0      # first rising clock edge at the pins
+RESET_NS        = 1.0      # rst_n released
+ENABLE_NS       = 4.0      # en rises, so edge 1 arms
+READY_EDGE      = 8        # ready first rises on this edge
+EVENT_DELAY_NS  = 2.0      # START after the clock edge that saw ready
+SPACING_CLOCKS  = 9        # one capture and re-arm, with one clock of margin
+READ_DELAY_NS   = 45.0     # code read after the event, before the re-arm
+EVENT_WIDTH_NS  = 2.0
+EDGE_PS         = 30.0
+STEP_PS         = 20.0     # step limit while the lines run
+RUN_WINDOW_NS   = 9.0
+IDLE_STEP_NS    = 1.0
+
+CAPTURES_PER_RUN = 3
+PARALLEL_RUNS    = 8
+CPU_LIMIT_S      = 15 * 60
+
+CODE_BITS = 6
+STAGES    = 64
+
+# Cases: interval in ps and expected kind
+CONVERT_CASES = [(-5.0, UNDERFLOW), (100.0, IN_RANGE), (250.0, IN_RANGE),
+                 (400.0, IN_RANGE), (500.0, IN_RANGE), (900.0, OVERFLOW)]
+TRANSFER_CASES = ([(15.0 + 25.0 * step, IN_RANGE) for step in range(20)]
+                  + [(-10.0, UNDERFLOW), (900.0, OVERFLOW)])
+
+
+# =============================================================================
+# Deck
+# =============================================================================
+
+@dataclass(frozen=True)
+class Event:
+    interval_ps: float
+    kind:        str
+    start_ns:    float
+    read_ns:     float
+
+
+def schedule(cases: list[tuple[float, str]]) -> list[Event]:
+    """Event times for one run, each on the clock after ready is back."""
+    events = []
+    edge = FIRST_EDGE_NS + (READY_EDGE - 1) * CLOCK_NS
+    for interval, kind in cases:
+        start = edge + EVENT_DELAY_NS
+        events.append(Event(interval, kind, start, start + READ_DELAY_NS))
+        edge += SPACING_CLOCKS * CLOCK_NS
+    return events
+
+
+def pwl(points: list[tuple[float, float]]) -> str:
+    return " ".join(f"{when:.6g}n {level}" for when, level in points)
+
+
+def step_pwl(rise_ns: float) -> str:
+    return pwl([(0.0, 0), (rise_ns, 0), (rise_ns + EDGE_PS / 1000, "{vdd}")])
+
+
+def pulse_pwl(starts_ns: list[float]) -> str:
+    edge = EDGE_PS / 1000
+    points = [(0.0, 0)]
+    for start in starts_ns:
+        points += [(start, 0), (start + edge, "{vdd}"),
+                   (start + EVENT_WIDTH_NS, "{vdd}"), (start + EVENT_WIDTH_NS + edge, 0)]
+    return pwl(points)
+
+
+def step_comb(events: list[Event]) -> str:
+    # Corners every 20 ps are breakpoints, so they hold the step while a
+    # conversion runs and let it grow to the idle limit everywhere else.
+    points = [(0.0, 0)]
+    for event in events:
+        first = event.start_ns - 0.2
+        count = int(RUN_WINDOW_NS * 1000 / STEP_PS)
+        for index in range(count + 1):
+            points.append((first + index * STEP_PS / 1000, index % 2))
+    return pwl(points)
+
+
+def control_netlist() -> str:
+    text = (ROOT / "spice" / "pv_ctrl.spice").read_text()
+    return text.replace("$ROOT", str(ROOT))
+
+
+def kit_cells(netlist: Path) -> str:
+    # The cell netlist holds the leaves only, so the kit cells come from the kit.
+    text = netlist.read_text() if netlist.is_file() else ""
+    if re.search(r"^\s*\.subckt\s+sg13g2_inv_1\s", text, re.I | re.M):
+        return ""
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return f".include {cells}\n"
+
+
+def deck(title: str, events: list[Event], half: float) -> str:
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    thermo = " ".join(f"T{index}" for index in range(STAGES))
+    codes = " ".join(f"CODE{bit}" for bit in range(CODE_BITS))
+    stop_ns = events[-1].read_ns + 2.0
+    starts = [event.start_ns for event in events]
+    stops = [event.start_ns + event.interval_ps / 1000 for event in events]
+
+    lines = [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        kit_cells(netlist).rstrip(),
+        f".include {ROOT / 'spice' / 'pv_line.spice'}",
+        f".include {ROOT / 'spice' / 'pv_afe.spice'}",
+        control_netlist(),
+        ".option method=gear reltol=1e-4 klu",
+        "",
+        "* Supplies",
+        "Vdd     vdd    0      {vdd}",
+        "Vss     vss    0      0",
+        "Rsupply vdd    vsup   1",
+        "Lsupply vsup   vddm   1n",
+        "",
+        "* Drivers",
+        f"Vclk    clk_s  0      pulse(0 {{vdd}} {FIRST_EDGE_NS - 0.05}n {EDGE_PS}p {EDGE_PS}p "
+        f"{CLOCK_NS / 2 - EDGE_PS / 1000}n {CLOCK_NS}n)",
+        f"Vrst    rst_s  0      pwl({step_pwl(RESET_NS)})",
+        f"Ven     en_s   0      pwl({step_pwl(ENABLE_NS)})",
+        f"Vstart  start_s 0     pwl({pulse_pwl(starts)})",
+        f"Vstop   stop_s  0     pwl({pulse_pwl(stops)})",
+        "Xbclk   CLK    clk_s   vdd vss sg13g2_buf_1",
+        "Xbrst   RST_N  rst_s   vdd vss sg13g2_buf_1",
+        "Xben    EN     en_s    vdd vss sg13g2_buf_1",
+        "Xbstart START  start_s vdd vss sg13g2_buf_1",
+        "Xbstop  STOP   stop_s  vdd vss sg13g2_buf_1",
+        "",
+        "* Macro and control",
+        f"Xafe vddm vss PD ARM_START ARM_STOP START STOP {thermo} DONE pv_afe",
+        f"Xctrl CLK RST_N EN {thermo} DONE PD ARM_START ARM_STOP {codes}",
+        "+ OVERFLOW VALID READY vdd vss pv_ctrl",
+        "",
+        "* Step control",
+        f"Vcomb   comb   0      pwl({step_comb(events)})",
+        "Rcomb   comb   0      1meg",
+        "",
+        "* XSPICE devices make ngspice drop trtol from 7 to 1 for the whole circuit,",
+        "* which multiplies the time points of the lines. At 7 the cold start stops",
+        "* with a time step too small while VVDD ramps, so 3 is used.",
+        ".control",
+        "set xtrtol=3",
+        f"save v(READY) v(VALID) v(OVERFLOW) {' '.join(f'v(CODE{bit})' for bit in range(CODE_BITS))}",
+        f"tran {STEP_PS:g}p {stop_ns:.6g}n 0 {IDLE_STEP_NS:g}n",
+    ]
+    # Levels are taken over 1 ns windows, because find at a time point next to
+    # a bridge event can fail.
+    for number, event in enumerate(events, start=1):
+        before = f"from={event.start_ns - 1:.6g}n to={event.start_ns:.6g}n"
+        read = f"from={event.read_ns:.6g}n to={event.read_ns + 1:.6g}n"
+        lines += [
+            f"meas tran ready{number} min v(READY) {before}",
+            f"meas tran busy{number} max v(READY) {read}",
+            f"meas tran valid{number} when v(VALID)={half:.6g} rise={number}",
+            f"meas tran overflow{number} max v(OVERFLOW) {read}",
+        ]
+        lines += [f"meas tran code{bit}_{number} max v(CODE{bit}) {read}"
+                  for bit in range(CODE_BITS)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# =============================================================================
+# Runs
+# =============================================================================
+
+@dataclass
+class RunResult:
+    name:     str
+    events:   list[Event]
+    cpu_s:    float
+    status:   int
+    log:      str
+
+
+def run_deck(name: str, text: str, events: list[Event], folder: Path) -> RunResult:
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(text)
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder,
+                                   stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return RunResult(name, events, usage.ru_utime + usage.ru_stime,
+                     process.returncode, log.read_text(errors="replace"))
+
+
+def conversions(result: RunResult, half: float) -> list[Conversion]:
+    """Conversions of one run, a missing or misplaced capture as code None."""
+    values = parse_printed(result.log)
+    found = []
+    for number, event in enumerate(result.events, start=1):
+        try:
+            measures = require(values, [f"ready{number}", f"busy{number}", f"valid{number}",
+                                        f"overflow{number}"]
+                               + [f"code{bit}_{number}" for bit in range(CODE_BITS)])
+        except ValueError as error:
+            print(f"{result.name}: conversion {number}: {error}")
+            found.append(Conversion(event.interval_ps, event.kind, None, False, False))
+            continue
+
+        valid_ns = measures[f"valid{number}"] * 1e9
+        problems = []
+        if measures[f"ready{number}"] < half:
+            problems.append("ready low at the event")
+        if measures[f"busy{number}"] > half:
+            problems.append("ready high after the capture")
+        if not event.start_ns < valid_ns < event.read_ns:
+            problems.append(f"valid at {valid_ns:.2f} ns, outside its window")
+        if problems:
+            print(f"{result.name}: conversion {number}: {', '.join(problems)}")
+            found.append(Conversion(event.interval_ps, event.kind, None, False, False))
+            continue
+
+        code = sum(1 << bit for bit in range(CODE_BITS)
+                   if measures[f"code{bit}_{number}"] > half)
+        overflow = measures[f"overflow{number}"] > half
+        found.append(Conversion(event.interval_ps, event.kind, code, overflow, True))
+    return found
+
+
+def split(cases: list[tuple[float, str]]) -> list[list[tuple[float, str]]]:
+    runs = -(-len(cases) // CAPTURES_PER_RUN)
+    return [cases[index::runs] for index in range(runs)]
+
+
+# =============================================================================
+# Main
+# =============================================================================
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["convert", "transfer"])
+    arguments = parser.parse_args()
+
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(variable):
+            print(f"error: {variable} is not set", file=sys.stderr)
+            return 2
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    half = 0.5 * float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    cases = CONVERT_CASES if arguments.bench == "convert" else TRANSFER_CASES
+    jobs = []
+    for index, group in enumerate(split(cases), start=1):
+        name = f"{arguments.bench}_{index}"
+        events = schedule(group)
+        title = f"Pirvel {arguments.bench} run {index} at {corner}"
+        jobs.append((name, deck(title, events, half), events))
+
+    began = time.monotonic()
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        results = list(pool.map(lambda job: run_deck(job[0], job[1], job[2], folder), jobs))
+
+    # Run status and CPU time
+    failed = False
+    for result in results:
+        print(f"{result.name}: {len(result.events)} captures, cpu {result.cpu_s:.1f} s, "
+              f"exit {result.status}")
+        # A failed measure is a missing conversion and scores 99, not a failed run.
+        if result.status != 0 or not re.search(r"^ready1\s*=", result.log, re.M) or \
+                re.search(r"simulation\(s\) aborted|timestep too small|can not be reused|"
+                          r"unable to find definition|could not find", result.log, re.I):
+            print(f"{result.name}: ngspice failed, see {folder / (result.name + '.log')}")
+            failed = True
+        if result.cpu_s > CPU_LIMIT_S:
+            print(f"{result.name}: cpu time above {CPU_LIMIT_S} s")
+    print(f"wall time {time.monotonic() - began:.1f} s, "
+          f"slowest run cpu {max(result.cpu_s for result in results):.1f} s")
+    if failed:
+        return 1
+
+    # Conversions
+    found = []
+    for result in results:
+        found += conversions(result, half)
+    found.sort(key=lambda item: item.interval_ps)
+    figures = transfer_error(found)
+    for point, item in zip(figures.points, found):
+        code = "none" if item.code is None else str(item.code)
+        flags = ", ".join(flag for flag, on in (("overflow", item.overflow),
+                                                ("valid", item.valid)) if on) or "no flags"
+        fitted = f"{point.fitted_code:.2f}"
+        note = f" FAULT {point.fault}" if point.fault else ""
+        print(f"interval {item.interval_ps:7.1f} ps  {item.kind:9s} code {code:>4s}  "
+              f"fit {fitted:>6s}  {flags}{note}")
+    print(f"fitted LSB {figures.lsb_ps:.3f} ps, offset {figures.offset_code:.3f} codes")
+    print(f"worst_error_lsb = {figures.worst_error_lsb:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,158 @@
+===================
+Pirvel design notes
+===================
+
+The notes below keep each design failure met while the first transistor cut
+of Pirvel was built, with its cause and the fix. Every figure names the run
+that made it. All figures come from the schematic (leaf netlists from xschem
+with junction areas and the estimated wire loads of pv_line); nothing is
+extracted yet.
+
+1 Design failures
+=================
+
+1.1 Step spread over the corners
+--------------------------------
+
+The plan expected both lines to scale by about 0.7 (fast) and 1.45 (slow)
+over the corners. The step scales by more, because it is the difference of
+two delays whose ratio itself drifts by about 0.5 % between the extremes. The
+pair bench (``signoff sim signoff/pirvel.toml pair --samples 0``) gave 8.09 ps
+at fast_cold and 20.16 ps at slow_cold with the first start-stage PMOS at
+1.14 um, a spread of 2.49 against the 2.5 that the lsb row allows. Both
+extremes are cold, since the temperature dependence inverts between 1.08 V
+and 1.32 V. Widening or narrowing the PMOS (1.14 um to 1.40 um) moved the step
+but left the spread between 2.45 and 2.49.
+
+The fix for this cut is to centre the step on the line bench rather than on
+the pair. With the PMOS at 1.17 um the line bench gives 8.26 ps at fast_cold,
+12.22 ps at typical and 19.50 ps at slow_cold, which leaves 3.2 % and 2.5 %
+of margin. That margin is too small to survive extraction and mismatch of the
+mean, so a step that tracks the corners less (a regulated VVDD, or a step that
+does not come from a width ratio) is needed before the layout.
+
+1.2 Line bench read the step low at a 20 ps step
+------------------------------------------------
+
+With a 20 ps ceiling on the time step and ngspice's default trtol the line
+bench gave a DNL of 0.16 LSB at typical with no mismatch, and a stage that
+switched while the STOP edge entered the macro read 2 ps fast. A run of the
+same deck at a 1 ps ceiling gave a DNL of 0.029 LSB and a smooth profile, and
+the per-stage difference reached 0.148 LSB, above the 0.05 LSB allowed. The
+cause is the truncation-error control, which let 20 ps steps through active
+edges. trtol=1 at the same 20 ps ceiling agrees with the 1 ps run within
+0.017 LSB per stage (Section 2).
+
+1.3 Operating points of the macro
+---------------------------------
+
+An operating point of the powered-down macro failed at slow_cold, because
+VVDD floated behind the off header. The header now holds VVDD at VSS through
+a small NMOS while PD is high. An operating point of the powered macro still
+fails at fast_cold (gmin and source stepping both fail), so every macro bench
+starts powered down and waits for LRST to fall.
+
+1.4 ENB of the stop stage
+-------------------------
+
+The plan gives pv_stop_stage both F and ENB as ports, but they are one net:
+the isolation inverter drives the footer and the PMOS feedback enable alike.
+A SPICE subcircuit can't bring one internal net out on two ports without an
+element between them, so pv_stop_stage has the ports A Y F EN VVDD VSS, and
+pv_line ties the ENB port of each start stage to F.
+
+1.5 Header ramp at the slow corners
+-----------------------------------
+
+The plan's 10 ns ramp cannot hold at the slow corners. A 10 mA inrush limit
+into 100 pF needs at least 13 ns at the fast corner, and the header current
+varies by about 2.6 over the corners, so the slow corners ramp for 25 to 28 ns.
+The header was made wider (47 ohm at slow_hot against 80 ohm in the plan) so
+that VVDD is within 2 % 41.7 ns after PD falls at slow_hot, measured on the
+header alone in plain ngspice.
+
+1.6 Long lv NMOS leak more
+--------------------------
+
+At fast_hot a long lv NMOS leaks more than a short one (1.9 nA/um at 0.13 um
+against 13 nA/um at 0.5 um), the opposite of the lv PMOS. The header's
+always-on logic therefore uses minimum-length NMOS and 0.18 um PMOS, for
+10.3 nA of always-on leakage at fast_hot.
+
+1.7 Unequal loads on SA and SB
+------------------------------
+
+SB drives the first stop stage and its isolation inverter, about 2.5 um of
+gate, against 1.94 um on SA, so the STOP buffer is 1.3 to 2.2 ps slower than
+the START buffer. That is about 0.1 LSB of offset, inside the half LSB that
+the convert row's underflow case allows. It is left as it is until the layout
+sets the real wire loads.
+
+1.8 Control in d_cosim
+---------------------
+
+The Icarus shim of d_cosim packs each port into one 32-bit word, and a single
+68-bit input port gave scrambled bits. The wrapper pirvel_cosim therefore has
+three input ports (control, the upper and the lower half of the inverted
+thermometer code) and one 12-bit output port. Icarus keeps the declaration
+order, so the deck's bit order is fixed. Verilator, whose vlnggen reorders
+ports, is not used.
+
+d_cosim outputs read 0 in the operating point, so PD came up low and the
+header was on with VVDD forced low (about 10 mA). The wrapper now drives PD
+inverted and its bridge inverts it back, so the macro starts powered down.
+
+Any XSPICE device makes ngspice lower trtol to 1 for the whole circuit, which
+multiplies the time points of the lines. With trtol at 7 the cold start
+stopped with a time step too small while VVDD ramped, so the decks with the
+control set xtrtol to 3. A .tran card together with a control-section run
+simulated twice, and the second run was dead because the Icarus simulation
+cannot restart, so those decks run tran from the control section only.
+
+1.9 Start-up bench read codes low
+---------------------------------
+
+The first start-up bench let the step grow to 100 ps during the conversions
+and read a settled code of 17 for 250 ps, against 20 in the convert bench. It
+now holds the step at 20 ps while a conversion can run, as the convert bench
+does. Code bits that stayed at 0 were read with a max measure, which ngspice
+reports at time 0, so sign-off took them for windows outside the run. They
+are now read as averages over 1 ns.
+
+2 Line bench time step
+======================
+
+The line bench runs with a 20 ps ceiling on the step, method=gear,
+reltol=1e-4 and trtol=1. It was compared once against a 1 ps ceiling at
+typical, on the same deck with PD held low and the first start-stage PMOS at
+1.14 um (a version of the bench before the final timing). The following table
+gives the result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - LSB
+     - DNL
+     - Largest per-stage difference
+     - CPU time
+   * - 1 ps ceiling
+     - 11.904 ps
+     - 0.029 LSB
+     - (reference)
+     - 1082 s
+   * - 20 ps, trtol=1
+     - 11.914 ps
+     - 0.037 LSB
+     - 0.017 LSB
+     - 212 s
+   * - 20 ps, default trtol
+     - 11.835 ps
+     - 0.164 LSB
+     - 0.148 LSB
+     - 143 s
+
+3 CPU time of the benches
+=========================
+
+CPU_TABLE

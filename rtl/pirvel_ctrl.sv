@@ -1,0 +1,158 @@
+// =============================================================================
+// pirvel_ctrl.sv  Pirvel arm, capture and power-down control
+// =============================================================================
+
+`timescale 1ns/1ps
+
+module pirvel_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic [63:0] thermo,
+    input  logic        done,
+    output logic        pd,
+    output logic        arm_start,
+    output logic        arm_stop,
+    output logic [5:0]  code,
+    output logic        overflow,
+    output logic        valid,
+    output logic        ready
+);
+
+    typedef enum logic [2:0] {
+        OFF,
+        ARMED,
+        DROP_STOP,
+        WAIT_LOW,
+        DOWN_STOP,
+        DOWN_POWER
+    } state_t;
+
+    localparam logic [2:0] WARM_LAST = 3'd7;
+
+    state_t     state;
+    logic       done_meta;
+    logic       done_sync;
+    logic [2:0] warm;
+    logic       active;
+
+    // -------------------------------------------------------------------------
+    // Ones count
+    // -------------------------------------------------------------------------
+    // A bubble adds or removes single ones, so the count stays within a code
+    // of the frozen edge where a priority encoder could jump by many.
+    function automatic logic [5:0] ones(input logic [62:0] bits);
+        logic [5:0] total;
+        total = '0;
+        for (int i = 0; i < 63; i++)
+            total = total + 6'(bits[i]);
+        return total;
+    endfunction
+
+    assign active = (state == ARMED) || (state == DROP_STOP) || (state == WAIT_LOW);
+
+    // -------------------------------------------------------------------------
+    // DONE synchroniser
+    // -------------------------------------------------------------------------
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            done_meta <= 1'b0;
+            done_sync <= 1'b0;
+        end else begin
+            done_meta <= done;
+            done_sync <= done_meta;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Sequencer
+    // -------------------------------------------------------------------------
+    // valid is a one-clock strobe that rises with a new code, and code and
+    // overflow hold until the next capture, so a timer can load its capture
+    // register on the strobe or read the code later.
+    //
+    // ready falls with each capture and rises the clock after both ARMs are
+    // high again. A timer that waits for ready to fall and rise after each
+    // STOP therefore never fires into a line that is still being reset.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= OFF;
+            pd        <= 1'b1;
+            arm_start <= 1'b0;
+            arm_stop  <= 1'b0;
+            code      <= '0;
+            overflow  <= 1'b0;
+            valid     <= 1'b0;
+            ready     <= 1'b0;
+            warm      <= '0;
+        end else begin
+            valid <= 1'b0;
+
+            // Clocks since arming, so ready first rises on the eighth clock
+            if (!active)
+                warm <= '0;
+            else if (warm != WARM_LAST)
+                warm <= warm + 3'd1;
+
+            if (!en && active) begin
+                // Ordered shutdown, start line first
+                state     <= DOWN_STOP;
+                arm_start <= 1'b0;
+                code      <= '0;
+                overflow  <= 1'b0;
+                ready     <= 1'b0;
+            end else begin
+                case (state)
+                    OFF:
+                        if (en && !done_sync) begin
+                            state     <= ARMED;
+                            pd        <= 1'b0;
+                            arm_start <= 1'b1;
+                            arm_stop  <= 1'b1;
+                            warm      <= 3'd1;
+                        end
+
+                    ARMED:
+                        if (done_sync) begin
+                            state     <= DROP_STOP;
+                            arm_start <= 1'b0;
+                            code      <= ones(thermo[62:0]);
+                            overflow  <= thermo[63];
+                            valid     <= 1'b1;
+                            ready     <= 1'b0;
+                        end else begin
+                            ready <= (warm == WARM_LAST);
+                        end
+
+                    DROP_STOP: begin
+                        state    <= WAIT_LOW;
+                        arm_stop <= 1'b0;
+                    end
+
+                    // A DONE still high in the synchroniser would be taken for
+                    // a new capture, so re-arm only once it reads low.
+                    WAIT_LOW:
+                        if (!done_sync) begin
+                            state     <= ARMED;
+                            arm_start <= 1'b1;
+                            arm_stop  <= 1'b1;
+                        end
+
+                    DOWN_STOP: begin
+                        state    <= DOWN_POWER;
+                        arm_stop <= 1'b0;
+                    end
+
+                    DOWN_POWER: begin
+                        state <= OFF;
+                        pd    <= 1'b1;
+                    end
+
+                    default:
+                        state <= OFF;
+                endcase
+            end
+        end
+    end
+
+endmodule
