@@ -1,0 +1,90 @@
+# =============================================================================
+# test_convert.py  Capture reading of the convert bench
+# =============================================================================
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+SPEC = importlib.util.spec_from_file_location("convert_bench", ROOT / "benches" / "convert.py")
+convert = importlib.util.module_from_spec(SPEC)
+sys.modules[SPEC.name] = convert
+SPEC.loader.exec_module(convert)
+
+from pirvel.measure import IN_RANGE, OVERFLOW, UNDERFLOW, transfer_error  # noqa: E402
+
+VDD  = 1.2
+HALF = VDD / 2
+
+
+def capture_lines(number, event, code, overflow=False, ready=VDD, busy=0.0, valid_ns=None):
+    valid_ns = event.start_ns + 20.0 if valid_ns is None else valid_ns
+    lines = [f"ready{number} = {ready:.6e} from= 1e-9 to= 2e-9",
+             f"busy{number} = {busy:.6e} from= 1e-9 to= 2e-9",
+             f"valid{number} = {valid_ns * 1e-9:.6e}",
+             f"overflow{number} = {VDD if overflow else 0.0:.6e} from= 1e-9 to= 2e-9"]
+    lines += [f"code{bit}_{number} = {VDD if code >> bit & 1 else 0.0:.6e} from= 1e-9 to= 2e-9"
+              for bit in range(convert.CODE_BITS)]
+    return lines
+
+
+def run_of(cases, codes, changes=None):
+    events = convert.schedule(cases)
+    lines = []
+    for number, (event, code) in enumerate(zip(events, codes), start=1):
+        options = (changes or {}).get(number, {})
+        lines += capture_lines(number, event, code, **options)
+    return convert.RunResult("test", events, 1.0, 0, "\n".join(lines) + "\n")
+
+
+def test_ramp_reads_back_with_known_lsb():
+    cases = [(12.0 * code, IN_RANGE) for code in (5, 20, 33)]
+    found = convert.conversions(run_of(cases, [5, 20, 33]), HALF)
+    assert [item.code for item in found] == [5, 20, 33]
+    figures = transfer_error(found)
+    assert figures.lsb_ps == pytest.approx(12.0, rel=1e-6)
+    assert figures.worst_error_lsb == pytest.approx(0.0, abs=1e-6)
+
+
+def test_flags_and_kinds():
+    cases = [(-5.0, UNDERFLOW), (250.0, IN_RANGE), (900.0, OVERFLOW)]
+    found = convert.conversions(run_of(cases, [0, 20, 63], {3: {"overflow": True}}), HALF)
+    assert [item.code for item in found] == [0, 20, 63]
+    assert [item.overflow for item in found] == [False, False, True]
+    assert all(item.valid for item in found)
+
+
+@pytest.mark.parametrize("number, change", [
+    (2, {"ready": 0.0}),
+    (2, {"busy": VDD}),
+    (1, {"valid_ns": 1.0}),
+])
+def test_capture_out_of_sequence_is_missing(number, change):
+    cases = [(100.0, IN_RANGE), (250.0, IN_RANGE)]
+    found = convert.conversions(run_of(cases, [8, 20], {number: change}), HALF)
+    assert found[number - 1].code is None
+    assert found[2 - number].code is not None
+
+
+def test_garbled_log_gives_missing_conversions():
+    cases = [(100.0, IN_RANGE), (250.0, IN_RANGE), (400.0, IN_RANGE), (480.0, IN_RANGE)]
+    result = run_of(cases, [8, 20, 33, 40])
+    damaged = [line for line in result.log.splitlines() if not line.startswith("code3_2")]
+    damaged = [line.replace("code1_1 = ", "code1_1 = x") for line in damaged]
+    result = convert.RunResult("test", result.events, 1.0, 0, "\n".join(damaged))
+    found = convert.conversions(result, HALF)
+    assert [item.code for item in found] == [None, None, 33, 40]
+    assert transfer_error(found).worst_error_lsb == 99.0
+
+
+def test_split_keeps_three_captures_or_fewer():
+    groups = convert.split(convert.TRANSFER_CASES)
+    assert all(1 <= len(group) <= convert.CAPTURES_PER_RUN for group in groups)
+    assert sorted(case for group in groups for case in group) == sorted(convert.TRANSFER_CASES)
+    assert sum(kind == IN_RANGE for _, kind in convert.TRANSFER_CASES) == 20
