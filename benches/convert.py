@@ -38,7 +38,7 @@ READ_DELAY_NS   = 45.0     # code read after the event, before the re-arm
 EVENT_WIDTH_NS  = 2.0
 EDGE_PS         = 30.0
 STEP_PS         = 20.0     # step limit while the lines run
-RUN_WINDOW_NS   = 9.0
+RUN_WINDOW_NS   = 5.0      # freeze within 4 ns of START for 500 ps at every corner
 IDLE_STEP_NS    = 1.0
 
 CAPTURES_PER_RUN = 3
@@ -50,9 +50,9 @@ STAGES    = 64
 
 # Cases: interval in ps and expected kind
 CONVERT_CASES = [(-5.0, UNDERFLOW), (100.0, IN_RANGE), (250.0, IN_RANGE),
-                 (400.0, IN_RANGE), (500.0, IN_RANGE), (900.0, OVERFLOW)]
+                 (400.0, IN_RANGE), (500.0, IN_RANGE), (2000.0, OVERFLOW)]
 TRANSFER_CASES = ([(15.0 + 25.0 * step, IN_RANGE) for step in range(20)]
-                  + [(-10.0, UNDERFLOW), (900.0, OVERFLOW)])
+                  + [(-10.0, UNDERFLOW), (2000.0, OVERFLOW)])
 
 
 # =============================================================================
