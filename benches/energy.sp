@@ -146,7 +146,7 @@ XLD  nd  DONE aon 0 sg13g2_inv_1
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 acct
 .save i(Vmain) v(xdut.VVDD)
 .tran 20p {tend}
 

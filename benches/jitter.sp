@@ -310,6 +310,9 @@ if $chain_ok = 1 and $trip_ok = 1 and $capacitance > 0
 else
   echo "jitter: a crossing, trip point or node capacitance was not found"
 end
+
+* Analysis time for the CPU record
+rusage time
 .endc
 
 .end

@@ -178,6 +178,9 @@ while i < 66
   let i = i + 1
 end
 wrdata line_crossings.txt start stop
+
+* Analysis time for the CPU record
+rusage time
 .endc
 
 .end

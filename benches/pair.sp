@@ -116,6 +116,9 @@ if starts > 0 and startd > starts and stops > startd and stopd > stops
 else
   echo "pair: a crossing was not measured"
 end
+
+* Analysis time for the CPU record
+rusage time
 .endc
 
 .end

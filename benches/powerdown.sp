@@ -145,6 +145,9 @@ if early > 0 and late > 0 and abs(early - late) < 0.05*late
 else
   echo "powerdown: current not settled or not measured"
 end
+
+* Analysis time for the CPU record
+rusage time
 .endc
 
 .end

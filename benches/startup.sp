@@ -314,7 +314,7 @@ Rcomb   comb    0      1meg
 .control
 set xtrtol=3
 save v(vdd) v(DONE) v(VALID) v(READY) v(overflow_n) v(code_n0) v(code_n1) v(code_n2) v(code_n3) v(code_n4) v(code_n5)
-tran 20p 265n 0 1n
+tran 20p 290n 0 1n
 
 let half = 0.5 * v(vdd)[0]
 let tdone1 = -1
@@ -427,6 +427,9 @@ if ok gt 0.5
 else
   echo "startup: a conversion is missing or out of order, so no figure is printed"
 end
+
+* Analysis time for the CPU record
+rusage time
 .endc
 
 .end

@@ -119,6 +119,23 @@ does. Code bits that stayed at 0 were read with a max measure, which ngspice
 reports at time 0, so sign-off took them for windows outside the run. They
 are now read as averages over 1 ns.
 
+1.10 First conversion after the header releases LRST
+----------------------------------------------------
+
+The start-up bench sends a 250 ps event every 10 ns from 7 ns after the first
+clock. At typical LRST falls 32.8 ns after en, and the event 0.3 ns later
+reads code 15 against a settled 19, so the first conversion within 1 LSB is
+the one after the next re-arm, 133 ns after en. The same run with the events
+moved 3 ns later converts at 36 ns after en with code 18 (a copy of the
+typical start-up run with the event and step windows shifted, run once in
+plain ngspice). VVDD was at 98.7 % of VDD 3 ns after the release and at 99.7 %
+10 ns later. An event that arrives within about a nanosecond of the release of
+the input buffers, or while VVDD is still rising, is therefore converted
+wrongly and flagged as valid. The startup row stays open. The fix needs the
+release of LRST to wait until VVDD has settled, and the capture that follows
+the release inside the hazard window to be marked, for example by bringing
+power-good into the control so that ready and valid can take it into account.
+
 2 Line bench time step
 ======================
 
