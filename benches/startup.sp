@@ -28,8 +28,8 @@ Lsupply vsup    vddm   1n
 * en rises at 4 ns and the clock edges fall on 5 ns + k 10 ns, so edge 1 arms.
 * A 250 ps event follows every clock edge by 2 ns up to 57 ns. Events that
 * meet LRST or a busy line are not converted, and none is in flight at an
-* arming edge. Two more events wait for ready: one at 137 ns and a settled
-* one at 227 ns.
+* arming edge. Two more events wait for ready, which is back by 150 ns at
+* every corner: one at 157 ns and a settled one at 247 ns.
 Vclk    clk_s   0      pulse(0 {vdd} 4.95n 30p 30p 4.97n 10n)
 Vrst    rst_s   0      pwl(0 0 1n 0 1.03n {vdd})
 Ven     en_s    0      pwl(0 0 4n 0 4.03n {vdd})
@@ -40,8 +40,8 @@ Vstart  start_s 0      pwl(0 0
 + 37n 0  37.03n {vdd}  39n {vdd}  39.03n 0
 + 47n 0  47.03n {vdd}  49n {vdd}  49.03n 0
 + 57n 0  57.03n {vdd}  59n {vdd}  59.03n 0
-+ 137n 0  137.03n {vdd}  139n {vdd}  139.03n 0
-+ 227n 0  227.03n {vdd}  229n {vdd}  229.03n 0)
++ 157n 0  157.03n {vdd}  159n {vdd}  159.03n 0
++ 247n 0  247.03n {vdd}  249n {vdd}  249.03n 0)
 Vstop   stop_s  0      pwl(0 0
 + 7.25n 0  7.28n {vdd}  9.25n {vdd}  9.28n 0
 + 17.25n 0  17.28n {vdd}  19.25n {vdd}  19.28n 0
@@ -49,8 +49,8 @@ Vstop   stop_s  0      pwl(0 0
 + 37.25n 0  37.28n {vdd}  39.25n {vdd}  39.28n 0
 + 47.25n 0  47.28n {vdd}  49.25n {vdd}  49.28n 0
 + 57.25n 0  57.28n {vdd}  59.25n {vdd}  59.28n 0
-+ 137.25n 0  137.28n {vdd}  139.25n {vdd}  139.28n 0
-+ 227.25n 0  227.28n {vdd}  229.25n {vdd}  229.28n 0)
++ 157.25n 0  157.28n {vdd}  159.25n {vdd}  159.28n 0
++ 247.25n 0  247.28n {vdd}  249.25n {vdd}  249.28n 0)
 Xbclk   CLK     clk_s   vdd vss sg13g2_buf_1
 Xbrst   RST_N   rst_s   vdd vss sg13g2_buf_1
 Xben    EN      en_s    vdd vss sg13g2_buf_1
@@ -249,60 +249,60 @@ Vcomb   comb    0      pwl(
 + 60.48n 0  60.50n 1  60.52n 0  60.54n 1  60.56n 0  60.58n 1  60.60n 0  60.62n 1
 + 60.64n 0  60.66n 1  60.68n 0  60.70n 1  60.72n 0  60.74n 1  60.76n 0  60.78n 1
 + 60.80n 0  60.82n 1  60.84n 0  60.86n 1  60.88n 0  60.90n 1  60.92n 0  60.94n 1
-+ 60.96n 0  60.98n 1  61.00n 0  136.80n 0  136.82n 1  136.84n 0  136.86n 1  136.88n 0
-+ 136.90n 1  136.92n 0  136.94n 1  136.96n 0  136.98n 1  137.00n 0  137.02n 1  137.04n 0
-+ 137.06n 1  137.08n 0  137.10n 1  137.12n 0  137.14n 1  137.16n 0  137.18n 1  137.20n 0
-+ 137.22n 1  137.24n 0  137.26n 1  137.28n 0  137.30n 1  137.32n 0  137.34n 1  137.36n 0
-+ 137.38n 1  137.40n 0  137.42n 1  137.44n 0  137.46n 1  137.48n 0  137.50n 1  137.52n 0
-+ 137.54n 1  137.56n 0  137.58n 1  137.60n 0  137.62n 1  137.64n 0  137.66n 1  137.68n 0
-+ 137.70n 1  137.72n 0  137.74n 1  137.76n 0  137.78n 1  137.80n 0  137.82n 1  137.84n 0
-+ 137.86n 1  137.88n 0  137.90n 1  137.92n 0  137.94n 1  137.96n 0  137.98n 1  138.00n 0
-+ 138.02n 1  138.04n 0  138.06n 1  138.08n 0  138.10n 1  138.12n 0  138.14n 1  138.16n 0
-+ 138.18n 1  138.20n 0  138.22n 1  138.24n 0  138.26n 1  138.28n 0  138.30n 1  138.32n 0
-+ 138.34n 1  138.36n 0  138.38n 1  138.40n 0  138.42n 1  138.44n 0  138.46n 1  138.48n 0
-+ 138.50n 1  138.52n 0  138.54n 1  138.56n 0  138.58n 1  138.60n 0  138.62n 1  138.64n 0
-+ 138.66n 1  138.68n 0  138.70n 1  138.72n 0  138.74n 1  138.76n 0  138.78n 1  138.80n 0
-+ 138.82n 1  138.84n 0  138.86n 1  138.88n 0  138.90n 1  138.92n 0  138.94n 1  138.96n 0
-+ 138.98n 1  139.00n 0  139.02n 1  139.04n 0  139.06n 1  139.08n 0  139.10n 1  139.12n 0
-+ 139.14n 1  139.16n 0  139.18n 1  139.20n 0  139.22n 1  139.24n 0  139.26n 1  139.28n 0
-+ 139.30n 1  139.32n 0  139.34n 1  139.36n 0  139.38n 1  139.40n 0  139.42n 1  139.44n 0
-+ 139.46n 1  139.48n 0  139.50n 1  139.52n 0  139.54n 1  139.56n 0  139.58n 1  139.60n 0
-+ 139.62n 1  139.64n 0  139.66n 1  139.68n 0  139.70n 1  139.72n 0  139.74n 1  139.76n 0
-+ 139.78n 1  139.80n 0  139.82n 1  139.84n 0  139.86n 1  139.88n 0  139.90n 1  139.92n 0
-+ 139.94n 1  139.96n 0  139.98n 1  140.00n 0  140.02n 1  140.04n 0  140.06n 1  140.08n 0
-+ 140.10n 1  140.12n 0  140.14n 1  140.16n 0  140.18n 1  140.20n 0  140.22n 1  140.24n 0
-+ 140.26n 1  140.28n 0  140.30n 1  140.32n 0  140.34n 1  140.36n 0  140.38n 1  140.40n 0
-+ 140.42n 1  140.44n 0  140.46n 1  140.48n 0  140.50n 1  140.52n 0  140.54n 1  140.56n 0
-+ 140.58n 1  140.60n 0  140.62n 1  140.64n 0  140.66n 1  140.68n 0  140.70n 1  140.72n 0
-+ 140.74n 1  140.76n 0  140.78n 1  140.80n 0  140.82n 1  140.84n 0  140.86n 1  140.88n 0
-+ 140.90n 1  140.92n 0  140.94n 1  140.96n 0  140.98n 1  141.00n 0  226.80n 0  226.82n 1
-+ 226.84n 0  226.86n 1  226.88n 0  226.90n 1  226.92n 0  226.94n 1  226.96n 0  226.98n 1
-+ 227.00n 0  227.02n 1  227.04n 0  227.06n 1  227.08n 0  227.10n 1  227.12n 0  227.14n 1
-+ 227.16n 0  227.18n 1  227.20n 0  227.22n 1  227.24n 0  227.26n 1  227.28n 0  227.30n 1
-+ 227.32n 0  227.34n 1  227.36n 0  227.38n 1  227.40n 0  227.42n 1  227.44n 0  227.46n 1
-+ 227.48n 0  227.50n 1  227.52n 0  227.54n 1  227.56n 0  227.58n 1  227.60n 0  227.62n 1
-+ 227.64n 0  227.66n 1  227.68n 0  227.70n 1  227.72n 0  227.74n 1  227.76n 0  227.78n 1
-+ 227.80n 0  227.82n 1  227.84n 0  227.86n 1  227.88n 0  227.90n 1  227.92n 0  227.94n 1
-+ 227.96n 0  227.98n 1  228.00n 0  228.02n 1  228.04n 0  228.06n 1  228.08n 0  228.10n 1
-+ 228.12n 0  228.14n 1  228.16n 0  228.18n 1  228.20n 0  228.22n 1  228.24n 0  228.26n 1
-+ 228.28n 0  228.30n 1  228.32n 0  228.34n 1  228.36n 0  228.38n 1  228.40n 0  228.42n 1
-+ 228.44n 0  228.46n 1  228.48n 0  228.50n 1  228.52n 0  228.54n 1  228.56n 0  228.58n 1
-+ 228.60n 0  228.62n 1  228.64n 0  228.66n 1  228.68n 0  228.70n 1  228.72n 0  228.74n 1
-+ 228.76n 0  228.78n 1  228.80n 0  228.82n 1  228.84n 0  228.86n 1  228.88n 0  228.90n 1
-+ 228.92n 0  228.94n 1  228.96n 0  228.98n 1  229.00n 0  229.02n 1  229.04n 0  229.06n 1
-+ 229.08n 0  229.10n 1  229.12n 0  229.14n 1  229.16n 0  229.18n 1  229.20n 0  229.22n 1
-+ 229.24n 0  229.26n 1  229.28n 0  229.30n 1  229.32n 0  229.34n 1  229.36n 0  229.38n 1
-+ 229.40n 0  229.42n 1  229.44n 0  229.46n 1  229.48n 0  229.50n 1  229.52n 0  229.54n 1
-+ 229.56n 0  229.58n 1  229.60n 0  229.62n 1  229.64n 0  229.66n 1  229.68n 0  229.70n 1
-+ 229.72n 0  229.74n 1  229.76n 0  229.78n 1  229.80n 0  229.82n 1  229.84n 0  229.86n 1
-+ 229.88n 0  229.90n 1  229.92n 0  229.94n 1  229.96n 0  229.98n 1  230.00n 0  230.02n 1
-+ 230.04n 0  230.06n 1  230.08n 0  230.10n 1  230.12n 0  230.14n 1  230.16n 0  230.18n 1
-+ 230.20n 0  230.22n 1  230.24n 0  230.26n 1  230.28n 0  230.30n 1  230.32n 0  230.34n 1
-+ 230.36n 0  230.38n 1  230.40n 0  230.42n 1  230.44n 0  230.46n 1  230.48n 0  230.50n 1
-+ 230.52n 0  230.54n 1  230.56n 0  230.58n 1  230.60n 0  230.62n 1  230.64n 0  230.66n 1
-+ 230.68n 0  230.70n 1  230.72n 0  230.74n 1  230.76n 0  230.78n 1  230.80n 0  230.82n 1
-+ 230.84n 0  230.86n 1  230.88n 0  230.90n 1  230.92n 0  230.94n 1  230.96n 0  230.98n 1
-+ 231.00n 0)
++ 60.96n 0  60.98n 1  61.00n 0  156.80n 0  156.82n 1  156.84n 0  156.86n 1  156.88n 0
++ 156.90n 1  156.92n 0  156.94n 1  156.96n 0  156.98n 1  157.00n 0  157.02n 1  157.04n 0
++ 157.06n 1  157.08n 0  157.10n 1  157.12n 0  157.14n 1  157.16n 0  157.18n 1  157.20n 0
++ 157.22n 1  157.24n 0  157.26n 1  157.28n 0  157.30n 1  157.32n 0  157.34n 1  157.36n 0
++ 157.38n 1  157.40n 0  157.42n 1  157.44n 0  157.46n 1  157.48n 0  157.50n 1  157.52n 0
++ 157.54n 1  157.56n 0  157.58n 1  157.60n 0  157.62n 1  157.64n 0  157.66n 1  157.68n 0
++ 157.70n 1  157.72n 0  157.74n 1  157.76n 0  157.78n 1  157.80n 0  157.82n 1  157.84n 0
++ 157.86n 1  157.88n 0  157.90n 1  157.92n 0  157.94n 1  157.96n 0  157.98n 1  158.00n 0
++ 158.02n 1  158.04n 0  158.06n 1  158.08n 0  158.10n 1  158.12n 0  158.14n 1  158.16n 0
++ 158.18n 1  158.20n 0  158.22n 1  158.24n 0  158.26n 1  158.28n 0  158.30n 1  158.32n 0
++ 158.34n 1  158.36n 0  158.38n 1  158.40n 0  158.42n 1  158.44n 0  158.46n 1  158.48n 0
++ 158.50n 1  158.52n 0  158.54n 1  158.56n 0  158.58n 1  158.60n 0  158.62n 1  158.64n 0
++ 158.66n 1  158.68n 0  158.70n 1  158.72n 0  158.74n 1  158.76n 0  158.78n 1  158.80n 0
++ 158.82n 1  158.84n 0  158.86n 1  158.88n 0  158.90n 1  158.92n 0  158.94n 1  158.96n 0
++ 158.98n 1  159.00n 0  159.02n 1  159.04n 0  159.06n 1  159.08n 0  159.10n 1  159.12n 0
++ 159.14n 1  159.16n 0  159.18n 1  159.20n 0  159.22n 1  159.24n 0  159.26n 1  159.28n 0
++ 159.30n 1  159.32n 0  159.34n 1  159.36n 0  159.38n 1  159.40n 0  159.42n 1  159.44n 0
++ 159.46n 1  159.48n 0  159.50n 1  159.52n 0  159.54n 1  159.56n 0  159.58n 1  159.60n 0
++ 159.62n 1  159.64n 0  159.66n 1  159.68n 0  159.70n 1  159.72n 0  159.74n 1  159.76n 0
++ 159.78n 1  159.80n 0  159.82n 1  159.84n 0  159.86n 1  159.88n 0  159.90n 1  159.92n 0
++ 159.94n 1  159.96n 0  159.98n 1  160.00n 0  160.02n 1  160.04n 0  160.06n 1  160.08n 0
++ 160.10n 1  160.12n 0  160.14n 1  160.16n 0  160.18n 1  160.20n 0  160.22n 1  160.24n 0
++ 160.26n 1  160.28n 0  160.30n 1  160.32n 0  160.34n 1  160.36n 0  160.38n 1  160.40n 0
++ 160.42n 1  160.44n 0  160.46n 1  160.48n 0  160.50n 1  160.52n 0  160.54n 1  160.56n 0
++ 160.58n 1  160.60n 0  160.62n 1  160.64n 0  160.66n 1  160.68n 0  160.70n 1  160.72n 0
++ 160.74n 1  160.76n 0  160.78n 1  160.80n 0  160.82n 1  160.84n 0  160.86n 1  160.88n 0
++ 160.90n 1  160.92n 0  160.94n 1  160.96n 0  160.98n 1  161.00n 0  246.80n 0  246.82n 1
++ 246.84n 0  246.86n 1  246.88n 0  246.90n 1  246.92n 0  246.94n 1  246.96n 0  246.98n 1
++ 247.00n 0  247.02n 1  247.04n 0  247.06n 1  247.08n 0  247.10n 1  247.12n 0  247.14n 1
++ 247.16n 0  247.18n 1  247.20n 0  247.22n 1  247.24n 0  247.26n 1  247.28n 0  247.30n 1
++ 247.32n 0  247.34n 1  247.36n 0  247.38n 1  247.40n 0  247.42n 1  247.44n 0  247.46n 1
++ 247.48n 0  247.50n 1  247.52n 0  247.54n 1  247.56n 0  247.58n 1  247.60n 0  247.62n 1
++ 247.64n 0  247.66n 1  247.68n 0  247.70n 1  247.72n 0  247.74n 1  247.76n 0  247.78n 1
++ 247.80n 0  247.82n 1  247.84n 0  247.86n 1  247.88n 0  247.90n 1  247.92n 0  247.94n 1
++ 247.96n 0  247.98n 1  248.00n 0  248.02n 1  248.04n 0  248.06n 1  248.08n 0  248.10n 1
++ 248.12n 0  248.14n 1  248.16n 0  248.18n 1  248.20n 0  248.22n 1  248.24n 0  248.26n 1
++ 248.28n 0  248.30n 1  248.32n 0  248.34n 1  248.36n 0  248.38n 1  248.40n 0  248.42n 1
++ 248.44n 0  248.46n 1  248.48n 0  248.50n 1  248.52n 0  248.54n 1  248.56n 0  248.58n 1
++ 248.60n 0  248.62n 1  248.64n 0  248.66n 1  248.68n 0  248.70n 1  248.72n 0  248.74n 1
++ 248.76n 0  248.78n 1  248.80n 0  248.82n 1  248.84n 0  248.86n 1  248.88n 0  248.90n 1
++ 248.92n 0  248.94n 1  248.96n 0  248.98n 1  249.00n 0  249.02n 1  249.04n 0  249.06n 1
++ 249.08n 0  249.10n 1  249.12n 0  249.14n 1  249.16n 0  249.18n 1  249.20n 0  249.22n 1
++ 249.24n 0  249.26n 1  249.28n 0  249.30n 1  249.32n 0  249.34n 1  249.36n 0  249.38n 1
++ 249.40n 0  249.42n 1  249.44n 0  249.46n 1  249.48n 0  249.50n 1  249.52n 0  249.54n 1
++ 249.56n 0  249.58n 1  249.60n 0  249.62n 1  249.64n 0  249.66n 1  249.68n 0  249.70n 1
++ 249.72n 0  249.74n 1  249.76n 0  249.78n 1  249.80n 0  249.82n 1  249.84n 0  249.86n 1
++ 249.88n 0  249.90n 1  249.92n 0  249.94n 1  249.96n 0  249.98n 1  250.00n 0  250.02n 1
++ 250.04n 0  250.06n 1  250.08n 0  250.10n 1  250.12n 0  250.14n 1  250.16n 0  250.18n 1
++ 250.20n 0  250.22n 1  250.24n 0  250.26n 1  250.28n 0  250.30n 1  250.32n 0  250.34n 1
++ 250.36n 0  250.38n 1  250.40n 0  250.42n 1  250.44n 0  250.46n 1  250.48n 0  250.50n 1
++ 250.52n 0  250.54n 1  250.56n 0  250.58n 1  250.60n 0  250.62n 1  250.64n 0  250.66n 1
++ 250.68n 0  250.70n 1  250.72n 0  250.74n 1  250.76n 0  250.78n 1  250.80n 0  250.82n 1
++ 250.84n 0  250.86n 1  250.88n 0  250.90n 1  250.92n 0  250.94n 1  250.96n 0  250.98n 1
++ 251.00n 0)
 Rcomb   comb    0      1meg
 
 * -----------------------------------------------------------------------------
@@ -314,7 +314,7 @@ Rcomb   comb    0      1meg
 .control
 set xtrtol=3
 save v(vdd) v(DONE) v(VALID) v(READY) v(overflow_n) v(code_n0) v(code_n1) v(code_n2) v(code_n3) v(code_n4) v(code_n5)
-tran 20p 290n 0 1n
+tran 20p 310n 0 1n
 
 let half = 0.5 * v(vdd)[0]
 let tdone1 = -1
@@ -331,8 +331,8 @@ meas tran tdone3 when v(DONE)=$&half rise=3
 meas tran tvalid1 when v(VALID)=$&half rise=1
 meas tran tvalid2 when v(VALID)=$&half rise=2
 meas tran tvalid3 when v(VALID)=$&half rise=3
-meas tran ready2 find v(READY) at=136.9n
-meas tran ready3 find v(READY) at=226.9n
+meas tran ready2 find v(READY) at=156.9n
+meas tran ready3 find v(READY) at=246.9n
 
 * Each capture is paired with its own DONE, and the event behind a DONE is
 * the last one before it.
@@ -342,7 +342,7 @@ let ok = ok * (ready2 gt half) * (ready3 gt half)
 let event1 = 7n + 10n * floor((tdone1 - 7n) / 10n)
 let event2 = 7n + 10n * floor((tdone2 - 7n) / 10n)
 let event3 = 7n + 10n * floor((tdone3 - 7n) / 10n)
-let ok = ok * (event1 lt 60n) * (abs(event2 - 137n) lt 1p) * (abs(event3 - 227n) lt 1p)
+let ok = ok * (event1 lt 60n) * (abs(event2 - 157n) lt 1p) * (abs(event3 - 247n) lt 1p)
 
 * Codes hold until the next capture, so each is read 5 ns after its strobe,
 * as the average over 1 ns at the output of its load inverter. A bridge output

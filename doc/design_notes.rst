@@ -136,6 +136,18 @@ release of LRST to wait until VVDD has settled, and the capture that follows
 the release inside the hazard window to be marked, for example by bringing
 power-good into the control so that ready and valid can take it into account.
 
+1.11 Offset at zero interval
+----------------------------
+
+The plan kept the offset at zero interval within half an LSB. The best-fit
+lines of the convert bench put it at -0.8 to -2.2 codes over the corners
+(final CI run), so the stop edge freezes the start line about one to two
+stages early. The underflow case still reads code 0 and 500 ps stays below
+overflow at every corner, and the fit takes the offset out of the convert and
+transfer rows, so no row fails. The isolation inverter's delay against the
+freeze inverter's trip time is to be rebalanced with the layout, because the
+wire loads on F set it.
+
 2 Line bench time step
 ======================
 

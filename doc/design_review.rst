@@ -30,7 +30,7 @@ covers it.
        transfer run at most three captures per ngspice run, and powerdown
        starts from a transient.
      - CPU time of every bench at its slowest corner, and the line bench
-       against a 1 ps step, in the design notes (Section 3 and 4).
+       against a 1 ps step, in the design notes (Sections 2 and 3).
    * - 2
      - Arming only when ready rose (80 ns after en) left no code by 60 ns.
      - blocks startup
@@ -107,5 +107,9 @@ covers it.
        ARMs are high. The timer waits for ready to fall and rise after each
        STOP, and holds START and STOP low at arming. pv_inbuf sets on an edge
        only, so a level present at arming is never taken.
-     - Back-to-back captures in rows convert and transfer obey ready. A
-       logic bench case is pending (row logic_bench).
+     - A run of pv_inbuf alone at typical, with IN rising 100 ps before ARM,
+       kept OUT at 0.2 mV and set it on the next edge, so the case held for
+       the plan's control. The convert and transfer benches check at every
+       capture that ready is high at the event and low after the capture.
+       The timer-side case in the logic bench is pending (row logic_bench,
+       open item rearm_case).
