@@ -36,7 +36,8 @@ test: all
 
 # Typical conversions of the whole macro, with interval, code and flags
 convert: all
-	signoff sim signoff/pirvel.toml transfer --corner typical
+	signoff sim signoff/pirvel.toml transfer --corner typical --out $(BUILD)/convert
+	@grep -E '^(interval|fitted|worst)' $(BUILD)/convert/spec/transfer/typical/command.log
 
 clean:
 	rm -rf $(BUILD)

@@ -19,17 +19,18 @@ over the corners. The step scales by more, because it is the difference of
 two delays whose ratio itself drifts by about 0.5 % between the extremes. The
 pair bench (``signoff sim signoff/pirvel.toml pair --samples 0``) gave 8.09 ps
 at fast_cold and 20.16 ps at slow_cold with the first start-stage PMOS at
-1.14 um, a spread of 2.49 against the 2.5 that the lsb row allows. Both
-extremes are cold, since the temperature dependence inverts between 1.08 V
-and 1.32 V. Widening or narrowing the PMOS (1.14 um to 1.40 um) moved the step
+1.14 um, a spread of 2.49 against the 2.5 that the lsb row allows. In the
+pair bench both extremes are cold, since the temperature dependence inverts
+between 1.08 V and 1.32 V, and in the line bench the slow extreme is
+slow_hot. Widening or narrowing the PMOS (1.14 um to 1.40 um) moved the step
 but left the spread between 2.45 and 2.49.
 
 The fix for this cut is to centre the step on the line bench rather than on
-the pair. With the PMOS at 1.17 um the line bench gives 8.26 ps at fast_cold,
-12.22 ps at typical and 19.50 ps at slow_cold, which leaves 3.2 % and 2.5 %
-of margin. That margin is too small to survive extraction and mismatch of the
-mean, so a step that tracks the corners less (a regulated VVDD, or a step that
-does not come from a width ratio) is needed before the layout.
+the pair. With the PMOS at 1.16 um the line bench gives 8.14 ps at fast_cold,
+12.04 ps at typical, 19.21 ps at slow_cold and 19.54 ps at slow_hot (final CI
+run), which leaves 1.8 % and 2.3 % of margin. That margin is too small to
+survive extraction, so a step that tracks the corners less (a regulated VVDD,
+or a step that does not come from a width ratio) is needed before the layout.
 
 1.2 Line bench read the step low at a 20 ps step
 ------------------------------------------------
@@ -125,7 +126,7 @@ are now read as averages over 1 ns.
 The start-up bench sends a 250 ps event every 10 ns from 7 ns after the first
 clock. At typical LRST falls 32.8 ns after en, and the event 0.3 ns later
 reads code 15 against a settled 19, so the first conversion within 1 LSB is
-the one after the next re-arm, 133 ns after en. The same run with the events
+the one after the next re-arm, 153 ns after en (final CI run). The same run with the events
 moved 3 ns later converts at 36 ns after en with code 18 (a copy of the
 typical start-up run with the event and step windows shifted, run once in
 plain ngspice). VVDD was at 98.7 % of VDD 3 ns after the release and at 99.7 %
@@ -184,4 +185,55 @@ gives the result.
 3 CPU time of the benches
 =========================
 
-CPU_TABLE
+The times below come from the final CI run (`.ci/run` of commit ef36c40 in
+a fresh clone, 8 cores). For the decks they are ngspice's own analysis time
+(``rusage time``, or ``.option acct`` in the energy deck), which is elapsed
+time. Up to about 18 ngspice processes shared the 8 cores in that run, so
+these times bound the CPU time from above. The convert and transfer benches
+record the CPU time of each ngspice run themselves. The whole CI run took
+32.5 minutes of elapsed time, against the 30 minutes it aims at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Slowest run
+     - Time
+     - Kind
+   * - line
+     - fast_hot
+     - 464 s
+     - elapsed, under load
+   * - pair
+     - typical, one of 40 samples
+     - 1.9 s
+     - elapsed, under load
+   * - jitter
+     - slow_hot
+     - 15 s
+     - elapsed, under load
+   * - energy
+     - typical
+     - 279 s
+     - elapsed, under load
+   * - powerdown
+     - fast_hot
+     - 13 s
+     - elapsed, under load
+   * - startup
+     - slow_cold
+     - 1019 s
+     - elapsed, under load
+   * - convert
+     - fast_cold, second run of three captures
+     - 430 s
+     - CPU
+   * - transfer
+     - typical, sixth run of three captures
+     - 430 s
+     - CPU
+
+The start-up run at slow_cold is the only one whose elapsed time in CI is
+above 15 minutes. Run alone with ``signoff sim`` on the same benches and netlists, it took
+490 s of CPU time (user time of the whole command), below the 15 CPU
+minutes allowed for one ngspice run.

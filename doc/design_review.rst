@@ -45,8 +45,9 @@ covers it.
      - risks lsb
      - Both lines switch through equal stacks, and the step comes from the
        width of the freeze PMOS.
-     - Row lsb at every corner (line bench). The pair bench prints the step
-       at every corner.
+     - Row lsb at every corner (line bench). In CI the pair bench runs at
+       typical only, for its mismatch row. Its step at the corners, from
+       single runs, is in the design notes (Section 1.1).
    * - 4
      - With the footer cut from the stop stage's output, the offset at zero
        interval was -20 to -45 ps, so STOP just before START read code 1 to 3

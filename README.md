@@ -34,7 +34,33 @@ d_cosim with Icarus (spice/pv_ctrl.spice).
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem leaf netlists with
+junction areas and the estimated wire loads of pv_line), from the CI run
+`.ci/run` of commit ef36c40 on 2026-12-23 (`signoff run signoff/pirvel.toml`,
+whose logs are in build/signoff/pirvel). Nothing is extracted yet. The
+results are listed in the following table.
+
+| Row | Limit | Figure | Corner | Bench | Status |
+|---|---|---|---|---|---|
+| lsb | 8 to 20 ps | 8.14 to 19.54 ps | fast_cold, slow_hot | line | met (schematic) |
+| dnl | 0.5 LSB | 0.043 LSB | typical | line | met (schematic) |
+| stage_sigma | 2.4 ps | 2.02 ps (sigma of 40 samples) | typical | pair | met (schematic) |
+| jitter | 0.3 LSB | 0.267 LSB (estimate from .noise) | slow_hot | jitter | met (schematic) |
+| energy | 8 pJ | 2.64 pJ | typical | energy | met (schematic) |
+| energy_low (stretch) | 4 pJ | 2.64 pJ | typical | energy | met (schematic) |
+| powerdown | 200 nA | 79.1 nA | fast_hot | powerdown | met (schematic) |
+| startup | 60 ns | 153 ns (33 to 53 ns at the other corners) | typical | startup | open, see signoff/pending |
+| transfer | 1 LSB | 0.51 LSB | typical | transfer | met (schematic) |
+| convert | 1 LSB | 0.31 LSB | typical | convert | met (schematic) |
+| model_lsb, model_inl | 4 %, 1 LSB | not built | | | open |
+| logic_bench, logic_reset | 0, 0 | not built | | | open |
+| flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | | | open |
+
+The line bench also gives a VVDD droop of 0.80 % at most (fast_hot) during a
+full-range freeze run, and first and last quarter steps of 11.89 and
+12.24 ps at typical. At typical the whole macro with its control converts
+250 ps to code 19, and its best-fit step is 12.05 ps with an offset of -1.4
+codes.
 
 ## 3 Ports
 
