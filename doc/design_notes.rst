@@ -149,6 +149,17 @@ transfer rows, so no row fails. The isolation inverter's delay against the
 freeze inverter's trip time is to be rebalanced with the layout, because the
 wire loads on F set it.
 
+1.12 Bench timing at the slow corners
+-------------------------------------
+
+Three bench faults showed only at the slow corners. The overflow case of the
+convert bench was 900 ps, which reads code 45 at slow_cold with an LSB of
+19 ps, so it is now 2000 ps. The start-up bench ended at 265 ns, before the
+strobe of its third capture at the slow corners, and its later events at 137
+and 227 ns came while ready was still low there. The run now ends at 310 ns
+and those events come at 157 and 247 ns, after ready has risen at every
+corner (second whole CI run, then ``signoff sim`` at slow_hot).
+
 2 Line bench time step
 ======================
 
