@@ -25,6 +25,8 @@ TOP_CODE       = ACTIVE_STAGES - 1
 QUARTER        = ACTIVE_STAGES // 4
 FAILED_FIGURE  = 99.0
 MINIMUM_POINTS = 3
+LSB_MIN_PS     = 8.0
+LSB_MAX_PS     = 20.0
 
 PICO           = 1e-12
 BOLTZMANN      = 1.380649e-23
@@ -255,6 +257,11 @@ def transfer_error(conversions: Sequence[Conversion]) -> TransferFigures:
     elif slope <= 0:
         # A stuck or reversed code fits its own flat line closely, so it must not pass.
         summary.append(f"codes do not rise with the interval (slope {slope:.4g} per ps)")
+    elif not LSB_MIN_PS <= 1.0 / slope <= LSB_MAX_PS:
+        # The fit takes its own slope, so an encoder that counts every other bit
+        # would still lie on a straight line.
+        summary.append(f"fitted LSB {1.0 / slope:.3f} ps lies outside "
+                       f"{LSB_MIN_PS:g} to {LSB_MAX_PS:g} ps")
 
     if summary:
         worst = FAILED_FIGURE
@@ -276,6 +283,59 @@ def transfer_error(conversions: Sequence[Conversion]) -> TransferFigures:
         points          = tuple(points),
         faults          = tuple(summary),
     )
+
+
+# =============================================================================
+# Energy of one conversion
+# =============================================================================
+
+RAIL_SHARE   = 0.2
+CODE_SLACK   = 2.0
+
+
+@dataclass(frozen=True)
+class EnergyFigures:
+    conversion_pj: float
+    code:          int
+    done_ns:       float
+
+
+def thermometer_code(levels, vdd: float) -> int:
+    """Ones count of T[62:0] from pin levels, which must be clean rails and a thermometer."""
+    vdd = _checked_number(vdd, "supply")
+    if vdd <= 0:
+        raise ValueError(f"supply {vdd} V is not positive")
+    bits = _checked_vector(levels, "thermometer levels", ACTIVE_STAGES)
+    low = bits < RAIL_SHARE * vdd
+    high = bits > (1 - RAIL_SHARE) * vdd
+    undecided = np.flatnonzero(~(low | high))
+    if undecided.size:
+        raise ValueError(f"T{undecided[0]} at {bits[undecided[0]]:.3f} V is at neither rail")
+    ones = high.astype(int)
+    if np.any(np.diff(ones) > 0):
+        raise ValueError("T is not a thermometer code: a one follows a zero")
+    return int(ones[:TOP_CODE].sum())
+
+
+def conversion_energy(values: Mapping, vdd: float, interval_ps: float) -> EnergyFigures:
+    """Energy of a conversion that really ran: DONE rose and its code fits the interval."""
+    interval_ps = _checked_number(interval_ps, "interval")
+    if interval_ps <= 0:
+        raise ValueError(f"interval {interval_ps} ps is not positive")
+    names = ["charge_pj", "done_s"] + [f"t{index}_v" for index in range(ACTIVE_STAGES)]
+    found = require(values, names)
+
+    code = thermometer_code([found[f"t{index}_v"] for index in range(ACTIVE_STAGES)], vdd)
+    lowest = interval_ps / LSB_MAX_PS - CODE_SLACK
+    highest = interval_ps / LSB_MIN_PS + CODE_SLACK
+    if not lowest <= code <= highest:
+        raise ValueError(f"code {code} does not fit {interval_ps:g} ps with an LSB of "
+                         f"{LSB_MIN_PS:g} to {LSB_MAX_PS:g} ps")
+    if found["done_s"] <= 0:
+        raise ValueError(f"DONE rose at {found['done_s']} s")
+    if found["charge_pj"] <= 0:
+        raise ValueError(f"conversion charge {found['charge_pj']} pJ is not positive")
+    return EnergyFigures(found["charge_pj"], code, found["done_s"] * 1e9)
 
 
 # =============================================================================

@@ -27,6 +27,8 @@ from pirvel.measure import (  # noqa: E402
     read_wrdata,
     require,
     transfer_error,
+    conversion_energy,
+    thermometer_code,
 )
 
 CASES = ROOT / "tests" / "cases"
@@ -212,6 +214,27 @@ def test_transfer_missing_or_wrong_flag_gives_99(position, replacement):
     assert figures.worst_error_lsb == 99.0
     assert len(figures.faults) == 1
     assert figures.lsb_ps == pytest.approx(12.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("divisor", [2, 0.5])
+def test_transfer_scaled_lsb_gives_99(divisor):
+    # Half the codes (an encoder counting every other bit) or twice as many
+    # still lie on a straight line, but the fitted LSB leaves 8 to 20 ps.
+    conversions = [Conversion(12.5 * index, "in_range", int(3 + index / divisor), False, True)
+                   for index in range(0, 21, 2)]
+    figures = transfer_error(conversions)
+    assert figures.lsb_ps == pytest.approx(12.5 * divisor, abs=1e-9)
+    assert figures.worst_error_lsb == 99.0
+    assert "outside 8 to 20 ps" in figures.faults[0]
+
+
+@pytest.mark.parametrize("lsb_ps", [8.5, 19.5])
+def test_transfer_lsb_near_the_bounds_passes(lsb_ps):
+    conversions = [Conversion(lsb_ps * index, "in_range", index, False, True)
+                   for index in range(0, 60, 5)]
+    figures = transfer_error(conversions)
+    assert figures.lsb_ps == pytest.approx(lsb_ps, abs=1e-9)
+    assert figures.worst_error_lsb == pytest.approx(0.0, abs=1e-9)
 
 
 def test_transfer_stuck_code_gives_99():
@@ -476,3 +499,67 @@ def test_line_table_absent(tmp_path):
         read_line_crossings(tmp_path / "none.txt")
     with pytest.raises(ValueError):
         read_line_crossings(None)
+
+
+# =============================================================================
+# Conversion energy
+# =============================================================================
+
+def energy_values(code=20, vdd=1.2, done_s=84.6e-9, charge_pj=2.6):
+    values = {"charge_pj": charge_pj, "done_s": done_s}
+    values.update({f"t{index}_v": (vdd if index < code else 0.0) for index in range(64)})
+    return values
+
+
+def test_energy_of_a_good_conversion():
+    figures = conversion_energy(energy_values(), 1.2, 250.0)
+    assert figures.conversion_pj == pytest.approx(2.6)
+    assert figures.code == 20
+    assert figures.done_ns == pytest.approx(84.6)
+
+
+def test_thermometer_code_counts_t62_down_only():
+    assert thermometer_code([1.2] * 64, 1.2) == 63
+    assert thermometer_code([1.2] * 5 + [0.0] * 59, 1.2) == 5
+    assert thermometer_code([0.0] * 64, 1.2) == 0
+
+
+@pytest.mark.parametrize("code", [0, 8, 40, 63])
+def test_energy_code_that_does_not_fit_fails(code):
+    # 250 ps reads 10.5 to 33.25 codes with an LSB of 8 to 20 ps and two codes of slack.
+    with pytest.raises(ValueError, match="does not fit"):
+        conversion_energy(energy_values(code=code), 1.2, 250.0)
+
+
+def test_energy_dead_line_fails():
+    values = energy_values(code=0)
+    del values["done_s"]
+    with pytest.raises(ValueError, match="done_s"):
+        conversion_energy(values, 1.2, 250.0)
+
+
+def test_energy_failed_measure_fails():
+    text = "charge_pj = 2.6\ndone_s = failed\n" + "\n".join(
+        f"t{index}_v = {1.2 if index < 20 else 0.0}" for index in range(64))
+    with pytest.raises(ValueError, match="done_s"):
+        conversion_energy(parse_printed(text), 1.2, 250.0)
+
+
+def test_energy_bubble_and_mid_rail_fail():
+    values = energy_values()
+    values["t25_v"] = 1.2
+    with pytest.raises(ValueError, match="thermometer"):
+        conversion_energy(values, 1.2, 250.0)
+    values = energy_values()
+    values["t19_v"] = 0.6
+    with pytest.raises(ValueError, match="neither rail"):
+        conversion_energy(values, 1.2, 250.0)
+
+
+def test_energy_rejects_bad_input():
+    with pytest.raises(ValueError, match="not positive"):
+        conversion_energy(energy_values(charge_pj=-0.1), 1.2, 250.0)
+    with pytest.raises(ValueError, match="interval"):
+        conversion_energy(energy_values(), 1.2, None)
+    with pytest.raises(ValueError, match="holds 63"):
+        thermometer_code([0.0] * 63, 1.2)
