@@ -19,6 +19,7 @@
 .param tclock    = 10n
 .param treset    = {tstart+30n}
 .param tedge     = 30p
+.param tread     = {treset-2n}
 .param tidle     = 10n
 .param twindow   = 80n
 .param tend      = {tstart+twindow}
@@ -139,7 +140,79 @@ XLD  nd  DONE aon 0 sg13g2_inv_1
 .meas tran idle_charge  integ i(Vmain) from={tstart-tidle} to={tstart}
 .meas tran total_charge integ i(Vmain) from={tstart} to={tend}
 .meas tran idle_nw      param='-1e9*vdd*idle_charge/tidle'
-.meas tran conversion_pj param='-1e12*vdd*(total_charge-idle_charge*twindow/tidle)'
+.meas tran charge_pj    param='-1e12*vdd*(total_charge-idle_charge*twindow/tidle)'
+
+* -----------------------------------------------------------------------------
+* Conversion check
+* -----------------------------------------------------------------------------
+* The post script prints the energy only once DONE has risen and the code read
+* here fits the interval, so a dead or unarmed line cannot pass on less charge.
+.meas tran done_s when v(DONE)={vdd/2} rise=1 from={tstart} to={treset}
+.meas tran t0_v find v(T0) at={tread}
+.meas tran t1_v find v(T1) at={tread}
+.meas tran t2_v find v(T2) at={tread}
+.meas tran t3_v find v(T3) at={tread}
+.meas tran t4_v find v(T4) at={tread}
+.meas tran t5_v find v(T5) at={tread}
+.meas tran t6_v find v(T6) at={tread}
+.meas tran t7_v find v(T7) at={tread}
+.meas tran t8_v find v(T8) at={tread}
+.meas tran t9_v find v(T9) at={tread}
+.meas tran t10_v find v(T10) at={tread}
+.meas tran t11_v find v(T11) at={tread}
+.meas tran t12_v find v(T12) at={tread}
+.meas tran t13_v find v(T13) at={tread}
+.meas tran t14_v find v(T14) at={tread}
+.meas tran t15_v find v(T15) at={tread}
+.meas tran t16_v find v(T16) at={tread}
+.meas tran t17_v find v(T17) at={tread}
+.meas tran t18_v find v(T18) at={tread}
+.meas tran t19_v find v(T19) at={tread}
+.meas tran t20_v find v(T20) at={tread}
+.meas tran t21_v find v(T21) at={tread}
+.meas tran t22_v find v(T22) at={tread}
+.meas tran t23_v find v(T23) at={tread}
+.meas tran t24_v find v(T24) at={tread}
+.meas tran t25_v find v(T25) at={tread}
+.meas tran t26_v find v(T26) at={tread}
+.meas tran t27_v find v(T27) at={tread}
+.meas tran t28_v find v(T28) at={tread}
+.meas tran t29_v find v(T29) at={tread}
+.meas tran t30_v find v(T30) at={tread}
+.meas tran t31_v find v(T31) at={tread}
+.meas tran t32_v find v(T32) at={tread}
+.meas tran t33_v find v(T33) at={tread}
+.meas tran t34_v find v(T34) at={tread}
+.meas tran t35_v find v(T35) at={tread}
+.meas tran t36_v find v(T36) at={tread}
+.meas tran t37_v find v(T37) at={tread}
+.meas tran t38_v find v(T38) at={tread}
+.meas tran t39_v find v(T39) at={tread}
+.meas tran t40_v find v(T40) at={tread}
+.meas tran t41_v find v(T41) at={tread}
+.meas tran t42_v find v(T42) at={tread}
+.meas tran t43_v find v(T43) at={tread}
+.meas tran t44_v find v(T44) at={tread}
+.meas tran t45_v find v(T45) at={tread}
+.meas tran t46_v find v(T46) at={tread}
+.meas tran t47_v find v(T47) at={tread}
+.meas tran t48_v find v(T48) at={tread}
+.meas tran t49_v find v(T49) at={tread}
+.meas tran t50_v find v(T50) at={tread}
+.meas tran t51_v find v(T51) at={tread}
+.meas tran t52_v find v(T52) at={tread}
+.meas tran t53_v find v(T53) at={tread}
+.meas tran t54_v find v(T54) at={tread}
+.meas tran t55_v find v(T55) at={tread}
+.meas tran t56_v find v(T56) at={tread}
+.meas tran t57_v find v(T57) at={tread}
+.meas tran t58_v find v(T58) at={tread}
+.meas tran t59_v find v(T59) at={tread}
+.meas tran t60_v find v(T60) at={tread}
+.meas tran t61_v find v(T61) at={tread}
+.meas tran t62_v find v(T62) at={tread}
+.meas tran t63_v find v(T63) at={tread}
+
 .meas tran vvdd_idle avg v(xdut.VVDD) from={tstart-tidle} to={tstart}
 .meas tran vvdd_end  avg v(xdut.VVDD) from={tend-1n} to={tend}
 
@@ -147,7 +220,11 @@ XLD  nd  DONE aon 0 sg13g2_inv_1
 * Run
 * -----------------------------------------------------------------------------
 .option method=gear reltol=1e-4 acct
-.save i(Vmain) v(xdut.VVDD)
+.save i(Vmain) v(xdut.VVDD) v(DONE)
++ v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(T7) v(T8) v(T9) v(T10) v(T11) v(T12) v(T13) v(T14) v(T15)
++ v(T16) v(T17) v(T18) v(T19) v(T20) v(T21) v(T22) v(T23) v(T24) v(T25) v(T26) v(T27) v(T28) v(T29) v(T30) v(T31)
++ v(T32) v(T33) v(T34) v(T35) v(T36) v(T37) v(T38) v(T39) v(T40) v(T41) v(T42) v(T43) v(T44) v(T45) v(T46) v(T47)
++ v(T48) v(T49) v(T50) v(T51) v(T52) v(T53) v(T54) v(T55) v(T56) v(T57) v(T58) v(T59) v(T60) v(T61) v(T62) v(T63)
 .tran 20p {tend}
 
 .end
