@@ -313,40 +313,40 @@ C {lab_pin.sym} 1320 800 2 0 {name=l_M20_B sig_type=std_logic lab=VSS}
 T {ready latch NAND, small: not timed} 1360 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1000 0 0 {name=M21
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 120 970 2 0 {name=l_M21_S sig_type=std_logic lab=VVDD}
 C {lab_pin.sym} 80 1000 0 0 {name=l_M21_G sig_type=std_logic lab=IN}
-C {lab_pin.sym} 120 1030 2 0 {name=l_M21_D sig_type=std_logic lab=SB}
+C {lab_pin.sym} 120 1030 2 0 {name=l_M21_D sig_type=std_logic lab=SP}
 C {lab_pin.sym} 120 1000 2 0 {name=l_M21_B sig_type=std_logic lab=VVDD}
-T {set NAND pull-up, small: not timed} 160 990 0 0 0.2 0.2 {}
+T {set AOI pull-up: reset edge, not timed} 160 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1000 0 0 {name=M22
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 520 970 2 0 {name=l_M22_S sig_type=std_logic lab=VVDD}
 C {lab_pin.sym} 480 1000 0 0 {name=l_M22_G sig_type=std_logic lab=READY}
-C {lab_pin.sym} 520 1030 2 0 {name=l_M22_D sig_type=std_logic lab=SB}
+C {lab_pin.sym} 520 1030 2 0 {name=l_M22_D sig_type=std_logic lab=SP}
 C {lab_pin.sym} 520 1000 2 0 {name=l_M22_B sig_type=std_logic lab=VVDD}
-T {set NAND pull-up, small: not timed} 560 990 0 0 0.2 0.2 {}
+T {set AOI pull-up: reset edge, not timed} 560 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=M23
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -355,13 +355,13 @@ C {lab_pin.sym} 920 970 2 0 {name=l_M23_D sig_type=std_logic lab=SB}
 C {lab_pin.sym} 880 1000 0 0 {name=l_M23_G sig_type=std_logic lab=IN}
 C {lab_pin.sym} 920 1030 2 0 {name=l_M23_S sig_type=std_logic lab=SN4}
 C {lab_pin.sym} 920 1000 2 0 {name=l_M23_B sig_type=std_logic lab=VSS}
-T {set NAND, timing edge: IN device next to the output} 960 990 0 0 0.2 0.2 {}
+T {set AOI, timing edge: IN device next to SB} 960 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=M24
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -370,7 +370,7 @@ C {lab_pin.sym} 1320 970 2 0 {name=l_M24_D sig_type=std_logic lab=SN4}
 C {lab_pin.sym} 1280 1000 0 0 {name=l_M24_G sig_type=std_logic lab=READY}
 C {lab_pin.sym} 1320 1030 2 0 {name=l_M24_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 1000 2 0 {name=l_M24_B sig_type=std_logic lab=VSS}
-T {set NAND: held on while armed} 1360 990 0 0 0.2 0.2 {}
+T {set AOI: held on while armed, wide for matching} 1360 990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1200 0 0 {name=M25
 l=0.13u
 w=1u
@@ -381,56 +381,56 @@ model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 120 1170 2 0 {name=l_M25_S sig_type=std_logic lab=VVDD}
-C {lab_pin.sym} 80 1200 0 0 {name=l_M25_G sig_type=std_logic lab=SB}
-C {lab_pin.sym} 120 1230 2 0 {name=l_M25_D sig_type=std_logic lab=Q}
+C {lab_pin.sym} 120 1170 2 0 {name=l_M25_S sig_type=std_logic lab=SP}
+C {lab_pin.sym} 80 1200 0 0 {name=l_M25_G sig_type=std_logic lab=Q}
+C {lab_pin.sym} 120 1230 2 0 {name=l_M25_D sig_type=std_logic lab=SB}
 C {lab_pin.sym} 120 1200 2 0 {name=l_M25_B sig_type=std_logic lab=VVDD}
-T {output latch NAND, timing edge} 160 1190 0 0 0.2 0.2 {}
+T {hold pull-up: reset edge, not timed} 160 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=M26
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 520 1170 2 0 {name=l_M26_S sig_type=std_logic lab=VVDD}
-C {lab_pin.sym} 480 1200 0 0 {name=l_M26_G sig_type=std_logic lab=QB}
-C {lab_pin.sym} 520 1230 2 0 {name=l_M26_D sig_type=std_logic lab=Q}
+C {lab_pin.sym} 520 1170 2 0 {name=l_M26_S sig_type=std_logic lab=SP}
+C {lab_pin.sym} 480 1200 0 0 {name=l_M26_G sig_type=std_logic lab=RB}
+C {lab_pin.sym} 520 1230 2 0 {name=l_M26_D sig_type=std_logic lab=SB}
 C {lab_pin.sym} 520 1200 2 0 {name=l_M26_B sig_type=std_logic lab=VVDD}
-T {output latch NAND, small} 560 1190 0 0 0.2 0.2 {}
+T {hold pull-up: reset edge, not timed} 560 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=M27
 l=0.13u
-w=0.4u
+w=0.5u
 ng=1
 m=1
-as=0.136p ad=0.136p ps=1.48u pd=1.48u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 920 1170 2 0 {name=l_M27_D sig_type=std_logic lab=Q}
-C {lab_pin.sym} 880 1200 0 0 {name=l_M27_G sig_type=std_logic lab=SB}
+C {lab_pin.sym} 920 1170 2 0 {name=l_M27_D sig_type=std_logic lab=SB}
+C {lab_pin.sym} 880 1200 0 0 {name=l_M27_G sig_type=std_logic lab=Q}
 C {lab_pin.sym} 920 1230 2 0 {name=l_M27_S sig_type=std_logic lab=SN5}
 C {lab_pin.sym} 920 1200 2 0 {name=l_M27_B sig_type=std_logic lab=VSS}
-T {output latch NAND, small} 960 1190 0 0 0.2 0.2 {}
+T {hold branch: keeps SB low after IN falls} 960 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=M28
 l=0.13u
-w=0.4u
+w=0.5u
 ng=1
 m=1
-as=0.136p ad=0.136p ps=1.48u pd=1.48u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 1320 1170 2 0 {name=l_M28_D sig_type=std_logic lab=SN5}
-C {lab_pin.sym} 1280 1200 0 0 {name=l_M28_G sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1280 1200 0 0 {name=l_M28_G sig_type=std_logic lab=RB}
 C {lab_pin.sym} 1320 1230 2 0 {name=l_M28_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 1200 2 0 {name=l_M28_B sig_type=std_logic lab=VSS}
-T {output latch NAND, small} 1360 1190 0 0 0.2 0.2 {}
+T {hold branch, cleared by RB} 1360 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1400 0 0 {name=M29
 l=0.13u
 w=0.3u
@@ -442,10 +442,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 120 1370 2 0 {name=l_M29_S sig_type=std_logic lab=VVDD}
-C {lab_pin.sym} 80 1400 0 0 {name=l_M29_G sig_type=std_logic lab=RB}
-C {lab_pin.sym} 120 1430 2 0 {name=l_M29_D sig_type=std_logic lab=QB}
+C {lab_pin.sym} 80 1400 0 0 {name=l_M29_G sig_type=std_logic lab=SB}
+C {lab_pin.sym} 120 1430 2 0 {name=l_M29_D sig_type=std_logic lab=Q}
 C {lab_pin.sym} 120 1400 2 0 {name=l_M29_B sig_type=std_logic lab=VVDD}
-T {output latch NAND, cleared by RB} 160 1390 0 0 0.2 0.2 {}
+T {hold latch NAND, small: off the timed path} 160 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1400 0 0 {name=M30
 l=0.13u
 w=0.3u
@@ -457,10 +457,10 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 520 1370 2 0 {name=l_M30_S sig_type=std_logic lab=VVDD}
-C {lab_pin.sym} 480 1400 0 0 {name=l_M30_G sig_type=std_logic lab=Q}
-C {lab_pin.sym} 520 1430 2 0 {name=l_M30_D sig_type=std_logic lab=QB}
+C {lab_pin.sym} 480 1400 0 0 {name=l_M30_G sig_type=std_logic lab=QB}
+C {lab_pin.sym} 520 1430 2 0 {name=l_M30_D sig_type=std_logic lab=Q}
 C {lab_pin.sym} 520 1400 2 0 {name=l_M30_B sig_type=std_logic lab=VVDD}
-T {output latch NAND, small} 560 1390 0 0 0.2 0.2 {}
+T {hold latch NAND, small} 560 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=M31
 l=0.13u
 w=0.3u
@@ -471,11 +471,11 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 920 1370 2 0 {name=l_M31_D sig_type=std_logic lab=QB}
-C {lab_pin.sym} 880 1400 0 0 {name=l_M31_G sig_type=std_logic lab=RB}
+C {lab_pin.sym} 920 1370 2 0 {name=l_M31_D sig_type=std_logic lab=Q}
+C {lab_pin.sym} 880 1400 0 0 {name=l_M31_G sig_type=std_logic lab=SB}
 C {lab_pin.sym} 920 1430 2 0 {name=l_M31_S sig_type=std_logic lab=SN6}
 C {lab_pin.sym} 920 1400 2 0 {name=l_M31_B sig_type=std_logic lab=VSS}
-T {output latch NAND, small} 960 1390 0 0 0.2 0.2 {}
+T {hold latch NAND, small} 960 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1400 0 0 {name=M32
 l=0.13u
 w=0.3u
@@ -487,67 +487,97 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 1320 1370 2 0 {name=l_M32_D sig_type=std_logic lab=SN6}
-C {lab_pin.sym} 1280 1400 0 0 {name=l_M32_G sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1280 1400 0 0 {name=l_M32_G sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1320 1430 2 0 {name=l_M32_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 1400 2 0 {name=l_M32_B sig_type=std_logic lab=VSS}
-T {output latch NAND, small} 1360 1390 0 0 0.2 0.2 {}
+T {hold latch NAND, small} 1360 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1600 0 0 {name=M33
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
-as=0.17p ad=0.17p ps=1.68u pd=1.68u
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 120 1570 2 0 {name=l_M33_S sig_type=std_logic lab=VVDD}
-C {lab_pin.sym} 80 1600 0 0 {name=l_M33_G sig_type=std_logic lab=Q}
-C {lab_pin.sym} 120 1630 2 0 {name=l_M33_D sig_type=std_logic lab=QN}
+C {lab_pin.sym} 80 1600 0 0 {name=l_M33_G sig_type=std_logic lab=RB}
+C {lab_pin.sym} 120 1630 2 0 {name=l_M33_D sig_type=std_logic lab=QB}
 C {lab_pin.sym} 120 1600 2 0 {name=l_M33_B sig_type=std_logic lab=VVDD}
-T {driver input pull-up: reset edge} 160 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1600 0 0 {name=M34
+T {hold latch NAND, cleared by RB} 160 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1600 0 0 {name=M34
 l=0.13u
-w=1u
+w=0.3u
 ng=1
 m=1
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {lab_pin.sym} 520 1570 2 0 {name=l_M34_D sig_type=std_logic lab=QN}
-C {lab_pin.sym} 480 1600 0 0 {name=l_M34_G sig_type=std_logic lab=Q}
-C {lab_pin.sym} 520 1630 2 0 {name=l_M34_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 1600 2 0 {name=l_M34_B sig_type=std_logic lab=VSS}
-T {driver input, timing edge falls} 560 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1600 0 0 {name=M35
-l=0.13u
-w=2u
-ng=1
-m=1
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 920 1570 2 0 {name=l_M35_S sig_type=std_logic lab=VVDD}
-C {lab_pin.sym} 880 1600 0 0 {name=l_M35_G sig_type=std_logic lab=QN}
-C {lab_pin.sym} 920 1630 2 0 {name=l_M35_D sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 920 1600 2 0 {name=l_M35_B sig_type=std_logic lab=VVDD}
-T {output: about a kit buf_2 for a sharp edge} 960 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1600 0 0 {name=M36
+C {lab_pin.sym} 520 1570 2 0 {name=l_M34_S sig_type=std_logic lab=VVDD}
+C {lab_pin.sym} 480 1600 0 0 {name=l_M34_G sig_type=std_logic lab=Q}
+C {lab_pin.sym} 520 1630 2 0 {name=l_M34_D sig_type=std_logic lab=QB}
+C {lab_pin.sym} 520 1600 2 0 {name=l_M34_B sig_type=std_logic lab=VVDD}
+T {hold latch NAND, small} 560 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=M35
 l=0.13u
-w=1u
+w=0.3u
 ng=1
 m=1
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 1320 1570 2 0 {name=l_M36_D sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1280 1600 0 0 {name=l_M36_G sig_type=std_logic lab=QN}
+C {lab_pin.sym} 920 1570 2 0 {name=l_M35_D sig_type=std_logic lab=QB}
+C {lab_pin.sym} 880 1600 0 0 {name=l_M35_G sig_type=std_logic lab=RB}
+C {lab_pin.sym} 920 1630 2 0 {name=l_M35_S sig_type=std_logic lab=SN7}
+C {lab_pin.sym} 920 1600 2 0 {name=l_M35_B sig_type=std_logic lab=VSS}
+T {hold latch NAND, small} 960 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1600 0 0 {name=M36
+l=0.13u
+w=0.3u
+ng=1
+m=1
+as=0.102p ad=0.102p ps=1.28u pd=1.28u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1320 1570 2 0 {name=l_M36_D sig_type=std_logic lab=SN7}
+C {lab_pin.sym} 1280 1600 0 0 {name=l_M36_G sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1320 1630 2 0 {name=l_M36_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 1600 2 0 {name=l_M36_B sig_type=std_logic lab=VSS}
-T {output pull-down: reset edge, not timed} 1360 1590 0 0 0.2 0.2 {}
+T {hold latch NAND, small} 1360 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1800 0 0 {name=M37
+l=0.13u
+w=4u
+ng=1
+m=1
+as=1.36p ad=1.36p ps=8.68u pd=8.68u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 120 1770 2 0 {name=l_M37_S sig_type=std_logic lab=VVDD}
+C {lab_pin.sym} 80 1800 0 0 {name=l_M37_G sig_type=std_logic lab=SB}
+C {lab_pin.sym} 120 1830 2 0 {name=l_M37_D sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 120 1800 2 0 {name=l_M37_B sig_type=std_logic lab=VVDD}
+T {output, timing edge rises: wide for matching and a sharp SA} 160 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=M38
+l=0.13u
+w=1.5u
+ng=1
+m=1
+as=0.51p ad=0.51p ps=3.68u pd=3.68u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 520 1770 2 0 {name=l_M38_D sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 480 1800 0 0 {name=l_M38_G sig_type=std_logic lab=SB}
+C {lab_pin.sym} 520 1830 2 0 {name=l_M38_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 1800 2 0 {name=l_M38_B sig_type=std_logic lab=VSS}
+T {output pull-down: reset edge, not timed} 560 1790 0 0 0.2 0.2 {}
