@@ -322,6 +322,7 @@ def main() -> int:
               f"fit {fitted:>6s}  {flags}{note}")
     print(f"fitted LSB {figures.lsb_ps:.3f} ps, offset {figures.offset_code:.3f} codes")
     print(f"worst_error_lsb = {figures.worst_error_lsb:.4f}")
+    print(f"offset_code = {figures.offset_code:.4f}")
     return 0
 
 
