@@ -5,7 +5,7 @@
 PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD     := build
-LEAVES    := pv_inbuf pv_start_stage pv_stop_stage pv_header
+LEAVES    := pv_inbuf pv_start_stage pv_stop_stage pv_header pv_guard pv_seen
 
 .PHONY: all netlists test convert clean
 all: netlists

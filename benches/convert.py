@@ -30,8 +30,9 @@ from pirvel.measure import (Conversion, IN_RANGE, OVERFLOW, UNDERFLOW,  # noqa: 
 CLOCK_NS        = 10.0     # 100 MHz bench clock
 FIRST_EDGE_NS   = 5.0      # first rising clock edge at the pins
 RESET_NS        = 1.0      # rst_n released
-ENABLE_NS       = 4.0      # en rises, so edge 1 arms
-READY_EDGE      = 8        # ready first rises on this edge
+ENABLE_NS       = 4.0      # en rises, seen once the reset synchroniser lets go
+ARM_EDGE        = 3        # rst_n is synchronised over edges 1 and 2, so edge 3 arms
+READY_EDGE      = 8        # ready first rises on this edge, counted from arming
 EVENT_DELAY_NS  = 2.0      # START after the clock edge that saw ready
 SPACING_CLOCKS  = 9        # one capture and re-arm, with one clock of margin
 READ_DELAY_NS   = 45.0     # code read after the event, before the re-arm
@@ -70,7 +71,7 @@ class Event:
 def schedule(cases: list[tuple[float, str]]) -> list[Event]:
     """Event times for one run, each on the clock after ready is back."""
     events = []
-    edge = FIRST_EDGE_NS + (READY_EDGE - 1) * CLOCK_NS
+    edge = FIRST_EDGE_NS + (ARM_EDGE + READY_EDGE - 2) * CLOCK_NS
     for interval, kind in cases:
         start = edge + EVENT_DELAY_NS
         events.append(Event(interval, kind, start, start + READ_DELAY_NS))
@@ -161,8 +162,8 @@ def deck(title: str, events: list[Event], half: float) -> str:
         "Xbstop  STOP   stop_s  vdd vss sg13g2_buf_1",
         "",
         "* Macro and control",
-        f"Xafe vddm vss PD ARM_START ARM_STOP START STOP {thermo} DONE pv_afe",
-        f"Xctrl CLK RST_N EN {thermo} DONE PD ARM_START ARM_STOP {codes}",
+        f"Xafe vddm vss PD ARM_START ARM_STOP START STOP {thermo} DONE PG SEEN pv_afe",
+        f"Xctrl CLK RST_N EN {thermo} DONE PG SEEN PD ARM_START ARM_STOP {codes}",
         "+ OVERFLOW VALID READY vdd vss pv_ctrl",
         "",
         "* Step control",

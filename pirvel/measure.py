@@ -578,3 +578,146 @@ def read_line_crossings(path) -> tuple[np.ndarray, np.ndarray]:
     start = _checked_vector(table.values[:, 0], "start line crossing times", size=LINE_NODES)
     stop = _checked_vector(table.values[:, 1], "stop line crossing times", size=LINE_NODES)
     return start, stop
+
+
+# =============================================================================
+# Start-up captures
+# =============================================================================
+
+CODE_BITS          = 6
+FAILED_STARTUP_NS  = 999.0
+SETTLED_TOLERANCE  = 1
+
+
+@dataclass(frozen=True)
+class Capture:
+    strobe_s: float
+    code:     int
+    overflow: bool
+
+
+@dataclass(frozen=True)
+class StartupEvent:
+    start_s:  float
+    code:     int | None
+    overflow: bool
+
+
+def read_captures(time, valid, code_bits, overflow, threshold: float,
+                  read_after_s: float) -> list[Capture]:
+    """Captures from the VALID strobe, each code read read_after_s after its rise.
+
+    code_bits holds the waveforms of CODE0 to CODE5, least significant first.
+    A strobe too close to the end of the record to be read raises.
+    """
+    axis = _checked_vector(time, "time", minimum=2)
+    _check_increasing(axis, "time")
+    strobe = _checked_vector(valid, "VALID", size=axis.size)
+    if code_bits is None or len(code_bits) != CODE_BITS:
+        raise ValueError(f"{CODE_BITS} code bit waveforms are needed")
+    bits = [_checked_vector(bit, f"CODE{index}", size=axis.size)
+            for index, bit in enumerate(code_bits)]
+    flag = _checked_vector(overflow, "OVERFLOW", size=axis.size)
+    level = _checked_number(threshold, "threshold")
+    delay = _checked_number(read_after_s, "read delay")
+    if delay <= 0:
+        raise ValueError(f"read delay must be positive, got {delay} s")
+
+    # A record where VALID never rises holds no capture.
+    rises = crossing_times(axis, strobe, level, "rise") if np.any(strobe > level) else []
+    captures = []
+    for rise in rises:
+        when = rise + delay
+        if when > axis[-1]:
+            raise ValueError(f"strobe at {rise:.6g} s cannot be read by the end "
+                             f"of the record at {axis[-1]:.6g} s")
+        # The strobe must still be high when the code is read, or the read
+        # would take the code of a later capture.
+        if np.interp(when, axis, strobe) <= level:
+            raise ValueError(f"strobe at {rise:.6g} s is low again after {delay:.3g} s")
+        code = sum(1 << index for index, bit in enumerate(bits)
+                   if np.interp(when, axis, bit) > level)
+        captures.append(Capture(float(rise), code, bool(np.interp(when, axis, flag) > level)))
+    return captures
+
+
+def pair_captures(done_s, captures: Sequence[Capture], window_s: float) -> list[Capture | None]:
+    """The capture that belongs to each DONE, or None where no strobe follows.
+
+    A strobe belongs to the last DONE before it, and must come within window_s.
+    A strobe with no DONE before it, or two for one DONE, raises.
+    """
+    dones = np.asarray([] if done_s is None else done_s, dtype=float)
+    if dones.ndim != 1 or not np.all(np.isfinite(dones)):
+        raise ValueError("DONE times must be a finite list")
+    if dones.size > 1:
+        _check_increasing(dones, "DONE times")
+    window = _checked_number(window_s, "strobe window")
+
+    paired: list[Capture | None] = [None] * dones.size
+    for capture in captures:
+        before = np.flatnonzero(dones < capture.strobe_s)
+        if before.size == 0:
+            raise ValueError(f"strobe at {capture.strobe_s:.6g} s has no DONE before it")
+        index = int(before[-1])
+        if capture.strobe_s - dones[index] > window:
+            raise ValueError(f"strobe at {capture.strobe_s:.6g} s comes "
+                             f"{capture.strobe_s - dones[index]:.3g} s after its DONE")
+        if paired[index] is not None:
+            raise ValueError(f"two strobes follow the DONE at {dones[index]:.6g} s")
+        paired[index] = capture
+    return paired
+
+
+def first_valid_start(events: Sequence[StartupEvent], settled_code: int,
+                      tolerance: int = SETTLED_TOLERANCE) -> float | None:
+    """START of the first event whose code, and every later code, is settled.
+
+    Events without a code (no strobe) neither qualify nor break the run of
+    good codes. A code with its overflow flag set is out of range. None means
+    that no event qualifies.
+    """
+    if events is None or len(events) == 0:
+        raise ValueError("no start-up events given")
+    if isinstance(settled_code, (bool, np.bool_)) or \
+            not isinstance(settled_code, (int, np.integer)) or not 0 <= settled_code <= TOP_CODE:
+        raise ValueError(f"settled code must be an integer from 0 to {TOP_CODE}, "
+                         f"got {settled_code!r}")
+    starts = []
+    for position, event in enumerate(events):
+        if not isinstance(event, StartupEvent):
+            raise ValueError(f"event {position} is not a StartupEvent: {event!r}")
+        starts.append(_checked_number(event.start_s, f"event {position} START"))
+        code = event.code
+        if code is not None and (isinstance(code, (bool, np.bool_))
+                                 or not isinstance(code, (int, np.integer))
+                                 or not 0 <= code <= TOP_CODE):
+            raise ValueError(f"event {position} code {code!r} is not a code")
+    _check_increasing(np.asarray(starts), "event START times")
+
+    first = None
+    for event in events:
+        if event.code is None:
+            continue
+        good = abs(event.code - settled_code) <= tolerance and not event.overflow
+        if good and first is None:
+            first = event.start_s
+        elif not good:
+            first = None
+    return first
+
+
+def startup_figure(first_valid_s: Sequence[float | None], enable_s: float) -> float:
+    """Worst time in ns from enable over the phase runs, failed for any miss."""
+    if first_valid_s is None or len(first_valid_s) == 0:
+        raise ValueError("no phase runs given")
+    enable = _checked_number(enable_s, "enable time")
+    worst = -math.inf
+    for value in first_valid_s:
+        if value is None:
+            return FAILED_STARTUP_NS
+        start = _checked_number(value, "first valid START")
+        if start < enable:
+            raise ValueError(f"first valid START at {start:.6g} s precedes enable")
+        worst = max(worst, (start - enable) * 1e9)
+    return worst

@@ -10,6 +10,8 @@ module pirvel_ctrl (
     input  logic        en,
     input  logic [63:0] thermo,
     input  logic        done,
+    input  logic        pg,
+    input  logic        seen,
     output logic        pd,
     output logic        arm_start,
     output logic        arm_stop,
@@ -31,10 +33,17 @@ module pirvel_ctrl (
     localparam logic [2:0] WARM_LAST = 3'd7;
 
     state_t     state;
+    logic       reset_meta;
+    logic       reset_n;
     logic       done_meta;
     logic       done_sync;
+    logic       pg_meta;
+    logic       pg_sync;
+    logic       seen_meta;
+    logic       seen_sync;
     logic [2:0] warm;
     logic       active;
+    logic       in_flight;
 
     // -------------------------------------------------------------------------
     // Ones count
@@ -49,18 +58,42 @@ module pirvel_ctrl (
         return total;
     endfunction
 
-    assign active = (state == ARMED) || (state == DROP_STOP) || (state == WAIT_LOW);
+    assign active    = (state == ARMED) || (state == DROP_STOP) || (state == WAIT_LOW);
+    assign in_flight = done_meta || done_sync || seen_meta || seen_sync;
 
     // -------------------------------------------------------------------------
-    // DONE synchroniser
+    // Reset synchroniser
     // -------------------------------------------------------------------------
+    // Asserted at once, released on the second clock, so a release near an
+    // edge cannot leave the sequencer armed with pd still high.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Input synchronisers
+    // -------------------------------------------------------------------------
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             done_meta <= 1'b0;
             done_sync <= 1'b0;
+            pg_meta   <= 1'b0;
+            pg_sync   <= 1'b0;
+            seen_meta <= 1'b0;
+            seen_sync <= 1'b0;
         end else begin
             done_meta <= done;
             done_sync <= done_meta;
+            pg_meta   <= pg;
+            pg_sync   <= pg_meta;
+            seen_meta <= seen;
+            seen_sync <= seen_meta;
         end
     end
 
@@ -68,14 +101,14 @@ module pirvel_ctrl (
     // Sequencer
     // -------------------------------------------------------------------------
     // valid is a one-clock strobe that rises with a new code, and code and
-    // overflow hold until the next capture, so a timer can load its capture
-    // register on the strobe or read the code later.
+    // overflow hold until the next valid capture, so a timer can load its
+    // capture register on the strobe or read the code later.
     //
     // ready falls with each capture and rises the clock after both ARMs are
     // high again. A timer that waits for ready to fall and rise after each
     // STOP therefore never fires into a line that is still being reset.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state     <= OFF;
             pd        <= 1'b1;
             arm_start <= 1'b0;
@@ -103,6 +136,9 @@ module pirvel_ctrl (
                 ready     <= 1'b0;
             end else begin
                 case (state)
+                    // Both ARMs rise on the first clock after en. The macro
+                    // holds its buffers until power is good, and validity is
+                    // decided at the capture.
                     OFF:
                         if (en && !done_sync) begin
                             state     <= ARMED;
@@ -112,16 +148,24 @@ module pirvel_ctrl (
                             warm      <= 3'd1;
                         end
 
+                    // PG rises only once the buffers can take an edge, and it
+                    // crosses the same two flip-flops as DONE, so pg_sync is
+                    // high at every capture whose event came after it. SEEN
+                    // settled within a gate of DONE, two clocks before this
+                    // edge, so it is sampled here directly. A rejected capture
+                    // is re-armed like any other, without a strobe.
                     ARMED:
                         if (done_sync) begin
                             state     <= DROP_STOP;
                             arm_start <= 1'b0;
-                            code      <= ones(thermo[62:0]);
-                            overflow  <= thermo[63];
-                            valid     <= 1'b1;
                             ready     <= 1'b0;
-                        end else begin
-                            ready <= (warm == WARM_LAST);
+                            if (pg_sync && seen) begin
+                                code     <= ones(thermo[62:0]);
+                                overflow <= thermo[63];
+                                valid    <= 1'b1;
+                            end
+                        end else if (warm == WARM_LAST && !in_flight) begin
+                            ready <= 1'b1;
                         end
 
                     DROP_STOP: begin

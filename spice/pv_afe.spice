@@ -7,19 +7,25 @@
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 + T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
 + T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
-+ DONE
++ DONE PG SEEN
 
 * -----------------------------------------------------------------------------
-* Switched supply
+* Switched supply and release
 * -----------------------------------------------------------------------------
+* The line leaves reset with LRST. The buffers leave it about 2 ns later on
+* LRSTB, once VVDD has recovered from the release, and PG rises only after
+* they have settled, so no edge can enter before PG.
 Xheader  PD VDD VVDD LRST VSS pv_header
+Xguard   LRST LRSTB PG VDD VSS pv_guard
+* LRST runs the length of the line, about 200 um of wire until it is drawn.
+Cwlrst   LRST VSS 40f
 
 * -----------------------------------------------------------------------------
 * Matched input buffers
 * -----------------------------------------------------------------------------
 * Both buffers are the same cell with the same load, so their delays cancel.
-Xbufstart START ARM_START LRST SA VVDD VSS pv_inbuf
-Xbufstop  STOP  ARM_STOP  LRST SB VVDD VSS pv_inbuf
+Xbufstart START ARM_START LRSTB SA VVDD VSS pv_inbuf
+Xbufstop  STOP  ARM_STOP  LRSTB SB VVDD VSS pv_inbuf
 Cwsa SA VSS 2f
 Cwsb SB VSS 2f
 
@@ -31,6 +37,13 @@ Xline SA SB
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 + T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
 + T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
-+ DONE LRST VVDD VSS pv_line
++ DONEL LRST VVDD VSS pv_line
+
+* -----------------------------------------------------------------------------
+* DONE clamp and start-seen flag
+* -----------------------------------------------------------------------------
+* SEEN holds SA as it was when DONE rose, so a STOP that fired alone reads
+* low even if a later START fires the start buffer before the capture.
+Xseen SA DONEL LRST DONE SEEN VVDD VSS pv_seen
 
 .ends pv_afe

@@ -7,7 +7,7 @@
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 + T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
 + T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
-+ DONE PD ARM_START ARM_STOP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
++ DONE PG SEEN PD ARM_START ARM_STOP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 + OVERFLOW VALID READY VDD VSS
 
 * -----------------------------------------------------------------------------
@@ -16,6 +16,8 @@
 * Each line output sees one kit inverter, about the load of a flip-flop's D pin,
 * and the logic takes the inverted levels back through its wrapper.
 Xdone     done_n DONE VDD VSS sg13g2_inv_1
+Xpg       pg_n   PG   VDD VSS sg13g2_inv_1
+Xseen     seen_n SEEN VDD VSS sg13g2_inv_1
 Xthermo0   t_n0   T0   VDD VSS sg13g2_inv_1
 Xthermo1   t_n1   T1   VDD VSS sg13g2_inv_1
 Xthermo2   t_n2   T2   VDD VSS sg13g2_inv_1
@@ -81,7 +83,7 @@ Xthermo61  t_n61  T61  VDD VSS sg13g2_inv_1
 Xthermo62  t_n62  T62  VDD VSS sg13g2_inv_1
 Xthermo63  t_n63  T63  VDD VSS sg13g2_inv_1
 
-Abridgein [CLK RST_N EN done_n] [clk_d rst_d en_d done_d] ctrl_in
+Abridgein [CLK RST_N EN done_n pg_n seen_n] [clk_d rst_d en_d done_d pg_d seen_d] ctrl_in
 Athermoin
 + [t_n63 t_n62 t_n61 t_n60 t_n59 t_n58 t_n57 t_n56 t_n55 t_n54 t_n53 t_n52 t_n51 t_n50 t_n49 t_n48
 +  t_n47 t_n46 t_n45 t_n44 t_n43 t_n42 t_n41 t_n40 t_n39 t_n38 t_n37 t_n36 t_n35 t_n34 t_n33 t_n32
@@ -96,7 +98,7 @@ Athermoin
 * Logic
 * -----------------------------------------------------------------------------
 * Inputs are listed MSB first, port by port, as the wrapper declares them.
-Alogic [clk_d rst_d en_d done_d
+Alogic [clk_d rst_d en_d done_d pg_d seen_d
 +  tn_d63 tn_d62 tn_d61 tn_d60 tn_d59 tn_d58 tn_d57 tn_d56 tn_d55 tn_d54 tn_d53 tn_d52 tn_d51 tn_d50 tn_d49 tn_d48
 +  tn_d47 tn_d46 tn_d45 tn_d44 tn_d43 tn_d42 tn_d41 tn_d40 tn_d39 tn_d38 tn_d37 tn_d36 tn_d35 tn_d34 tn_d33 tn_d32
 +  tn_d31 tn_d30 tn_d29 tn_d28 tn_d27 tn_d26 tn_d25 tn_d24 tn_d23 tn_d22 tn_d21 tn_d20 tn_d19 tn_d18 tn_d17 tn_d16

@@ -12,10 +12,10 @@ C {opin.sym} -150 120 0 0 {name=p4 lab=LRST}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=M1
 l=0.18u
-w=170u
-ng=34
+w=255u
+ng=51
 m=1
-as=33.8p ad=32.3p ps=193.52u pd=182.92u
+as=50.7p ad=48.45p ps=290.28u pd=274.38u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -24,13 +24,13 @@ C {lab_pin.sym} 120 -30 2 0 {name=l_M1_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 0 0 0 {name=l_M1_G sig_type=std_logic lab=G}
 C {lab_pin.sym} 120 30 2 0 {name=l_M1_D sig_type=std_logic lab=HM}
 C {lab_pin.sym} 120 0 2 0 {name=l_M1_B sig_type=std_logic lab=VDD}
-T {170u: stack 47 ohm at slow_hot; L 0.18u halves the off-current} 160 -10 0 0 0.2 0.2 {}
+T {255u: stack 31 ohm at slow_hot, so VVDD settles to 1 % in time; L 0.18u halves the off-current} 160 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M2
 l=0.18u
-w=170u
-ng=34
+w=255u
+ng=51
 m=1
-as=33.8p ad=32.3p ps=193.52u pd=182.92u
+as=50.7p ad=48.45p ps=290.28u pd=274.38u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -39,7 +39,7 @@ C {lab_pin.sym} 520 -30 2 0 {name=l_M2_S sig_type=std_logic lab=HM}
 C {lab_pin.sym} 480 0 0 0 {name=l_M2_G sig_type=std_logic lab=G}
 C {lab_pin.sym} 520 30 2 0 {name=l_M2_D sig_type=std_logic lab=VVDD}
 C {lab_pin.sym} 520 0 2 0 {name=l_M2_B sig_type=std_logic lab=VDD}
-T {stacked: 67 nA off at fast_hot} 560 -10 0 0 0.2 0.2 {}
+T {stacked against leakage in power-down} 560 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M3
 l=2u
 w=10u
@@ -117,7 +117,7 @@ C {lab_pin.sym} 920 200 2 0 {name=l_M6_B sig_type=std_logic lab=VDD}
 T {turns the header off in a few ns} 960 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 200 0 0 {name=R1
 w=0.5u
-l=8u
+l=8.5u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -126,7 +126,7 @@ m=1
 }
 C {lab_pin.sym} 1300 170 2 0 {name=l_R1_P sig_type=std_logic lab=G}
 C {lab_pin.sym} 1300 230 2 0 {name=l_R1_M sig_type=std_logic lab=GR}
-T {4.3k: inrush 8.6 mA at fast_cold} 1360 190 0 0 0.2 0.2 {}
+T {4.6k: inrush 10.1 mA at fast_cold} 1360 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=M7
 l=0.13u
 w=2u
@@ -229,10 +229,10 @@ C {lab_pin.sym} 920 600 2 0 {name=l_M34_B sig_type=std_logic lab=VSS}
 T {reference sink switch: a long off NMOS leaks more} 960 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=M12
 l=4u
-w=0.3u
+w=0.4u
 ng=1
 m=1
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+as=0.136p ad=0.136p ps=1.48u pd=1.48u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -241,13 +241,13 @@ C {lab_pin.sym} 1320 570 2 0 {name=l_M12_D sig_type=std_logic lab=CB}
 C {lab_pin.sym} 1280 600 0 0 {name=l_M12_G sig_type=std_logic lab=ENC}
 C {lab_pin.sym} 1320 630 2 0 {name=l_M12_S sig_type=std_logic lab=CS}
 C {lab_pin.sym} 1320 600 2 0 {name=l_M12_B sig_type=std_logic lab=VSS}
-T {sense sink, two in series: half current sets the trip} 1360 590 0 0 0.2 0.2 {}
+T {sense sink, two in series: two thirds of the reference current puts the trip near 99 %} 1360 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 800 0 0 {name=M13
 l=4u
-w=0.3u
+w=0.4u
 ng=1
 m=1
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+as=0.136p ad=0.136p ps=1.48u pd=1.48u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

@@ -1,0 +1,428 @@
+#!/usr/bin/env python3
+# =============================================================================
+# startup.py  Enable to first settled code, control in d_cosim
+# =============================================================================
+
+"""Start-up bench: pv_afe with pirvel_ctrl in d_cosim, timed from enable."""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(BENCHES))
+
+import convert  # noqa: E402
+from pirvel.measure import (CODE_BITS, FAILED_STARTUP_NS, StartupEvent,  # noqa: E402
+                            crossing_times, first_valid_start, pair_captures,
+                            read_captures, read_wrdata, startup_figure)
+
+# =============================================================================
+# Bench settings
+# =============================================================================
+
+CLOCK_NS       = convert.CLOCK_NS
+FIRST_EDGE_NS  = convert.FIRST_EDGE_NS
+RESET_NS       = convert.RESET_NS
+ARM_EDGE       = convert.ARM_EDGE
+EDGE_PS        = convert.EDGE_PS
+STEP_PS        = convert.STEP_PS
+IDLE_STEP_NS   = convert.IDLE_STEP_NS
+STAGES         = convert.STAGES
+
+# en rises just after the edge before the arming edge, as from a timer's own
+# flip-flop, so the control sees it 9.8 ns late.
+ENABLE_NS      = FIRST_EDGE_NS + (ARM_EDGE - 2) * CLOCK_NS + 0.2
+ARM_NS         = FIRST_EDGE_NS + (ARM_EDGE - 1) * CLOCK_NS
+
+INTERVAL_PS    = 480.0     # high code, where a supply error is largest
+PHASES_NS      = (0.2, 2.0)        # first START after PG
+STRADDLE_NS    = (-2.5, 1.5)       # START and STOP against PG
+SECOND_START_NS = 8.0      # after the straddling STOP, before its capture
+EVENT_WIDTH_NS = 2.0
+DONE_MAX_NS    = 8.0       # START to DONE, full range at slow_hot with margin
+REARM_CLOCKS   = 4         # capture to re-arm of a stop-only capture
+READ_AFTER_NS  = 1.0       # code read after its strobe rises
+PILOT_LOAD_PF  = 3.5       # line and flag cells on VVDD, from the typical run
+
+CPU_LIMIT_S    = 15 * 60
+PARALLEL_RUNS  = min(3, len(os.sched_getaffinity(0)))
+
+SAVED = ["EN", "START", "STOP", "ARM_START", "PG", "DONE", "SEEN", "VALID", "OVERFLOW"] \
+    + [f"CODE{bit}" for bit in range(CODE_BITS)] + ["xafe.LRSTB"]
+
+
+# =============================================================================
+# Timing helpers
+# =============================================================================
+
+def edge_after(when_ns: float) -> float:
+    """First rising clock edge at or after a time."""
+    count = math.ceil((when_ns - FIRST_EDGE_NS) / CLOCK_NS - 1e-9)
+    return FIRST_EDGE_NS + max(count, 0) * CLOCK_NS
+
+
+def capture_edge(stop_ns: float) -> float:
+    """Latest edge at which the capture of an event can strobe."""
+    return edge_after(stop_ns + DONE_MAX_NS) + 2 * CLOCK_NS
+
+
+def pulses(edges: list[tuple[float, float]]) -> str:
+    ramp = EDGE_PS / 1000
+    points = [(0.0, 0)]
+    for rise, fall in edges:
+        points += [(rise, 0), (rise + ramp, "{vdd}"), (fall, "{vdd}"), (fall + ramp, 0)]
+    return convert.pwl(points)
+
+
+# =============================================================================
+# Decks
+# =============================================================================
+
+@dataclass(frozen=True)
+class Case:
+    name:     str
+    starts:   list[tuple[float, float]]    # START rise and fall, ns
+    stops:    list[tuple[float, float]]    # STOP rise and fall, ns
+    stop_ns:  float
+    timed:    list[float]                  # STARTs of the events that convert
+
+
+def pilot_deck(title: str, half: float) -> str:
+    """Header, release delay and buffers alone, to place the events against PG."""
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    pd_fall = ARM_NS + 0.13
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        convert.kit_cells(netlist).rstrip(),
+        ".option method=gear reltol=1e-4",
+        "Vdd     vdd    0      {vdd}",
+        "Rsupply vdd    vsup   1",
+        "Lsupply vsup   vddm   1n",
+        f"Vpd     pd_s   0      pwl(0 {{vdd}} {pd_fall:.6g}n {{vdd}} {pd_fall + EDGE_PS / 1000:.6g}n 0)",
+        f"Varm    arm_s  0      pwl({convert.step_pwl(pd_fall)})",
+        "Xbpd    PD     pd_s   vdd 0 sg13g2_buf_1",
+        "Xbarm   ARM    arm_s  vdd 0 sg13g2_buf_1",
+        "Xheader PD vddm VVDD LRST 0 pv_header",
+        "Xguard  LRST LRSTB PG vddm 0 pv_guard",
+        "Cwlrst  LRST 0 40f",
+        "Xbstart 0 ARM LRSTB SA VVDD 0 pv_inbuf",
+        "Xbstop  0 ARM LRSTB SB VVDD 0 pv_inbuf",
+        "Xload   pg_n PG vdd 0 sg13g2_inv_1",
+        f"Cline   VVDD 0 {PILOT_LOAD_PF:g}p",
+        ".ic v(VVDD)=0",
+        ".control",
+        f"tran 20p {ARM_NS + 90:.6g}n 0 0.5n",
+        f"meas tran pg_rise when v(PG)={half:.6g} rise=1",
+        f"meas tran release when v(LRSTB)={half:.6g} fall=1",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_deck_text(case: Case, title: str) -> str:
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    thermo = " ".join(f"T{index}" for index in range(STAGES))
+    codes = " ".join(f"CODE{bit}" for bit in range(CODE_BITS))
+    # Only events that convert need the fine step, the rest cost time points.
+    events = [convert.Event(0.0, convert.IN_RANGE, rise, rise) for rise in case.timed]
+    saved = " ".join(f"v({name})" for name in SAVED)
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        convert.kit_cells(netlist).rstrip(),
+        f".include {ROOT / 'spice' / 'pv_line.spice'}",
+        f".include {ROOT / 'spice' / 'pv_afe.spice'}",
+        convert.control_netlist(),
+        ".option method=gear reltol=1e-4 klu",
+        "",
+        "* Supplies",
+        "Vdd     vdd    0      {vdd}",
+        "Vss     vss    0      0",
+        "Rsupply vdd    vsup   1",
+        "Lsupply vsup   vddm   1n",
+        "",
+        "* The switched supply starts discharged, the slowest start it can see.",
+        ".ic v(xafe.vvdd)=0",
+        "",
+        "* Drivers",
+        f"Vclk    clk_s  0      pulse(0 {{vdd}} {FIRST_EDGE_NS - 0.05}n {EDGE_PS}p {EDGE_PS}p "
+        f"{CLOCK_NS / 2 - EDGE_PS / 1000}n {CLOCK_NS}n)",
+        f"Vrst    rst_s  0      pwl({convert.step_pwl(RESET_NS)})",
+        f"Ven     en_s   0      pwl({convert.step_pwl(ENABLE_NS)})",
+        f"Vstart  start_s 0     pwl({pulses(case.starts)})",
+        f"Vstop   stop_s  0     pwl({pulses(case.stops)})",
+        "Xbclk   CLK    clk_s   vdd vss sg13g2_buf_1",
+        "Xbrst   RST_N  rst_s   vdd vss sg13g2_buf_1",
+        "Xben    EN     en_s    vdd vss sg13g2_buf_1",
+        "Xbstart START  start_s vdd vss sg13g2_buf_1",
+        "Xbstop  STOP   stop_s  vdd vss sg13g2_buf_1",
+        "",
+        "* Macro and control",
+        f"Xafe vddm vss PD ARM_START ARM_STOP START STOP {thermo} DONE PG SEEN pv_afe",
+        f"Xctrl CLK RST_N EN {thermo} DONE PG SEEN PD ARM_START ARM_STOP {codes}",
+        "+ OVERFLOW VALID READY vdd vss pv_ctrl",
+        "",
+        "* Step control",
+        f"Vcomb   comb   0      pwl({convert.step_comb(events)})",
+        "Rcomb   comb   0      1meg",
+        "",
+        "* XSPICE devices make ngspice drop trtol from 7 to 1 for the whole circuit.",
+        "* At 7 the cold start stops with a time step too small, so 3 is used.",
+        ".control",
+        "set xtrtol=3",
+        f"save {saved}",
+        f"tran {STEP_PS:g}p {case.stop_ns:.6g}n 0 {IDLE_STEP_NS:g}n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {case.name}.txt {saved}",
+        "echo startup run complete",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def phase_case(index: int, phase_ns: float, pg_ns: float) -> Case:
+    start = pg_ns + phase_ns
+    stop = start + INTERVAL_PS / 1000
+    return Case(f"phase_{index}", [(start, start + EVENT_WIDTH_NS)],
+                [(stop, stop + EVENT_WIDTH_NS)], capture_edge(stop) + 3.0, [start])
+
+
+def straddle_case(pg_ns: float) -> Case:
+    """A straddling event, a START held over its re-arm, then a settled event."""
+    first_start = pg_ns + STRADDLE_NS[0]
+    first_stop = pg_ns + STRADDLE_NS[1]
+    second_start = first_stop + SECOND_START_NS
+    first_capture = capture_edge(first_stop)
+
+    # START rises while ARM_START is low after the first capture and stays high
+    # over the re-arm. The capture comes one clock early at the latest.
+    held_start = first_capture + 2.0
+    rearm = first_capture + REARM_CLOCKS * CLOCK_NS
+    held_stop = rearm + 3.0
+    held_capture = capture_edge(held_stop)
+
+    # Settled event, once the second rejection has been re-armed
+    last_start = held_capture + REARM_CLOCKS * CLOCK_NS + 3.0
+    last_stop = last_start + INTERVAL_PS / 1000
+
+    starts = [(first_start, first_start + EVENT_WIDTH_NS),
+              (second_start, second_start + EVENT_WIDTH_NS),
+              (held_start, held_stop + EVENT_WIDTH_NS),
+              (last_start, last_start + EVENT_WIDTH_NS)]
+    stops = [(first_stop, first_stop + EVENT_WIDTH_NS),
+             (second_start + INTERVAL_PS / 1000, second_start + INTERVAL_PS / 1000 + EVENT_WIDTH_NS),
+             (held_stop, held_stop + EVENT_WIDTH_NS),
+             (last_stop, last_stop + EVENT_WIDTH_NS)]
+    return Case("straddle", starts, stops, capture_edge(last_stop) + 3.0, [last_start])
+
+
+# =============================================================================
+# Reading a run
+# =============================================================================
+
+@dataclass
+class Reading:
+    enable_s:  float
+    pg_s:      float
+    release_s: float
+    rearm_s:   list[float]
+    events:    list[tuple[float, float, object]]   # START, STOP, capture or None
+
+
+def read_run(path: Path, case: Case, half: float) -> Reading:
+    table = read_wrdata(path, header=True, single_scale=True)
+    names = [name.lower() for name in table.names]
+    wanted = [f"v({name})".lower() for name in SAVED]
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise ValueError(f"{path.name} lacks {', '.join(missing)}")
+
+    def wave(name: str):
+        return table.values[:, names.index(f"v({name})".lower())]
+
+    axis = table.time
+    enable = crossing_times(axis, wave("EN"), half, "rise", count=1)[0]
+    pg = crossing_times(axis, wave("PG"), half, "rise", count=1)[0]
+    release = crossing_times(axis, wave("xafe.LRSTB"), half, "fall", count=1)[0]
+    starts = crossing_times(axis, wave("START"), half, "rise")
+    stops = crossing_times(axis, wave("STOP"), half, "rise")
+    rearms = crossing_times(axis, wave("ARM_START"), half, "rise")
+    if starts.size != len(case.starts) or stops.size != len(case.stops):
+        raise ValueError(f"{path.name}: {starts.size} START and {stops.size} STOP edges, "
+                         f"expected {len(case.starts)} and {len(case.stops)}")
+
+    done = wave("DONE")
+    dones = crossing_times(axis, done, half, "rise") if (done > half).any() else []
+    captures = read_captures(axis, wave("VALID"),
+                             [wave(f"CODE{bit}") for bit in range(CODE_BITS)],
+                             wave("OVERFLOW"), half, READ_AFTER_NS * 1e-9)
+    paired = pair_captures(dones, captures, 4 * CLOCK_NS * 1e-9)
+
+    # Each DONE belongs to the last STOP before it
+    events = []
+    for index, (start, stop) in enumerate(zip(starts, stops)):
+        following = stops[index + 1] if index + 1 < stops.size else math.inf
+        mine = [position for position, done in enumerate(dones) if stop < done < following]
+        if len(mine) > 1:
+            raise ValueError(f"{path.name}: STOP at {stop:.4g} s gave {len(mine)} DONE edges")
+        events.append((start, stop, paired[mine[0]] if mine else "no DONE"))
+    return Reading(enable, pg, release, list(rearms), events)
+
+
+# =============================================================================
+# Runs
+# =============================================================================
+
+def run_all(jobs, folder: Path) -> list[convert.RunResult]:
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        return list(pool.map(lambda job: convert.run_deck(job[0], job[1], [], folder), jobs))
+
+
+def run_failed(result: convert.RunResult, marker: str) -> bool:
+    return (result.status != 0 or marker not in result.log
+            or re.search(r"simulation\(s\) aborted|timestep too small|can not be reused|"
+                         r"unable to find definition|could not find", result.log, re.I) is not None)
+
+
+def main() -> int:
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(variable):
+            print(f"error: {variable} is not set", file=sys.stderr)
+            return 2
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    half = 0.5 * float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    began = time.monotonic()
+
+    # Pilot: PG time, to place the events
+    pilot = convert.run_deck("pilot", pilot_deck(f"Pirvel start-up pilot at {corner}", half), [], folder)
+    print(f"pilot: cpu {pilot.cpu_s:.1f} s, exit {pilot.status}")
+    values = {}
+    for name in ("pg_rise", "release"):
+        match = re.search(rf"^{name}\s*=\s*([-+\d.eE]+)", pilot.log, re.M)
+        if match:
+            values[name] = float(match.group(1))
+    if pilot.status != 0 or len(values) != 2:
+        print(f"pilot: no PG edge, see {folder / 'pilot.log'}")
+        print(f"first_valid_ns = {FAILED_STARTUP_NS:g}")
+        return 1
+    pg_ns = values["pg_rise"] * 1e9
+    print(f"pilot: buffers released at {values['release'] * 1e9:.3f} ns, PG at {pg_ns:.3f} ns")
+
+    cases = [straddle_case(pg_ns)] + [phase_case(index, phase, pg_ns)
+                                      for index, phase in enumerate(PHASES_NS, start=1)]
+    jobs = [(case.name, run_deck_text(case, f"Pirvel start-up {case.name} at {corner}"))
+            for case in cases]
+    results = run_all(jobs, folder)
+
+    # Run status and CPU time
+    failed = False
+    for result in results:
+        print(f"{result.name}: cpu {result.cpu_s:.1f} s, exit {result.status}")
+        if run_failed(result, "startup run complete"):
+            print(f"{result.name}: ngspice failed, see {folder / (result.name + '.log')}")
+            failed = True
+        if result.cpu_s > CPU_LIMIT_S:
+            print(f"{result.name}: cpu time above {CPU_LIMIT_S} s")
+    total = pilot.cpu_s + sum(result.cpu_s for result in results)
+    print(f"wall time {time.monotonic() - began:.1f} s, cpu total {total:.1f} s")
+    if failed:
+        print(f"first_valid_ns = {FAILED_STARTUP_NS:g}")
+        return 1
+
+    figure, problems = judge(cases, folder, half)
+    for problem in problems:
+        print(f"startup: {problem}")
+    print(f"first_valid_ns = {figure:.3f}" if not problems else
+          f"first_valid_ns = {FAILED_STARTUP_NS:g}")
+    return 0
+
+
+def judge(cases: list[Case], folder: Path, half: float) -> tuple[float, list[str]]:
+    problems = []
+    readings = {}
+    for case in cases:
+        try:
+            readings[case.name] = read_run(folder / f"{case.name}.txt", case, half)
+        except ValueError as error:
+            problems.append(f"{case.name}: {error}")
+    if problems:
+        return FAILED_STARTUP_NS, problems
+
+    # Straddling and held events give no strobe, the settled event does
+    straddle = readings["straddle"]
+    (first_start, first_stop, first), _, (held_start, held_stop, held), \
+        (last_start, _, last) = straddle.events
+    print(f"straddle: START {first_start * 1e9:.3f} ns, buffers released "
+          f"{straddle.release_s * 1e9:.3f} ns, PG {straddle.pg_s * 1e9:.3f} ns, "
+          f"STOP {first_stop * 1e9:.3f} ns: {describe(first)}")
+    if not first_start < straddle.release_s < straddle.pg_s < first_stop:
+        problems.append("the straddling event does not straddle the release")
+    if first is not None:
+        problems.append(f"the straddling event gave {describe(first)}")
+
+    rearm = [when for when in straddle.rearm_s if held_start < when < held_stop]
+    print(f"held START: rose {held_start * 1e9:.3f} ns, re-armed "
+          f"{rearm[0] * 1e9 if rearm else math.nan:.3f} ns, STOP {held_stop * 1e9:.3f} ns: "
+          f"{describe(held)}")
+    if len(rearm) != 1:
+        problems.append("the held START did not rise before its ARM_START")
+    if held is not None:
+        problems.append(f"the event whose START rose before its ARM gave {describe(held)}")
+
+    print(f"settled: START {last_start * 1e9:.3f} ns: {describe(last)}")
+    if not hasattr(last, "code"):
+        problems.append("the settled event gave no capture")
+        return FAILED_STARTUP_NS, problems
+    settled = last.code
+
+    # Phase runs
+    first_valid = []
+    for case in cases[1:]:
+        reading = readings[case.name]
+        start, _, capture = reading.events[0]
+        phase = (start - reading.pg_s) * 1e9
+        code = capture.code if hasattr(capture, "code") else None
+        overflow = capture.overflow if hasattr(capture, "code") else False
+        found = first_valid_start([StartupEvent(start, code, overflow)], settled)
+        value = "none" if found is None else f"{(found - reading.enable_s) * 1e9:.3f} ns"
+        print(f"{case.name}: PG {(reading.pg_s - reading.enable_s) * 1e9:.3f} ns after en, "
+              f"START {phase:+.3f} ns from PG, {describe(capture)} against settled "
+              f"{settled}: first valid {value}")
+        if start < reading.pg_s:
+            problems.append(f"{case.name}: START precedes PG, so the phase is not after the guard")
+        first_valid.append(found)
+    if problems:
+        return FAILED_STARTUP_NS, problems
+    return startup_figure(first_valid, readings[cases[1].name].enable_s), problems
+
+
+def describe(capture) -> str:
+    if capture is None:
+        return "no strobe"
+    if isinstance(capture, str):
+        return capture
+    return f"code {capture.code}{' overflow' if capture.overflow else ''}"
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,207 @@
+# =============================================================================
+# test_startup.py  Start-up capture reading and first-valid rule
+# =============================================================================
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+if str(ROOT / "benches") not in sys.path:
+    sys.path.insert(0, str(ROOT / "benches"))
+
+from pirvel.measure import (FAILED_STARTUP_NS, Capture, StartupEvent,  # noqa: E402
+                            first_valid_start, pair_captures, read_captures,
+                            startup_figure)
+
+SPEC = importlib.util.spec_from_file_location("startup_bench", ROOT / "benches" / "startup.py")
+startup = importlib.util.module_from_spec(SPEC)
+sys.modules[SPEC.name] = startup
+SPEC.loader.exec_module(startup)
+
+CASES = ROOT / "tests" / "cases"
+VDD   = 1.2
+HALF  = VDD / 2
+NS    = 1e-9
+
+
+# =============================================================================
+# Synthetic control outputs
+# =============================================================================
+
+def outputs(strobes, end_ns=200.0, step_ns=0.05):
+    """VALID, code bits and OVERFLOW for strobes given as (rise ns, code, overflow).
+
+    Each strobe is one 10 ns clock high, and its code holds until the next one.
+    """
+    time = np.arange(0.0, end_ns, step_ns) * NS
+    valid = np.zeros_like(time)
+    bits = [np.zeros_like(time) for _ in range(6)]
+    flag = np.zeros_like(time)
+    for rise, code, overflow in strobes:
+        high = (time >= rise * NS) & (time < (rise + 10.0) * NS)
+        valid[high] = VDD
+        after = time >= rise * NS
+        for index in range(6):
+            bits[index][after] = VDD if code >> index & 1 else 0.0
+        flag[after] = VDD if overflow else 0.0
+    return time, valid, bits, flag
+
+
+def test_captures_read_known_codes():
+    time, valid, bits, flag = outputs([(50.0, 40, False), (120.0, 5, False), (170.0, 63, True)])
+    found = read_captures(time, valid, bits, flag, HALF, 1 * NS)
+    assert [item.code for item in found] == [40, 5, 63]
+    assert [item.overflow for item in found] == [False, False, True]
+    assert [item.strobe_s / NS for item in found] == pytest.approx([50.0, 120.0, 170.0], abs=0.06)
+
+
+def test_captures_swapped_bit_order_reads_another_code():
+    time, valid, bits, flag = outputs([(50.0, 40, False)])
+    found = read_captures(time, valid, bits[::-1], flag, HALF, 1 * NS)
+    assert found[0].code == 5
+
+
+def test_captures_reject_garbled_input():
+    time, valid, bits, flag = outputs([(50.0, 40, False), (195.0, 7, False)])
+    with pytest.raises(ValueError, match="end of the record"):
+        read_captures(time, valid, bits, flag, HALF, 6 * NS)
+    with pytest.raises(ValueError, match="low again"):
+        read_captures(time, valid, bits, flag, HALF, 12 * NS)
+    with pytest.raises(ValueError, match="code bit"):
+        read_captures(time, valid, bits[:5], flag, HALF, 1 * NS)
+    broken = valid.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        read_captures(time, broken, bits, flag, HALF, 1 * NS)
+    with pytest.raises(ValueError, match="holds"):
+        read_captures(time, valid[:-1], bits, flag, HALF, 1 * NS)
+
+
+def test_pairing_leaves_rejected_captures_empty():
+    strobes = [Capture(75e-9, 40, False), Capture(235e-9, 41, False)]
+    paired = pair_captures([52e-9, 130e-9, 212e-9], strobes, 40e-9)
+    assert paired == [strobes[0], None, strobes[1]]
+
+
+def test_pairing_rejects_orphan_late_and_double_strobes():
+    with pytest.raises(ValueError, match="no DONE before"):
+        pair_captures([80e-9], [Capture(75e-9, 1, False)], 40e-9)
+    with pytest.raises(ValueError, match="after its DONE"):
+        pair_captures([20e-9], [Capture(75e-9, 1, False)], 40e-9)
+    with pytest.raises(ValueError, match="two strobes"):
+        pair_captures([20e-9], [Capture(35e-9, 1, False), Capture(45e-9, 2, False)], 40e-9)
+
+
+# =============================================================================
+# First-valid rule
+# =============================================================================
+
+def sequence(*items):
+    return [StartupEvent(start * NS, code, overflow) for start, code, overflow in items]
+
+
+def test_first_valid_known_sequence():
+    events = sequence((45.0, 36, False), (60.0, None, False), (70.0, 39, False),
+                      (80.0, 41, False), (90.0, 40, False))
+    assert first_valid_start(events, 40) == pytest.approx(70.0 * NS)
+
+
+def test_first_valid_later_miss_restarts_the_count():
+    events = sequence((45.0, 40, False), (55.0, 38, False), (65.0, 40, False))
+    assert first_valid_start(events, 40) == pytest.approx(65.0 * NS)
+    assert first_valid_start(events[:2], 40) is None
+
+
+def test_first_valid_overflow_and_missing_codes_do_not_qualify():
+    assert first_valid_start(sequence((45.0, 40, True)), 40) is None
+    assert first_valid_start(sequence((45.0, None, False)), 40) is None
+    assert first_valid_start(sequence((45.0, 41, False)), 40) == pytest.approx(45.0 * NS)
+
+
+@pytest.mark.parametrize("events, settled", [
+    ([], 40),
+    (sequence((50.0, 40, False), (45.0, 40, False)), 40),
+    (sequence((50.0, 64, False)), 40),
+    (sequence((50.0, 40, False)), 70),
+    (sequence((50.0, 40, False)), True),
+    ([(50e-9, 40, False)], 40),
+    (sequence((float("nan"), 40, False)), 40),
+])
+def test_first_valid_rejects_garbled_input(events, settled):
+    with pytest.raises(ValueError):
+        first_valid_start(events, settled)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figure_is_the_worst_phase(order):
+    values = [44.2 * NS, 46.0 * NS, 45.0 * NS][::order]
+    assert startup_figure(values, 2.0 * NS) == pytest.approx(44.0)
+
+
+def test_figure_fails_for_any_phase_without_a_settled_code():
+    assert startup_figure([44.2 * NS, None], 2.0 * NS) == FAILED_STARTUP_NS
+    with pytest.raises(ValueError):
+        startup_figure([], 2.0 * NS)
+    with pytest.raises(ValueError):
+        startup_figure([1.0 * NS], 2.0 * NS)
+
+
+# =============================================================================
+# Bench run reading
+# =============================================================================
+
+def write_run(path, case, pg_ns, dones_ns, strobes, rearm_ns=(25.0,)):
+    time, valid, bits, flag = outputs(strobes, end_ns=case.stop_ns)
+    levels = {"EN": [(startup.ENABLE_NS, None)], "PG": [(pg_ns, None)],
+              "xafe.LRSTB": [], "START": case.starts, "STOP": case.stops,
+              "DONE": [(done, done + 30.0) for done in dones_ns],
+              "ARM_START": [(rise, rise + 5.0) for rise in rearm_ns], "SEEN": []}
+    columns = {}
+    for name, spans in levels.items():
+        wave = np.zeros_like(time)
+        for rise, fall in spans:
+            wave[(time >= rise * NS) & ((fall is None) | (time < (fall or 0) * NS))] = VDD
+        columns[name] = wave
+    columns["xafe.LRSTB"] = np.where(time < (pg_ns - 0.7) * NS, VDD, 0.0)
+    columns["VALID"] = valid
+    columns["OVERFLOW"] = flag
+    for index in range(6):
+        columns[f"CODE{index}"] = bits[index]
+    names = ["time"] + [f"v({name})" for name in startup.SAVED]
+    table = np.column_stack([time] + [columns[name] for name in startup.SAVED])
+    with open(path, "w") as output:
+        output.write(" ".join(names) + "\n")
+        np.savetxt(output, table, fmt="%.9e")
+
+
+def test_phase_run_reads_its_event(tmp_path):
+    case = startup.phase_case(1, 0.2, 60.0)
+    done = case.stops[0][0] + 5.0
+    write_run(tmp_path / "phase_1.txt", case, 60.0, [done], [(done + 22.0, 39, False)])
+    reading = startup.read_run(tmp_path / "phase_1.txt", case, HALF)
+    start, stop, capture = reading.events[0]
+    assert start / NS == pytest.approx(60.2, abs=0.06)
+    assert stop / NS == pytest.approx(60.68, abs=0.06)
+    assert capture.code == 39
+    assert reading.pg_s / NS == pytest.approx(60.0, abs=0.06)
+    assert reading.enable_s / NS == pytest.approx(startup.ENABLE_NS, abs=0.06)
+
+
+def test_phase_run_without_strobe_reads_none(tmp_path):
+    case = startup.phase_case(1, 0.2, 60.0)
+    write_run(tmp_path / "phase_1.txt", case, 60.0, [case.stops[0][0] + 5.0], [])
+    assert startup.read_run(tmp_path / "phase_1.txt", case, HALF).events[0][2] is None
+
+
+def test_garbled_run_file_fails():
+    case = startup.phase_case(1, 0.2, 60.0)
+    with pytest.raises(ValueError):
+        startup.read_run(CASES / "startup_garbled.txt", case, HALF)
+    with pytest.raises(ValueError):
+        startup.read_run(CASES / "startup_absent.txt", case, HALF)
