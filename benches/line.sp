@@ -55,7 +55,7 @@ Xdut VDD 0 PD ARM_START ARM_STOP START STOP
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 + T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
 + T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
-+ DONE pv_afe
++ DONE PG SEEN pv_afe
 
 * -----------------------------------------------------------------------------
 * Output loads
@@ -125,6 +125,8 @@ XL61 n61 T61 aon 0 sg13g2_inv_1
 XL62 n62 T62 aon 0 sg13g2_inv_1
 XL63 n63 T63 aon 0 sg13g2_inv_1
 XLD  nd  DONE aon 0 sg13g2_inv_1
+XLPG npg PG   aon 0 sg13g2_inv_1
+XLSN nsn SEEN aon 0 sg13g2_inv_1
 
 * -----------------------------------------------------------------------------
 * Run

@@ -46,7 +46,7 @@ Xdut VDD 0 PD ARM_START ARM_STOP START STOP
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 + T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
 + T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
-+ DONE pv_afe
++ DONE PG SEEN pv_afe
 
 * -----------------------------------------------------------------------------
 * Output loads
@@ -116,6 +116,8 @@ XL61 n61 T61  aon 0 sg13g2_inv_1
 XL62 n62 T62  aon 0 sg13g2_inv_1
 XL63 n63 T63  aon 0 sg13g2_inv_1
 XLD  nd  DONE aon 0 sg13g2_inv_1
+XLPG npg PG   aon 0 sg13g2_inv_1
+XLSN nsn SEEN aon 0 sg13g2_inv_1
 
 * -----------------------------------------------------------------------------
 * Run
@@ -123,7 +125,7 @@ XLD  nd  DONE aon 0 sg13g2_inv_1
 .option method=gear reltol=1e-4
 
 .control
-save i(Vmain) v(xdut.VVDD)
+save i(Vmain) v(xdut.VVDD) v(DONE) v(PG) v(SEEN)
 
 * The input edges disturb nodes that take some 100 ns to relax at typical, so
 * the run is long and the step may grow to 20 ns once they have passed.
@@ -137,13 +139,27 @@ meas tran early  avg current from=500n to=750n
 meas tran late   avg current from=750n to=1u
 meas tran vvdd_v avg v(xdut.VVDD) from=500n to=1u
 
+* Outputs that leave the switched domain must be driven low, not float
+let done_v = -1
+let pg_v   = -1
+let seen_v = -1
+meas tran done_v max v(DONE) from=500n to=1u
+meas tran pg_v   max v(PG)   from=500n to=1u
+meas tran seen_v max v(SEEN) from=500n to=1u
+let outputs_low = (done_v gt -0.5) * (pg_v gt -0.5) * (seen_v gt -0.5)
+let outputs_low = outputs_low * (done_v lt 0.1) * (pg_v lt 0.1) * (seen_v lt 0.1)
+
 * A failed measure keeps the value -1. The figure is printed only when both
 * halves are positive and within 5 % of each other, so the current has settled.
+if outputs_low < 0.5
+  echo "powerdown: DONE, PG or SEEN is not held low"
+else
 if early > 0 and late > 0 and abs(early - late) < 0.05*late
   let current_na = 1e9*(early + late)/2
   echo "current_na = $&current_na"
 else
   echo "powerdown: current not settled or not measured"
+end
 end
 
 * Analysis time for the CPU record
