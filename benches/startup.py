@@ -47,8 +47,8 @@ ARM_NS         = FIRST_EDGE_NS + (ARM_EDGE - 1) * CLOCK_NS
 
 INTERVAL_PS    = 480.0     # high code, where a supply error is largest
 PHASES_NS      = (0.2, 2.0)        # first START after PG
-STRADDLE_NS    = (-2.5, 1.5)       # START and STOP against PG
-SECOND_START_NS = 8.0      # after the straddling STOP, before its capture
+STRADDLE_NS    = (-0.8, 0.5)       # START against the release, STOP against PG
+SECOND_START_NS = CLOCK_NS # the next START a timer can send
 EVENT_WIDTH_NS = 2.0
 DONE_MAX_NS    = 8.0       # START to DONE, full range at slow_hot with margin
 REARM_CLOCKS   = 4         # capture to re-arm of a stop-only capture
@@ -96,6 +96,7 @@ class Case:
     stops:    list[tuple[float, float]]    # STOP rise and fall, ns
     stop_ns:  float
     timed:    list[float]                  # STARTs of the events that convert
+    firing:   list[int]                    # events whose STOP must give a DONE
 
 
 def pilot_deck(title: str, half: float) -> str:
@@ -203,14 +204,18 @@ def phase_case(index: int, phase_ns: float, pg_ns: float) -> Case:
     start = pg_ns + phase_ns
     stop = start + INTERVAL_PS / 1000
     return Case(f"phase_{index}", [(start, start + EVENT_WIDTH_NS)],
-                [(stop, stop + EVENT_WIDTH_NS)], capture_edge(stop) + 3.0, [start])
+                [(stop, stop + EVENT_WIDTH_NS)], capture_edge(stop) + 3.0, [start], [0])
 
 
-def straddle_case(pg_ns: float) -> Case:
-    """A straddling event, a START held over its re-arm, then a settled event."""
-    first_start = pg_ns + STRADDLE_NS[0]
+def straddle_case(release_ns: float, pg_ns: float) -> Case:
+    """A straddling event, a START held over its re-arm, then a settled event.
+
+    The straddling event is an overflow, and the next START follows it by one
+    clock, before the DONE of the lone STOP at the slow corners.
+    """
+    first_start = release_ns + STRADDLE_NS[0]
     first_stop = pg_ns + STRADDLE_NS[1]
-    second_start = first_stop + SECOND_START_NS
+    second_start = first_start + SECOND_START_NS
     first_capture = capture_edge(first_stop)
 
     # START rises while ARM_START is low after the first capture and stays high
@@ -232,7 +237,8 @@ def straddle_case(pg_ns: float) -> Case:
              (second_start + INTERVAL_PS / 1000, second_start + INTERVAL_PS / 1000 + EVENT_WIDTH_NS),
              (held_stop, held_stop + EVENT_WIDTH_NS),
              (last_stop, last_stop + EVENT_WIDTH_NS)]
-    return Case("straddle", starts, stops, capture_edge(last_stop) + 3.0, [last_start])
+    return Case("straddle", starts, stops, capture_edge(last_stop) + 3.0, [last_start],
+                [0, 2, 3])
 
 
 # =============================================================================
@@ -277,14 +283,17 @@ def read_run(path: Path, case: Case, half: float) -> Reading:
                              wave("OVERFLOW"), half, READ_AFTER_NS * 1e-9)
     paired = pair_captures(dones, captures, 4 * CLOCK_NS * 1e-9)
 
-    # Each DONE belongs to the last STOP before it
+    # Each DONE belongs to the last STOP before it that can fire the stop
+    # buffer. A STOP that comes while the buffer is still set gives none.
+    if len(dones) != len(case.firing):
+        raise ValueError(f"{path.name}: {len(dones)} DONE edges, expected {len(case.firing)}")
     events = []
-    for index, (start, stop) in enumerate(zip(starts, stops)):
-        following = stops[index + 1] if index + 1 < stops.size else math.inf
-        mine = [position for position, done in enumerate(dones) if stop < done < following]
-        if len(mine) > 1:
-            raise ValueError(f"{path.name}: STOP at {stop:.4g} s gave {len(mine)} DONE edges")
-        events.append((start, stop, paired[mine[0]] if mine else "no DONE"))
+    for order, index in enumerate(case.firing):
+        following = stops[case.firing[order + 1]] if order + 1 < len(case.firing) else math.inf
+        if not stops[index] < dones[order] < following:
+            raise ValueError(f"{path.name}: DONE at {dones[order]:.4g} s does not follow "
+                             f"the STOP at {stops[index]:.4g} s")
+        events.append((starts[index], stops[index], paired[order]))
     return Reading(enable, pg, release, list(rearms), events)
 
 
@@ -326,9 +335,10 @@ def main() -> int:
         print(f"first_valid_ns = {FAILED_STARTUP_NS:g}")
         return 1
     pg_ns = values["pg_rise"] * 1e9
-    print(f"pilot: buffers released at {values['release'] * 1e9:.3f} ns, PG at {pg_ns:.3f} ns")
+    release_ns = values["release"] * 1e9
+    print(f"pilot: buffers released at {release_ns:.3f} ns, PG at {pg_ns:.3f} ns")
 
-    cases = [straddle_case(pg_ns)] + [phase_case(index, phase, pg_ns)
+    cases = [straddle_case(release_ns, pg_ns)] + [phase_case(index, phase, pg_ns)
                                       for index, phase in enumerate(PHASES_NS, start=1)]
     jobs = [(case.name, run_deck_text(case, f"Pirvel start-up {case.name} at {corner}"))
             for case in cases]
@@ -370,7 +380,7 @@ def judge(cases: list[Case], folder: Path, half: float) -> tuple[float, list[str
 
     # Straddling and held events give no strobe, the settled event does
     straddle = readings["straddle"]
-    (first_start, first_stop, first), _, (held_start, held_stop, held), \
+    (first_start, first_stop, first), (held_start, held_stop, held), \
         (last_start, _, last) = straddle.events
     print(f"straddle: START {first_start * 1e9:.3f} ns, buffers released "
           f"{straddle.release_s * 1e9:.3f} ns, PG {straddle.pg_s * 1e9:.3f} ns, "
@@ -390,7 +400,7 @@ def judge(cases: list[Case], folder: Path, half: float) -> tuple[float, list[str
         problems.append(f"the event whose START rose before its ARM gave {describe(held)}")
 
     print(f"settled: START {last_start * 1e9:.3f} ns: {describe(last)}")
-    if not hasattr(last, "code"):
+    if last is None:
         problems.append("the settled event gave no capture")
         return FAILED_STARTUP_NS, problems
     settled = last.code
@@ -401,8 +411,8 @@ def judge(cases: list[Case], folder: Path, half: float) -> tuple[float, list[str
         reading = readings[case.name]
         start, _, capture = reading.events[0]
         phase = (start - reading.pg_s) * 1e9
-        code = capture.code if hasattr(capture, "code") else None
-        overflow = capture.overflow if hasattr(capture, "code") else False
+        code = None if capture is None else capture.code
+        overflow = False if capture is None else capture.overflow
         found = first_valid_start([StartupEvent(start, code, overflow)], settled)
         value = "none" if found is None else f"{(found - reading.enable_s) * 1e9:.3f} ns"
         print(f"{case.name}: PG {(reading.pg_s - reading.enable_s) * 1e9:.3f} ns after en, "
@@ -419,8 +429,6 @@ def judge(cases: list[Case], folder: Path, half: float) -> tuple[float, list[str
 def describe(capture) -> str:
     if capture is None:
         return "no strobe"
-    if isinstance(capture, str):
-        return capture
     return f"code {capture.code}{' overflow' if capture.overflow else ''}"
 
 

@@ -42,8 +42,10 @@ Xline SA SB
 * -----------------------------------------------------------------------------
 * DONE clamp and start-seen flag
 * -----------------------------------------------------------------------------
-* SEEN holds SA as it was when DONE rose, so a STOP that fired alone reads
-* low even if a later START fires the start buffer before the capture.
-Xseen SA DONEL LRST DONE SEEN VVDD VSS pv_seen
+* SEEN holds SA as it was 1 ns after SB rose and reads high only while DONE
+* is high, so a STOP that fired alone reads low even if a later START fires
+* the start buffer before DONE. A STOP up to 1 ns ahead of its START still
+* counts, and reads code 0 as it should.
+Xseen SA SB DONEL LRST DONE SEEN VVDD VSS pv_seen
 
 .ends pv_afe

@@ -160,7 +160,7 @@ def write_run(path, case, pg_ns, dones_ns, strobes, rearm_ns=(25.0,)):
     time, valid, bits, flag = outputs(strobes, end_ns=case.stop_ns)
     levels = {"EN": [(startup.ENABLE_NS, None)], "PG": [(pg_ns, None)],
               "xafe.LRSTB": [], "START": case.starts, "STOP": case.stops,
-              "DONE": [(done, done + 30.0) for done in dones_ns],
+              "DONE": [(done, done + 10.0) for done in dones_ns],
               "ARM_START": [(rise, rise + 5.0) for rise in rearm_ns], "SEEN": []}
     columns = {}
     for name, spans in levels.items():
@@ -205,3 +205,21 @@ def test_garbled_run_file_fails():
         startup.read_run(CASES / "startup_garbled.txt", case, HALF)
     with pytest.raises(ValueError):
         startup.read_run(CASES / "startup_absent.txt", case, HALF)
+
+
+def test_run_with_an_extra_done_fails(tmp_path):
+    case = startup.phase_case(1, 0.2, 60.0)
+    done = case.stops[0][0] + 5.0
+    write_run(tmp_path / "phase_1.txt", case, 60.0, [done, done + 15.0], [(done + 22.0, 39, False)])
+    with pytest.raises(ValueError, match="DONE edges"):
+        startup.read_run(tmp_path / "phase_1.txt", case, HALF)
+
+
+def test_straddle_case_places_its_edges():
+    case = startup.straddle_case(58.0, 59.0)
+    (first_start, _), (second_start, _), (held_start, held_fall), (last_start, _) = case.starts
+    assert first_start < 58.0 and case.stops[0][0] > 59.0
+    assert second_start - first_start == pytest.approx(startup.CLOCK_NS)
+    assert held_fall > case.stops[2][0] > held_start
+    assert case.firing == [0, 2, 3]
+    assert case.timed == [last_start]

@@ -73,22 +73,28 @@ The macro's ports are listed in the following table.
 | ARM_START, ARM_STOP | in | arm the input buffers; ARM_START falls a clock before ARM_STOP |
 | START, STOP | in | rising edges bound the interval; low when armed |
 | T[63:0] | out | thermometer code of the frozen start line, low in power-down |
-| DONE | out | stop edge at the far end of the stop line |
+| DONE | out | stop edge at the far end of the stop line, low while LRST is high |
+| PG | out | high once VVDD is within about 1 % and the input buffers have left reset and settled, low in power-down |
+| SEEN | out | high while DONE is high if the start buffer had fired by 1 ns after the stop buffer, low in power-down |
 
 The control's ports are listed in the following table.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | in | 100 MHz bench clock |
-| rst_n | in | asynchronous reset, active low |
+| rst_n | in | reset, active low, asserted at once and released through two flip-flops |
 | en | in | enable; PD falls and both ARMs rise on the next clock |
+| pg, seen | in | PG and SEEN of the macro, synchronised in two flip-flops each |
 | code[5:0] | out | ones in T[62:0], held until the next capture |
 | overflow | out | T[63], held with the code |
-| valid | out | one-clock strobe with each new code |
-| ready | out | high eight clocks after en; falls with each capture and rises once both ARMs are high again |
+| valid | out | one-clock strobe with each new code, given only when pg and seen were high at the capture |
+| ready | out | high eight clocks after en if no capture is in flight, otherwise at the re-arm after it; falls with each capture and rises once both ARMs are high again |
 
 The timer must wait for ready to fall and rise after each STOP before it sends
-the next START, and START and STOP must be low while ready is low.
+the next START, and START and STOP must be low while ready is low. Before
+ready first rises it may send events at any time, but it sends no START in
+the two clocks before the eighth, and a capture without a valid strobe holds
+no code. Events whose START comes after PG convert within 1 LSB.
 
 ## 4 Tools
 
