@@ -103,19 +103,19 @@ C {lab_pin.sym} 520 200 2 0 {name=l_M6_B sig_type=std_logic lab=VVDD}
 T {isolation: small, its delay sets the zero offset} 560 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M7
 l=0.13u
-w=0.2u
+w=0.25u
 ng=1
 m=1
-as=0.068p ad=0.068p ps=1.08u pd=1.08u
+as=0.085p ad=0.085p ps=1.18u pd=1.18u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 920 170 2 0 {name=l_M7_D sig_type=std_logic lab=F}
 C {lab_pin.sym} 880 200 0 0 {name=l_M7_G sig_type=std_logic lab=A}
-C {lab_pin.sym} 920 230 2 0 {name=l_M7_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 230 2 0 {name=l_M7_S sig_type=std_logic lab=FX}
 C {lab_pin.sym} 920 200 2 0 {name=l_M7_B sig_type=std_logic lab=VSS}
-T {W 0.2u: F falls late enough to centre code 0} 960 190 0 0 0.2 0.2 {}
+T {isolation pull-down, stacked like the freeze inverter so the offset tracks the step} 960 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=M8
 l=0.13u
 w=0.3u
@@ -146,3 +146,18 @@ C {lab_pin.sym} 80 400 0 0 {name=l_M9_G sig_type=std_logic lab=F}
 C {lab_pin.sym} 120 430 2 0 {name=l_M9_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 400 2 0 {name=l_M9_B sig_type=std_logic lab=VSS}
 T {minimum-size partner} 160 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=M10
+l=0.13u
+w=0.25u
+ng=1
+m=1
+as=0.085p ad=0.085p ps=1.18u pd=1.18u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 520 370 2 0 {name=l_M10_D sig_type=std_logic lab=FX}
+C {lab_pin.sym} 480 400 0 0 {name=l_M10_G sig_type=std_logic lab=VVDD}
+C {lab_pin.sym} 520 430 2 0 {name=l_M10_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 400 2 0 {name=l_M10_B sig_type=std_logic lab=VSS}
+T {isolation footer held on, as in the freeze stack} 560 390 0 0 0.2 0.2 {}
