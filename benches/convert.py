@@ -37,13 +37,24 @@ SPACING_CLOCKS  = 9        # one capture and re-arm, with one clock of margin
 READ_DELAY_NS   = 45.0     # code read after the event, before the re-arm
 EVENT_WIDTH_NS  = 2.0
 EDGE_PS         = 30.0
-STEP_PS         = 20.0     # step limit while the lines run
-RUN_WINDOW_NS   = 5.0      # freeze within 4 ns of START for 500 ps at every corner
 IDLE_STEP_NS    = 1.0
 
 CAPTURES_PER_RUN = 3
-PARALLEL_RUNS    = 8
+PARALLEL_RUNS    = min(3, len(os.sched_getaffinity(0)))
 CPU_LIMIT_S      = 15 * 60
+
+# =============================================================================
+# Step control
+# =============================================================================
+
+STEP_PS          = 20.0    # comb spacing while the lines convert
+WINDOW_LEAD_NS   = 0.2     # comb start before START
+WINDOW_BASE_NS   = 1.0     # input buffers, first stages and latch regeneration
+WINDOW_RATIO     = 9.0     # freeze time over interval, about 8 at every corner
+RUN_WINDOW_NS    = 5.0     # comb length cap, 500 ps freezes within 4.5 ns
+SWITCH_LEAD_NS   = 1.0     # tolerances tighten this long before the comb
+TIGHT_TRTOL      = 3
+LOOSE_TRTOL      = 7
 
 CODE_BITS = 6
 STAGES    = 64
@@ -95,16 +106,58 @@ def pulse_pwl(starts_ns: list[float]) -> str:
     return pwl(points)
 
 
+def window_ns(event: Event) -> float:
+    """Comb length after START, long enough for the stop edge to catch up."""
+    if event.kind == OVERFLOW:
+        return WINDOW_BASE_NS
+    interval = max(event.interval_ps, 0.0) / 1000
+    return min(RUN_WINDOW_NS - WINDOW_LEAD_NS, WINDOW_BASE_NS + WINDOW_RATIO * interval)
+
+
+def windows(events: list[Event]) -> list[tuple[float, float]]:
+    """Tight-tolerance windows, from the switch before START to the comb end."""
+    return [(event.start_ns - WINDOW_LEAD_NS - SWITCH_LEAD_NS, event.start_ns + window_ns(event))
+            for event in events]
+
+
 def step_comb(events: list[Event]) -> str:
     # Corners every 20 ps are breakpoints, so they hold the step while a
-    # conversion runs and let it grow to the idle limit everywhere else.
+    # conversion runs and let it grow to the idle limit everywhere else. A
+    # corner at each tolerance switch makes the stop land on time.
     points = [(0.0, 0)]
-    for event in events:
-        first = event.start_ns - 0.2
-        count = int(RUN_WINDOW_NS * 1000 / STEP_PS)
+    for event, (switch, end) in zip(events, windows(events)):
+        points.append((switch, 0))
+        first = event.start_ns - WINDOW_LEAD_NS
+        count = int(round((end - first) * 1000 / STEP_PS))
         for index in range(count + 1):
             points.append((first + index * STEP_PS / 1000, index % 2))
+        points.append((end + STEP_PS / 1000, 0))
     return pwl(points)
+
+
+def tolerance_steps(events: list[Event], stop_ns: float) -> list[str]:
+    """Control lines that run tran in segments, tight only while the lines convert."""
+    # ngspice takes trtol from xtrtol again at every resume, so the conversions
+    # keep the tight value and the power-up, clocks and line resets run loose.
+    # The power-up stays tight: its power-good release stops with a time step
+    # too small at 7.
+    lines = [f"set xtrtol={TIGHT_TRTOL}"]
+    boundaries = []
+    for index, (switch, end) in enumerate(windows(events)):
+        if index > 0:
+            boundaries.append((switch, TIGHT_TRTOL))
+        boundaries.append((end, LOOSE_TRTOL))
+    first = True
+    for when, trtol in boundaries:
+        lines.append(f"stop when time > {when:.6g}n")
+        if first:
+            lines.append(f"tran {STEP_PS:g}p {stop_ns:.6g}n 0 {IDLE_STEP_NS:g}n")
+            first = False
+        else:
+            lines.append("resume")
+        lines += ["delete all", f"set xtrtol={trtol}"]
+    lines.append("resume")
+    return lines
 
 
 def control_netlist() -> str:
@@ -170,13 +223,11 @@ def deck(title: str, events: list[Event], half: float) -> str:
         "Rcomb   comb   0      1meg",
         "",
         "* XSPICE devices make ngspice drop trtol from 7 to 1 for the whole circuit,",
-        "* which multiplies the time points of the lines. At 7 the cold start stops",
-        "* with a time step too small while VVDD ramps, so 3 is used.",
+        "* so xtrtol sets it, segment by segment.",
         ".control",
-        "set xtrtol=3",
         f"save v(READY) v(VALID) v(OVERFLOW) {' '.join(f'v(CODE{bit})' for bit in range(CODE_BITS))}",
-        f"tran {STEP_PS:g}p {stop_ns:.6g}n 0 {IDLE_STEP_NS:g}n",
     ]
+    lines += tolerance_steps(events, stop_ns)
     # Levels are taken over 1 ns windows, because find at a time point next to
     # a bridge event can fail.
     for number, event in enumerate(events, start=1):

@@ -88,3 +88,25 @@ def test_split_keeps_three_captures_or_fewer():
     assert all(1 <= len(group) <= convert.CAPTURES_PER_RUN for group in groups)
     assert sorted(case for group in groups for case in group) == sorted(convert.TRANSFER_CASES)
     assert sum(kind == IN_RANGE for _, kind in convert.TRANSFER_CASES) == 20
+
+
+def test_windows_follow_the_interval():
+    cases = [(-5.0, UNDERFLOW), (250.0, IN_RANGE), (500.0, IN_RANGE), (2000.0, OVERFLOW)]
+    events = convert.schedule(cases)
+    lengths = [convert.window_ns(event) for event in events]
+    assert lengths == pytest.approx([1.0, 3.25, 4.8, 1.0])
+    spans = convert.windows(events)
+    assert all(begin < event.start_ns < end for (begin, end), event in zip(spans, events))
+    assert all(spans[index][1] < spans[index + 1][0] for index in range(len(spans) - 1))
+
+
+def test_tolerance_steps_alternate():
+    events = convert.schedule([(100.0, IN_RANGE), (400.0, IN_RANGE)])
+    lines = convert.tolerance_steps(events, 200.0)
+    settings = [line for line in lines if line.startswith("set xtrtol=")]
+    tight, loose = f"set xtrtol={convert.TIGHT_TRTOL}", f"set xtrtol={convert.LOOSE_TRTOL}"
+    assert settings == [tight, loose, tight, loose]
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert lines.count("resume") == 3
+    stops = [float(line.split("> ")[1].rstrip("n")) for line in lines if line.startswith("stop when")]
+    assert stops == sorted(stops)
