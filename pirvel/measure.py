@@ -291,6 +291,7 @@ def transfer_error(conversions: Sequence[Conversion]) -> TransferFigures:
 
 RAIL_SHARE   = 0.2
 CODE_SLACK   = 2.0
+EDGE_WINDOW_S = 1e-9
 
 
 @dataclass(frozen=True)
@@ -336,6 +337,22 @@ def conversion_energy(values: Mapping, vdd: float, interval_ps: float) -> Energy
     if found["charge_pj"] <= 0:
         raise ValueError(f"conversion charge {found['charge_pj']} pJ is not positive")
     return EnergyFigures(found["charge_pj"], code, found["done_s"] * 1e9)
+
+
+def underflow_code(values: Mapping, vdd: float, start_s: float) -> int:
+    """Code of a STOP just ahead of START, once PG, both buffers and the stop line ran."""
+    start_s = _checked_number(start_s, "START time")
+    names = ["pg_s", "sa_s", "sb_s", "b1_s"] + [f"t{index}_v" for index in range(ACTIVE_STAGES)]
+    found = require(values, names)
+    if not found["pg_s"] < start_s:
+        raise ValueError(f"PG rose at {found['pg_s']:.4g} s, not before START at {start_s:.4g} s")
+    for name in ("sa_s", "sb_s"):
+        if not start_s - EDGE_WINDOW_S < found[name] < start_s + EDGE_WINDOW_S:
+            raise ValueError(f"{name} at {found[name]:.4g} s is not within "
+                             f"{EDGE_WINDOW_S:.1g} s of START")
+    if not found["b1_s"] > found["sb_s"]:
+        raise ValueError("the stop line did not run after SB")
+    return thermometer_code([found[f"t{index}_v"] for index in range(ACTIVE_STAGES)], vdd)
 
 
 # =============================================================================

@@ -29,6 +29,7 @@ from pirvel.measure import (  # noqa: E402
     transfer_error,
     conversion_energy,
     thermometer_code,
+    underflow_code,
 )
 
 CASES = ROOT / "tests" / "cases"
@@ -563,3 +564,39 @@ def test_energy_rejects_bad_input():
         conversion_energy(energy_values(), 1.2, None)
     with pytest.raises(ValueError, match="holds 63"):
         thermometer_code([0.0] * 63, 1.2)
+
+
+# =============================================================================
+# Underflow code
+# =============================================================================
+
+def zero_values(code=0, vdd=1.2, start_s=60e-9):
+    values = {"pg_s": 47.1e-9, "sa_s": start_s + 0.25e-9, "sb_s": start_s + 0.245e-9,
+              "b1_s": start_s + 0.31e-9}
+    values.update({f"t{index}_v": (vdd if index < code else 0.0) for index in range(64)})
+    return values
+
+
+@pytest.mark.parametrize("code", [0, 4])
+def test_underflow_code_is_counted(code):
+    assert underflow_code(zero_values(code=code), 1.2, 60e-9) == code
+
+
+@pytest.mark.parametrize("name, value, match", [
+    ("pg_s", 61e-9, "PG rose"),
+    ("sa_s", 58e-9, "sa_s"),
+    ("sb_s", 62e-9, "sb_s"),
+    ("b1_s", 60.1e-9, "stop line"),
+])
+def test_underflow_dead_or_late_macro_fails(name, value, match):
+    values = zero_values()
+    values[name] = value
+    with pytest.raises(ValueError, match=match):
+        underflow_code(values, 1.2, 60e-9)
+
+
+def test_underflow_missing_buffer_edge_fails():
+    values = zero_values()
+    del values["sa_s"]
+    with pytest.raises(ValueError, match="sa_s"):
+        underflow_code(values, 1.2, 60e-9)
