@@ -50,8 +50,8 @@ Vstop  stop_in 0 pwl(0 0 {tstart+tinterval} 0 {tstart+tinterval+tedge} {vdd}
 Xbpd    PD        pd_in    aon 0 sg13g2_buf_1
 Xbarma  ARM_START arma_in   aon 0 sg13g2_buf_1
 Xbarmb  ARM_STOP  armb_in   aon 0 sg13g2_buf_1
-Xbstart START     start_in aon 0 sg13g2_buf_1
-Xbstop  STOP      stop_in  aon 0 sg13g2_buf_1
+Xbstart START     start_in aon 0 sg13g2_buf_4
+Xbstop  STOP      stop_in  aon 0 sg13g2_buf_4
 
 * -----------------------------------------------------------------------------
 * Macro

@@ -44,8 +44,8 @@ Vstop  stop_in 0 pwl(0 0 {tstart+tlead} 0 {tstart+tlead+tedge} {vdd})
 Xbpd    PD        pd_in    aon 0 sg13g2_buf_1
 Xbarma  ARM_START arm_in   aon 0 sg13g2_buf_1
 Xbarmb  ARM_STOP  arm_in   aon 0 sg13g2_buf_1
-Xbstart START     start_in aon 0 sg13g2_buf_1
-Xbstop  STOP      stop_in  aon 0 sg13g2_buf_1
+Xbstart START     start_in aon 0 sg13g2_buf_4
+Xbstop  STOP      stop_in  aon 0 sg13g2_buf_4
 
 * -----------------------------------------------------------------------------
 * Macro
