@@ -36,7 +36,10 @@ Cwsb    sb  vss 2f
 * -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
-* The dummy pair and the first two active pairs, as in the line.
+* The dummy pair, the first two active pairs and the start-seen cell, as in
+* the macro. SB clocks the seen cell's sample delay and SA feeds its sample
+* input, so the two buffers are not loaded quite alike.
+Xseen   sa   sb   vss vss done seen vvdd vss pv_seen
 Xstart0 sa   a1   f0  en0  f0  t0  vss vvdd vss pv_start_stage
 Xstop0  sb   b1   f0  en0  vvdd vss pv_stop_stage
 Xstart1 a1   a2   f1  en1  f1  t1  vss vvdd vss pv_start_stage
