@@ -160,6 +160,113 @@ and 227 ns came while ready was still low there. The run now ends at 310 ns
 and those events come at 157 and 247 ns, after ready has risen at every
 corner (second whole CI run, then ``signoff sim`` at slow_hot).
 
+1.13 Power-good released LRST too early
+---------------------------------------
+
+The detector tripped at half its reference current, so it released LRST at
+97.6 to 98.6 % of VDD. With the sense sink widened from 0.3 um to 0.4 um it
+trips at two thirds of the reference current and releases at 98.97 %
+(fast_cold) to 99.65 % (slow_cold), measured on the header with the release
+delay and the buffers alone in plain ngspice at each corner. The trip is PTAT,
+so it lies closest to VDD in the cold. A sink of 0.5 um never tripped at
+slow_cold within 120 ns.
+
+1.14 Slow-corner ramp too long for the start-up row
+---------------------------------------------------
+
+With en seen a clock late, LRST fell 47.7 ns after PD at slow_hot, which left
+no time for a guard inside 60 ns. The tail from 90 % to 99 % took 13.6 ns,
+set by the header resistance and the decap. The header is now 1.5 times wider
+(255 um) and the soft-start resistor is 8.5 um, so LRST falls 42.3 ns after
+PD at slow_hot. Peak inrush is 10.1 mA at fast_cold, against the 10 mA of the
+plan, and the power-down current rose from 79 nA to 124 nA at fast_hot
+(powerdown bench, ``signoff sim`` at fast_hot).
+
+1.15 Start-seen latched on DONE accepted a lone STOP
+----------------------------------------------------
+
+With the flag taken on the rising edge of DONE, a straddling event whose STOP
+fired alone was strobed valid at slow_hot. The next START, one clock after the
+first, fired the start buffer 8 ns after the lone STOP but before its DONE,
+because the stop line takes up to 8.7 ns there (startup bench, slow_hot, first
+version). The flag now samples SA 1 ns after the stop buffer fires, through an
+RC delay in pv_seen, and reads high only while DONE is high. A STOP up to
+about 1 ns ahead of its START still counts and reads code 0.
+
+1.16 Start-up events mapped to the wrong DONE
+---------------------------------------------
+
+Pairing each DONE with the last STOP before it gave the straddling event's
+DONE to the next event's STOP, which the set stop buffer ignores. The bench
+now lists the events whose STOP can fire the stop buffer, and fails unless it
+sees exactly one DONE for each of them.
+
+1.17 Input buffer skew behind a weak driver
+-------------------------------------------
+
+The buffer skew bench (two pv_inbuf cells loaded by the first pairs of the
+line, 40 mismatch samples at typical, ``signoff sim`` of the buffers bench)
+gave a skew sigma of 2.60 ps against the 1.5 ps row with the first cut's
+buffer and a kit buf_1 driver. Widening the devices of the timed path gave
+2.13 ps, widening every device 2.41 ps, a length of 0.2 um 1.95 ps, and a
+two-gate timed path (an AND-OR-invert set gate and a wide output inverter)
+1.94 ps. Runs with mismatch on one group of devices at a time (20 seeds each,
+plain ngspice) put 1.69 ps on the set gate's input NMOS alone, and the input
+edge from the buf_1 took 124 ps from 20 to 80 %, so the skew was the input
+threshold's mismatch over a slow edge. A smaller input device made it worse
+(2.43 ps), since the buf_1 edge is slow even unloaded. Behind a kit buf_4 the
+two-gate buffer gives 1.00 ps, so START and STOP must be driven by a buf_4 or
+stronger, and every bench now drives them so.
+
+1.18 Offset rebalanced with a stacked isolation inverter
+--------------------------------------------------------
+
+A 14-pair line with both input buffers, swept over the interval in 5 ps steps
+(plain deck through ``signoff sim``, not committed), put the first code step
+at 27.5 ps at typical with the first cut's isolation inverter, an intercept
+of about -1.7 codes. A longer isolation NMOS (0.36 um) brought typical to
+about -0.6 but left slow_hot at about -1.05 codes, because a single long
+device slows more than the freeze inverter's stack at the slow corner. A
+pull-down of two stacked 0.25 um NMOS, the lower one held on as in the freeze
+inverter, tracks the stack over the corners and gives about -0.5 (typical),
+-0.7 (slow_hot) and -0.4 codes (fast_cold) on the short line. The whole macro
+in the convert bench gives -0.44 codes at typical (``signoff sim`` of the
+convert bench).
+
+1.19 Step comb breakpoints
+--------------------------
+
+In a convert run at typical the 20 ps step comb took 43 % of the accepted
+time points. Each comb corner is a breakpoint, after which ngspice cuts the
+next step to a tenth of the gap and drops to first order, so a 20 ps comb
+gives steps of 2 to 8 ps. The comb now runs from 0.2 ns before START for
+1 ns plus nine times the interval (at most 4.8 ns), and the truncation
+tolerance is switched per segment with ``stop when`` and ``resume``: xtrtol 3
+while the lines convert and during power-up, 7 for the clocks and both line
+resets. Accepted points fell from 9,185 to 7,103 and Newton iterations by
+19 %. A reltol given in the control section before ``resume`` had no effect.
+
+1.20 Convert codes near a code boundary
+---------------------------------------
+
+At typical, 400 ps read 32 with both the first cut's settings and the cut of
+1.19, and 31 in a tight run (10 ps comb over 5 ns, xtrtol 1), with the fit at
+31.76. The conversion window's step control is therefore not converged where
+an interval lies within a fraction of a picosecond of a code boundary. The
+convert and transfer rows take the code error against a best-fit line with a
+1 LSB limit, so such a flip costs at most one code there, but it is left open
+whether a tighter window changes the figures by more.
+
+1.21 Power-up without a step ceiling
+------------------------------------
+
+The line bench run with a 1 ns maximum step in power-up stopped with a time
+step too small at the supply inductor, about where LRST is released, at trtol
+1, 3 and 7, with Sparse and with KLU. The 20 ps ceiling of the line bench
+carries it through. A bench supply with the 1 nH inductor and no decap rings
+at a few GHz and drives the step down for the whole run, so every plain deck
+here feeds the line through the header and its decap.
+
 2 Line bench time step
 ======================
 

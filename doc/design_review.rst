@@ -114,3 +114,198 @@ covers it.
        capture that ready is high at the event and low after the capture.
        The timer-side case in the logic bench is pending (row logic_bench,
        open item rearm_case).
+   * - 12
+     - The power-good detector released LRST with VVDD at 97.6 to 98.6 % of
+       VDD, and an event 0.3 ns after the release read code 15 against a
+       settled 19 and was strobed valid.
+     - blocks startup, wrong code flagged valid
+     - The detector releases LRST at 98.97 to 99.65 % of VDD. pv_guard holds
+       the input buffers for another 1.4 to 3.3 ns and raises PG once they
+       have settled, and the control validates each capture on the
+       synchronised PG.
+     - Row startup at every corner (startup bench, worst over the phase of
+       the first event against PG).
+   * - 13
+     - The start-up bench sent its events on one 10 ns grid, so each corner
+       saw one phase, and no event had a high code.
+     - startup figure optimistic
+     - Short runs place the first 480 ps event 0.2 ns and 2.0 ns after PG.
+       The first-valid rule is Python in pirvel.measure.
+     - Row startup. tests/test_startup.py runs the rule on a known sequence
+       and on a garbled one.
+   * - 14
+     - An event whose START came before the release and whose STOP came after
+       it froze every stage and gave a valid code 0.
+     - wrong code flagged valid
+     - pv_seen flags whether the start buffer had fired when the stop buffer
+       fired, and the control strobes valid only with that flag high.
+     - The straddling event of the startup bench at every corner, which must
+       give no valid strobe.
+   * - 15
+     - The offset at zero interval was -0.8 to -2.2 codes, a dead zone of up
+       to 2 LSB at the bottom of each slot.
+     - loses resolution
+     - The isolation inverter's pull-down is a stack like the freeze
+       inverter's, sized so that the first code step lies near 1 LSB at every
+       corner.
+     - Row offset of the project's configuration (convert.offset_code from
+       -1.0 to 0.0 codes) at every corner.
+   * - 16
+     - The late-footer fault left the dummy's footer alone, was caught only by
+       the 15 ps point, and reran the transfer row.
+     - fault caught by chance
+     - The fault now wires every isolation inverter, the dummies' included,
+       from its stage's output, and is aimed at the underflow row, whose bench
+       costs about a minute and a half of CPU time a corner.
+     - The fault entry footers_one_stage_late, caught by row underflow
+       (zero bench, code 6 against 0 at typical in a single run).
+   * - 17
+     - transfer_error fitted its own slope, so half-scale codes passed.
+     - figure blind to a factor of 2
+     - The figure is 99 when the fitted LSB lies outside 8 to 20 ps.
+     - tests/test_measure.py, halved and doubled LSB ramps, and ramps at
+       8.5 and 19.5 ps that pass.
+   * - 18
+     - The energy bench printed its figure without checking that a
+       conversion happened.
+     - figure can pass a broken macro
+     - benches/energy_post.py prints the energy only once DONE rose and T
+       holds a clean thermometer code that fits 250 ps with an LSB of 8 to
+       20 ps.
+     - tests/test_measure.py, good, dead-line, failed-measure, bubble,
+       mid-rail and misfit cases of conversion_energy.
+   * - 19
+     - rst_n was released asynchronously, so a release near a clock edge
+       could leave the sequencer armed with PD high.
+     - product fault, rare
+     - rst_n is asserted at once and released through two flip-flops.
+     - Pending: the logic bench's release near a clock edge and the Icarus
+       reset test (rows logic_bench and logic_reset).
+   * - 20
+     - DONE was not driven in power-down, and en<i> and LRST had no wire load.
+     - minor
+     - pv_seen clamps DONE low while LRST is high. LRST carries 40 fF of
+       estimated wire in pv_afe until the line's extraction replaces it.
+     - Row powerdown, whose bench checks that DONE, PG and SEEN stay low.
+   * - 21
+     - CI took 318 CPU minutes, with up to 18 ngspice processes on 8 cores.
+     - blocks the 30-minute aim
+     - The fault moved to a short bench, the command benches start at most
+       min(3, cores) runs at once, and the line resets and idle clocks of
+       convert and transfer run at a looser truncation tolerance.
+     - The CPU table of the design notes (Section 3), from the final CI run.
+   * - 22
+     - A start-seen flag sampled at the capture took a START that fired
+       during a lone STOP's flight, and an event just after the release read
+       three codes low.
+     - wrong code flagged valid
+     - SEEN samples SA 1 ns after SB rises and reads high only while DONE is
+       high. The buffers take no edge before LRSTB falls.
+     - The straddling event of the startup bench at every corner, whose next
+       START rises before the lone STOP's DONE at slow_hot.
+   * - 23
+     - Taking the start-up row over every phase counted the straddling event,
+       whose rejection costs a capture.
+     - blocks startup
+     - The row is the worst over events whose START follows PG. The straddling
+       event is checked only for having no valid strobe. The control
+       validates on PG and arms on the first clock after en.
+     - Row startup at every corner.
+   * - 24
+     - ready rose on the eighth clock while a capture was in flight.
+     - wrong code accepted by the timer
+     - ready rises on the eighth clock only while both DONE and both SEEN
+       flip-flops are low, otherwise on the clock after the re-arm.
+     - Pending: the case in the logic bench (row logic_bench) and the
+       datasheet's timing section.
+   * - 25
+     - An intercept of +1.0 code put the first step at -6 ps, so STOP 5 ps
+       before START read 1.
+     - risks convert
+     - The offset window is -1.0 to 0.0 codes.
+     - Row offset, and the underflow case of rows convert and underflow.
+   * - 26
+     - On the first cut's costs, 52 captures and a ten-phase start-up sweep
+       exceeded 200 CPU minutes.
+     - blocks the CPU budget
+     - Two start-up phases a corner, the fault on a short bench, and looser
+       tolerances outside the conversion windows.
+     - The CPU table of the design notes (Section 3), from the final CI run.
+
+2 Review of the start-up and validity change
+=============================================
+
+The changed plan for start-up, validity, the input buffers and the offset was
+read against the specification alone, with the control's sequences worked
+clock by clock and the start-up budget recomputed. The table below keeps each
+fault that the reading showed, with what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 27
+     - At slow_hot en to PG and the first START sum to 57.4 ns, so the code
+       is read only about 80 ns after en.
+     - blocks startup (as read)
+     - None to the figure: the start-up row is counted to the START of the
+       first good event, not to its strobe, as the architecture defines it
+       (Section 3). Driving PD from en rather than from the first clock would
+       gain up to 10 ns and is kept as a margin option.
+     - Row startup at every corner.
+   * - 28
+     - The eighth clock counted from arming falls on clock 9 after en, and a
+       START just before it can be in flight when ready rises.
+     - blocks the ready rule
+     - To be settled with the logic bench: ready is decided on the eighth
+       clock after en, with the in-flight check.
+     - Pending (row logic_bench).
+   * - 29
+     - A START that rises just before the buffers' release and stays high,
+       with its STOP after the release, could set SA at the release.
+     - wrong code flagged valid (as read)
+     - None needed: the buffer's ready latch is held clear while LRSTB is
+       high and sets only on IN low after the release, so a START already
+       high is ignored. The straddling event of the startup bench has its
+       START before the release and must give no strobe.
+     - Startup bench, straddling event, at every corner.
+   * - 30
+     - An event whose START and STOP both come while the buffers are held
+       gives no capture, so ready never falls for it and a timer waiting for
+       ready to fall and rise waits for ever.
+     - blocks a timer
+     - Timer rule: the first rise of ready answers any event sent before it.
+     - Pending: the datasheet's timing section and a case in the logic bench
+       (row logic_bench).
+   * - 31
+     - A START between LRSTB falling and PG rising is converted and, because
+       DONE lags, validated.
+     - minor
+     - VVDD is at 99 % or more by LRSTB. Events just after LRSTB and just
+       before PG are to be added to the startup bench.
+     - Pending (open item startup_release_phase).
+   * - 32
+     - en falling while DONE is still in the synchroniser can load and strobe
+       a code after the ordered reset began.
+     - minor
+     - Block capture and strobe once en is seen low.
+     - Pending (row logic_bench).
+   * - 33
+     - An unlatched power-good detector would reset the line during every
+       conversion, when VVDD droops by 17 to 33 mV.
+     - blocks rows if unlatched
+     - None needed: the detector's output is a latch cleared only by PD.
+     - The overflow case of the convert bench at every corner, a full-range
+       conversion that must read 63 with LRST low.
+   * - 34
+     - SB also clocks pv_seen's sample delay and SA feeds its sample input, so
+       the buffers are loaded unequally.
+     - minor
+     - The buffer skew bench now carries pv_seen, and the systematic skew is
+       inside the offset row.
+     - Rows buffer_skew and offset.
