@@ -103,7 +103,8 @@ def pilot_deck(title: str, half: float) -> str:
     """Header, release delay and buffers alone, to place the events against PG."""
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    pd_fall = ARM_NS + 0.13
+    pd_fall = ENABLE_NS + 0.13
+    arm_rise = ARM_NS + 0.13
     return "\n".join([
         title,
         f".include {header}",
@@ -114,7 +115,7 @@ def pilot_deck(title: str, half: float) -> str:
         "Rsupply vdd    vsup   1",
         "Lsupply vsup   vddm   1n",
         f"Vpd     pd_s   0      pwl(0 {{vdd}} {pd_fall:.6g}n {{vdd}} {pd_fall + EDGE_PS / 1000:.6g}n 0)",
-        f"Varm    arm_s  0      pwl({convert.step_pwl(pd_fall)})",
+        f"Varm    arm_s  0      pwl({convert.step_pwl(arm_rise)})",
         "Xbpd    PD     pd_s   vdd 0 sg13g2_buf_1",
         "Xbarm   ARM    arm_s  vdd 0 sg13g2_buf_1",
         "Xheader PD vddm VVDD LRST 0 pv_header",

@@ -33,6 +33,7 @@ module pirvel_ctrl (
     localparam logic [2:0] WARM_LAST = 3'd7;
 
     state_t     state;
+    logic       pd_state;
     logic       reset_meta;
     logic       reset_n;
     logic       done_meta;
@@ -57,6 +58,10 @@ module pirvel_ctrl (
             total = total + 6'(bits[i]);
         return total;
     endfunction
+
+    // en lowers PD at once rather than on the next clock, so the header's ramp
+    // gains up to a clock. PD still rises only from the ordered shutdown.
+    assign pd = pd_state && !(en && reset_n);
 
     assign active    = (state == ARMED) || (state == DROP_STOP) || (state == WAIT_LOW);
     assign in_flight = done_meta || done_sync || seen_meta || seen_sync;
@@ -110,7 +115,7 @@ module pirvel_ctrl (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state     <= OFF;
-            pd        <= 1'b1;
+            pd_state  <= 1'b1;
             arm_start <= 1'b0;
             arm_stop  <= 1'b0;
             code      <= '0;
@@ -142,7 +147,7 @@ module pirvel_ctrl (
                     OFF:
                         if (en && !done_sync) begin
                             state     <= ARMED;
-                            pd        <= 1'b0;
+                            pd_state  <= 1'b0;
                             arm_start <= 1'b1;
                             arm_stop  <= 1'b1;
                             warm      <= 3'd1;
@@ -188,8 +193,8 @@ module pirvel_ctrl (
                     end
 
                     DOWN_POWER: begin
-                        state <= OFF;
-                        pd    <= 1'b1;
+                        state    <= OFF;
+                        pd_state <= 1'b1;
                     end
 
                     default:
