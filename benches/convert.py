@@ -40,7 +40,9 @@ EVENT_WIDTH_NS  = 2.0
 EDGE_PS         = 30.0
 IDLE_STEP_NS    = 1.0
 
-CAPTURES_PER_RUN = 3
+# Each run pays for its own power-up, about 80 s of CPU time, so transfer
+# packs four captures a run. Six would pass 15 CPU minutes at fast_cold.
+CAPTURES_PER_RUN = {"convert": 3, "transfer": 4}
 PARALLEL_RUNS    = min(3, len(os.sched_getaffinity(0)))
 CPU_LIMIT_S      = 15 * 60
 
@@ -306,8 +308,8 @@ def conversions(result: RunResult, half: float) -> list[Conversion]:
     return found
 
 
-def split(cases: list[tuple[float, str]]) -> list[list[tuple[float, str]]]:
-    runs = -(-len(cases) // CAPTURES_PER_RUN)
+def split(cases: list[tuple[float, str]], per_run: int) -> list[list[tuple[float, str]]]:
+    runs = -(-len(cases) // per_run)
     return [cases[index::runs] for index in range(runs)]
 
 
@@ -330,7 +332,7 @@ def main() -> int:
 
     cases = CONVERT_CASES if arguments.bench == "convert" else TRANSFER_CASES
     jobs = []
-    for index, group in enumerate(split(cases), start=1):
+    for index, group in enumerate(split(cases, CAPTURES_PER_RUN[arguments.bench]), start=1):
         name = f"{arguments.bench}_{index}"
         events = schedule(group)
         title = f"Pirvel {arguments.bench} run {index} at {corner}"

@@ -83,10 +83,18 @@ def test_garbled_log_gives_missing_conversions():
     assert transfer_error(found).worst_error_lsb == 99.0
 
 
-def test_split_keeps_three_captures_or_fewer():
-    groups = convert.split(convert.TRANSFER_CASES)
-    assert all(1 <= len(group) <= convert.CAPTURES_PER_RUN for group in groups)
-    assert sorted(case for group in groups for case in group) == sorted(convert.TRANSFER_CASES)
+@pytest.mark.parametrize("cases, per_run, runs", [
+    (convert.TRANSFER_CASES, 4, 6),
+    (convert.CONVERT_CASES, 3, 2),
+])
+def test_split_keeps_each_run_within_its_captures(cases, per_run, runs):
+    groups = convert.split(cases, per_run)
+    assert len(groups) == runs
+    assert all(1 <= len(group) <= per_run for group in groups)
+    assert sorted(case for group in groups for case in group) == sorted(cases)
+
+
+def test_transfer_has_twenty_in_range_intervals():
     assert sum(kind == IN_RANGE for _, kind in convert.TRANSFER_CASES) == 20
 
 
