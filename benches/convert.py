@@ -136,7 +136,7 @@ def deck(title: str, events: list[Event], half: float) -> str:
         f".include {header}",
         f".include {netlist}",
         kit_cells(netlist).rstrip(),
-        f".include {ROOT / 'spice' / 'pv_line.spice'}",
+        f".include {ROOT / 'build' / 'spice' / 'pv_line_estimated.spice'}",
         f".include {ROOT / 'spice' / 'pv_afe.spice'}",
         control_netlist(),
         ".option method=gear reltol=1e-4 klu",
