@@ -2,13 +2,39 @@
 # layout.mk  Drawn line, its LVS netlist and the layout plot
 # =============================================================================
 
-.PHONY: layout
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LINE_LVS := $(BUILD)/xschem/pv_start_stage.spice $(BUILD)/xschem/pv_stop_stage.spice spice/pv_line.spice
+
+.PHONY: layout plot
 all: layout
 
-layout: $(BUILD)/spice/pv_line_estimated.spice
+layout: $(BUILD)/layout/pv_line.gds $(BUILD)/layout/pv_line.spice $(BUILD)/spice/pv_line_estimated.spice
+
+# Magic leaves an old GDS in place when the script stops, and reports Tcl
+# errors only in its log, so the target is removed first and the log searched.
+$(BUILD)/layout/pv_line.gds: layout/pv_line.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pv_line.tcl > $(BUILD)/layout/magic.log 2>&1 < /dev/null
+	@if grep -q -i -E "^error|error while|invalid command" $(BUILD)/layout/magic.log; then \
+	    grep -i -E "error|invalid" $(BUILD)/layout/magic.log; exit 1; fi
+	@test -s $@
+
+# Schematic of the drawn line for LVS: leaves and devices, no wire loads
+$(BUILD)/layout/pv_line.spice: $(LINE_LVS)
+	@mkdir -p $(@D)
+	cat $(LINE_LVS) > $@
 
 # Schematic line with its estimated wire loads, spliced in before .ends
 $(BUILD)/spice/pv_line_estimated.spice: spice/pv_line.spice spice/pv_line_wires.spice
 	@mkdir -p $(@D)
 	awk 'FNR == NR {loads = loads $$0 "\n"; next} /^\.ends pv_line/ {printf "%s\n", loads} {print}' \
 	    spice/pv_line_wires.spice spice/pv_line.spice > $@
+
+# -----------------------------------------------------------------------------
+# Layout plot (not part of the test run)
+# -----------------------------------------------------------------------------
+plot: doc/pv_line_layout.png
+
+doc/pv_line_layout.png: layout/plot_layout.py $(BUILD)/layout/pv_line.gds
+	klayout -zz -r layout/plot_layout.py -rd gds=$(BUILD)/layout/pv_line.gds -rd png=$@
