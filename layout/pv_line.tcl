@@ -9,7 +9,7 @@
 # stage's isolation inverter (XM6, XM7) can take any width from 0.15 to 0.9 um
 # without other changes, because its diffusion grows away from the channel.
 array set width {
-    start.XM1   1.16
+    start.XM1   0.52
     start.XM2   0.80
     start.XM3   0.80
     start.XM4   0.90
