@@ -16,7 +16,7 @@ $(BUILD)/layout/pv_line.gds: layout/pv_line.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pv_line.tcl > $(BUILD)/layout/magic.log 2>&1 < /dev/null
-	@if grep -q -i -E "^error|error while|invalid command" $(BUILD)/layout/magic.log; then \
+	@if grep -q -i -E "^error|error parsing|error while|invalid command" $(BUILD)/layout/magic.log; then \
 	    grep -i -E "error|invalid" $(BUILD)/layout/magic.log; exit 1; fi
 	@test -s $@
 
