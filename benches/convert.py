@@ -113,7 +113,7 @@ def control_netlist() -> str:
 
 
 def kit_cells(netlist: Path) -> str:
-    # The cell netlist holds the leaves only, so the kit cells come from the kit.
+    # The cell netlist holds the project's cells only, so the kit cells come from the kit.
     text = netlist.read_text() if netlist.is_file() else ""
     if re.search(r"^\s*\.subckt\s+sg13g2_inv_1\s", text, re.I | re.M):
         return ""
@@ -136,7 +136,6 @@ def deck(title: str, events: list[Event], half: float) -> str:
         f".include {header}",
         f".include {netlist}",
         kit_cells(netlist).rstrip(),
-        f".include {ROOT / 'build' / 'spice' / 'pv_line_estimated.spice'}",
         f".include {ROOT / 'spice' / 'pv_afe.spice'}",
         control_netlist(),
         ".option method=gear reltol=1e-4 klu",

@@ -3,7 +3,7 @@
 * =============================================================================
 
 .include ../spice/pv_afe.spice
-.include ../build/spice/pv_line_estimated.spice
+.include ../spice/pv_line.spice
 
 * -----------------------------------------------------------------------------
 * Timing

@@ -4,7 +4,7 @@ Pirvel start-up from enable through the conversion control
 * startup.sp  Enable to first settled code, control in d_cosim
 * =============================================================================
 
-.include ../build/spice/pv_line_estimated.spice
+.include ../spice/pv_line.spice
 .include ../spice/pv_afe.spice
 .include ../spice/pv_ctrl.spice
 

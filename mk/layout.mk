@@ -8,7 +8,7 @@ LINE_LVS := $(BUILD)/xschem/pv_start_stage.spice $(BUILD)/xschem/pv_stop_stage.s
 .PHONY: layout plot
 all: layout
 
-layout: $(BUILD)/layout/pv_line.gds $(BUILD)/layout/pv_line.spice $(BUILD)/spice/pv_line_estimated.spice
+layout: $(BUILD)/layout/pv_line.gds $(BUILD)/layout/pv_line.spice
 
 # Magic leaves an old GDS in place when the script stops, and reports Tcl
 # errors only in its log, so the target is removed first and the log searched.
@@ -24,12 +24,6 @@ $(BUILD)/layout/pv_line.gds: layout/pv_line.tcl
 $(BUILD)/layout/pv_line.spice: $(LINE_LVS)
 	@mkdir -p $(@D)
 	cat $(LINE_LVS) > $@
-
-# Schematic line with its estimated wire loads, spliced in before .ends
-$(BUILD)/spice/pv_line_estimated.spice: spice/pv_line.spice spice/pv_line_wires.spice
-	@mkdir -p $(@D)
-	awk 'FNR == NR {loads = loads $$0 "\n"; next} /^\.ends pv_line/ {printf "%s\n", loads} {print}' \
-	    spice/pv_line_wires.spice spice/pv_line.spice > $@
 
 # -----------------------------------------------------------------------------
 # Layout plot (not part of the test run)
