@@ -151,17 +151,19 @@ meas tran vvdd_min  min v(xdut.VVDD) from=$&tbegin to=$&tfinal
 let droop_pct = 100*(vvdd_idle-vvdd_min)/vvdd_idle
 print droop_pct
 
-* Crossings at half the idle VVDD
+* Crossings at half the idle VVDD, from START
+* A stage of the extracted line can flip while VVDD ramps, so the first
+* crossing after power-up is not the stage's crossing.
 let half = vvdd_idle/2
 let i = 1
 while i <= 66
-  meas tran ca$&i when v(xdut.xline.a$&i)=half rise=1
+  meas tran ca$&i when v(xdut.xline.a$&i)=half rise=1 from=$&tbegin
   if i < 66
-    meas tran cb$&i when v(xdut.xline.b$&i)=half rise=1
+    meas tran cb$&i when v(xdut.xline.b$&i)=half rise=1 from=$&tbegin
   end
   let i = i + 1
 end
-meas tran cb66 when v(DONE)=half rise=1
+meas tran cb66 when v(DONE)=half rise=1 from=$&tbegin
 
 * Crossing table for the post script
 * wrdata from a plot of its own keeps every digit, where echo keeps six.

@@ -145,17 +145,17 @@ meas tran vvdd_min  min v(VVDD) from=$&tbegin to=$&tfinal
 let droop_pct = 100*(vvdd_idle-vvdd_min)/vvdd_idle
 print droop_pct
 
-* Crossings at half the idle VVDD
+* Crossings at half the idle VVDD, from START
 let half = vvdd_idle/2
 let i = 1
 while i <= 66
-  meas tran ca$&i when v(xdut.a$&i)=half rise=1
+  meas tran ca$&i when v(xdut.a$&i)=half rise=1 from=$&tbegin
   if i < 66
-    meas tran cb$&i when v(xdut.b$&i)=half rise=1
+    meas tran cb$&i when v(xdut.b$&i)=half rise=1 from=$&tbegin
   end
   let i = i + 1
 end
-meas tran cb66 when v(DONE)=half rise=1
+meas tran cb66 when v(DONE)=half rise=1 from=$&tbegin
 
 * Crossing table for the post script
 * wrdata from a plot of its own keeps every digit, where echo keeps six.
