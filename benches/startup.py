@@ -149,7 +149,6 @@ def run_deck_text(case: Case, title: str) -> str:
         f".include {header}",
         f".include {netlist}",
         convert.kit_cells(netlist).rstrip(),
-        f".include {ROOT / 'spice' / 'pv_line.spice'}",
         f".include {ROOT / 'spice' / 'pv_afe.spice'}",
         convert.control_netlist(),
         ".option method=gear reltol=1e-4 klu",
