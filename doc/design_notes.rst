@@ -267,6 +267,63 @@ carries it through. A bench supply with the 1 nH inductor and no decap rings
 at a few GHz and drives the step down for the whole run, so every plain deck
 here feeds the line through the header and its decap.
 
+1.22 Magic kept an old cell
+---------------------------
+
+``load pv_line_pair`` read an existing .mag from the output folder and the
+script then painted over it, so a moved contact left a ghost behind (Cnt.b and
+M1.b errors in Magic's DRC). The script now deletes both .mag files before
+drawing.
+
+1.23 First extracted line had a 30 ps step
+------------------------------------------
+
+The line bench of the line alone (``signoff sim signoff/pv_line.toml line``
+at typical) gave 105 ps start stages and 75 ps stop stages on the first
+drawing, and the stop edge caught the start edge at stage 52. The start stage
+carried far more wiring than the stop stage: N1 ran on a Metal2 track across
+the whole pair to the T gate, beside LRST and the chain track, and T ran
+beside A. LRST moved to Metal3 above the PMOS row, N1 to its own Metal1 track
+and T to Metal1 below the chain track, and the stop row's F track moved away
+from B. The step then fell to 18.86 ps (93.0 ps start, 74.1 ps stop).
+
+1.24 Junction areas of the leaves against the drawn ones
+--------------------------------------------------------
+
+On the line-alone bench the schematic without wire loads gives 85.4 and
+73.5 ps stages (an 11.90 ps step), and the extracted netlist with every wire
+capacitor removed gives 61.4 and 53.4 ps (7.95 ps), so the drawn diffusions
+are much smaller than the leaves' estimates. With the wiring coupling tied to
+VSS the start stage gains 29 ps and the stop stage 19.5 ps (17.9 ps step), and
+coupling between switching nets adds about 3 ps more to the step (plain ngspice
+runs on copies of the sign-off deck).
+
+1.25 Step spread on the extracted line
+--------------------------------------
+
+The start stage's first PMOS was narrowed to recentre the step on the
+extracted line: 15.19 ps at 0.80 um and 13.15 ps at 0.60 um at typical, and at
+0.55 um 12.28 ps (typical), 8.29 ps (fast_cold), 20.43 ps (slow_hot) and
+21.09 ps (slow_cold). At 0.52 um the line alone gives 8.07 ps at fast_cold and
+20.55 ps at slow_cold (``signoff run signoff/pv_line.toml``), a ratio of 2.55
+against the 2.5 that 8 to 20 ps allows. Both lines' stage delays spread by
+2.46 to 2.47 between those corners, and slow_cold, not slow_hot, is now the
+slow extreme. The step is the start line's extra delay on its N1 nodes, driven
+through the NMOS stack, less the stop line's extra delay on its heavier input
+nodes, driven by PMOS. The stack slows more at slow_cold than a PMOS does, and
+subtracting the PMOS share widens the step's spread beyond that of either
+line. No width ratio of the first PMOS meets both ends, so the lsb row on the
+extracted line stays open. A step built from extra NMOS-driven load on the
+stop line's N1 nodes, with equal input loads in both lines, or a supply that
+tracks the corners less, is the next change.
+
+1.26 Power-up flip in the macro's line bench
+--------------------------------------------
+
+On the extracted line, A14 and later nodes crossed half VVDD at 18.4 ns while
+VVDD ramped, and the post script refused the crossing table as out of order.
+The line benches now take their crossings from START.
+
 2 Line bench time step
 ======================
 
