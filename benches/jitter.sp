@@ -9,6 +9,8 @@
 * that cuts the footer of the freezing stage (one crossing) are left out, as
 * they add five crossings to the 258 of the line.
 
+.include ../spice/pv_line.spice
+
 * -----------------------------------------------------------------------------
 * Supplies
 * -----------------------------------------------------------------------------
@@ -24,9 +26,10 @@ Vss    vss  0     0
 * =============================================================================
 * Loaded chain
 * =============================================================================
-* The chain of the pair bench: pair 3 is measured, with three real pairs on
-* each side. START leads STOP by 300 ps, so every measured stage switches with
-* its footer still on.
+* The drawn line, on its extracted netlist, gives the step and the edge slopes,
+* since most of its node capacitance is wiring that the leaves do not carry.
+* Pairs 2 to 6 are measured. START leads STOP by 300 ps, so every measured
+* stage switches with its footer still on.
 Vstart start 0 pwl 0 0 100p 0 130p {vdd}
 Vstop  stop  0 pwl 0 0 400p 0 430p {vdd}
 Xbufa  sa start vdd vss sg13g2_buf_1
@@ -34,59 +37,22 @@ Xbufb  sb stop  vdd vss sg13g2_buf_1
 Cwsa   sa vss 2f
 Cwsb   sb vss 2f
 
-Xstart0 sa   a1   f0  en0  f0  t0  vss vvdd vss pv_start_stage
-Xstop0  sb   b1   f0  en0  vvdd vss pv_stop_stage
-Xstart1 a1   a2   f1  en1  f1  t1  vss vvdd vss pv_start_stage
-Xstop1  b1   b2   f1  en1  vvdd vss pv_stop_stage
-Xstart2 a2   a3   f2  en2  f2  t2  vss vvdd vss pv_start_stage
-Xstop2  b2   b3   f2  en2  vvdd vss pv_stop_stage
-Xstart3 a3   a4   f3  en3  f3  t3  vss vvdd vss pv_start_stage
-Xstop3  b3   b4   f3  en3  vvdd vss pv_stop_stage
-Xstart4 a4   a5   f4  en4  f4  t4  vss vvdd vss pv_start_stage
-Xstop4  b4   b5   f4  en4  vvdd vss pv_stop_stage
-Xstart5 a5   a6   f5  en5  f5  t5  vss vvdd vss pv_start_stage
-Xstop5  b5   b6   f5  en5  vvdd vss pv_stop_stage
-Xstart6 a6   a7   f6  en6  f6  t6  vss vvdd vss pv_start_stage
-Xstop6  b6   b7   f6  en6  vvdd vss pv_stop_stage
+Xline sa sb
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++ T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
++ T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
++ T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
++ DONE vss vvdd vss pv_line
 
-* Estimated wire loads
-Cwa1 a1 vss 1f
-Cwa2 a2 vss 1f
-Cwa3 a3 vss 1f
-Cwa4 a4 vss 1f
-Cwa5 a5 vss 1f
-Cwa6 a6 vss 1f
-Cwa7 a7 vss 1f
-Cwb1 b1 vss 1f
-Cwb2 b2 vss 1f
-Cwb3 b3 vss 1f
-Cwb4 b4 vss 1f
-Cwb5 b5 vss 1f
-Cwb6 b6 vss 1f
-Cwb7 b7 vss 1f
-Cwf0 f0 vss 1f
-Cwf1 f1 vss 1f
-Cwf2 f2 vss 1f
-Cwf3 f3 vss 1f
-Cwf4 f4 vss 1f
-Cwf5 f5 vss 1f
-Cwf6 f6 vss 1f
-Cwt0 t0 vss 2f
-Cwt1 t1 vss 2f
-Cwt2 t2 vss 2f
-Cwt3 t3 vss 2f
-Cwt4 t4 vss 2f
-Cwt5 t5 vss 2f
-Cwt6 t6 vss 2f
-
-* Output loads
-Xload0 tl0 t0 vdd vss sg13g2_inv_1
-Xload1 tl1 t1 vdd vss sg13g2_inv_1
-Xload2 tl2 t2 vdd vss sg13g2_inv_1
-Xload3 tl3 t3 vdd vss sg13g2_inv_1
-Xload4 tl4 t4 vdd vss sg13g2_inv_1
-Xload5 tl5 t5 vdd vss sg13g2_inv_1
-Xload6 tl6 t6 vdd vss sg13g2_inv_1
+* Only the outputs near the measured pairs switch in this run.
+Xload0 tl0 T0 vdd vss sg13g2_inv_1
+Xload1 tl1 T1 vdd vss sg13g2_inv_1
+Xload2 tl2 T2 vdd vss sg13g2_inv_1
+Xload3 tl3 T3 vdd vss sg13g2_inv_1
+Xload4 tl4 T4 vdd vss sg13g2_inv_1
+Xload5 tl5 T5 vdd vss sg13g2_inv_1
+Xload6 tl6 T6 vdd vss sg13g2_inv_1
+Xload7 tl7 T7 vdd vss sg13g2_inv_1
 
 * =============================================================================
 * Noise fixtures
@@ -151,7 +117,8 @@ Iprobe4 0 y4 dc 0 ac 1
 * Analyses
 * =============================================================================
 .option method=gear reltol=1e-4
-.save v(vvdd) v(a3) v(a4) v(b3) v(b4) v(xstart3.n1) v(xstop3.n1)
+.save v(vvdd) v(xline.a2) v(xline.a3) v(xline.a6) v(xline.b2) v(xline.b3) v(xline.b6)
++ v(xline.xstart3.n1) v(xline.xstop3.n1)
 + v(vnvdd) v(xnoise1.n1) v(y2) v(xnoise3.n1) v(y4)
 
 .control
@@ -173,18 +140,18 @@ let slope1 = 0
 let slope2 = 0
 let slope3 = 0
 let slope4 = 0
-meas tran starts when v(a3)=$&half rise=1
-meas tran startd when v(a4)=$&half rise=1
-meas tran stops  when v(b3)=$&half rise=1
-meas tran stopd  when v(b4)=$&half rise=1
-let rate1 = deriv(v(xstart3.n1))
-let rate2 = deriv(v(a4))
-let rate3 = deriv(v(xstop3.n1))
-let rate4 = deriv(v(b4))
-meas tran slope1 find rate1 when v(xstart3.n1)=$&half fall=1
-meas tran slope2 find rate2 when v(a4)=$&half rise=1
-meas tran slope3 find rate3 when v(xstop3.n1)=$&half fall=1
-meas tran slope4 find rate4 when v(b4)=$&half rise=1
+meas tran starts when v(xline.a2)=$&half rise=1
+meas tran startd when v(xline.a6)=$&half rise=1
+meas tran stops  when v(xline.b2)=$&half rise=1
+meas tran stopd  when v(xline.b6)=$&half rise=1
+let rate1 = deriv(v(xline.xstart3.n1))
+let rate2 = deriv(v(xline.a3))
+let rate3 = deriv(v(xline.xstop3.n1))
+let rate4 = deriv(v(xline.b3))
+meas tran slope1 find rate1 when v(xline.xstart3.n1)=$&half fall=1
+meas tran slope2 find rate2 when v(xline.a3)=$&half rise=1
+meas tran slope3 find rate3 when v(xline.xstop3.n1)=$&half fall=1
+meas tran slope4 find rate4 when v(xline.b3)=$&half rise=1
 
 set chain_ok = 0
 if starts > 0 and startd > starts and stops > startd and stopd > stops
@@ -192,7 +159,7 @@ if starts > 0 and startd > starts and stops > startd and stopd > stops
     set chain_ok = 1
   end
 end
-let lsb_ps = ((startd - starts) - (stopd - stops)) * 1e12
+let lsb_ps = ((startd - starts) - (stopd - stops)) * 1e12 / 4
 set lsb_ps = "$&lsb_ps"
 set slope1 = "$&slope1"
 set slope2 = "$&slope2"
