@@ -6,8 +6,9 @@
 # Device widths (um)
 # -----------------------------------------------------------------------------
 # Every device is sg13_lv at L = 0.13 um, as in the xschem leaves. The stop
-# stage's isolation inverter (XM6, XM7) can take any width from 0.15 to 0.9 um
-# without other changes, because its diffusion grows away from the channel.
+# stage's isolation inverter (XM6, XM7, XM10) can take any width from 0.15 to
+# 0.8 um without other changes, because its diffusion grows away from the
+# channel. Above 0.8 um XM10 runs into the footer's gate contact.
 array set width {
     start.XM1   0.52
     start.XM2   0.80
@@ -28,9 +29,10 @@ array set width {
     stop.XM4    0.90
     stop.XM5    0.60
     stop.XM6    0.30
-    stop.XM7    0.20
+    stop.XM7    0.25
     stop.XM8    0.30
     stop.XM9    0.20
+    stop.XM10   0.25
 }
 
 # -----------------------------------------------------------------------------
@@ -44,8 +46,8 @@ set p_top      3.66
 set poly_low   0.45
 set poly_high  3.84
 
-# Left edges of the gate columns. The stop stage uses g2 for its isolation
-# inverter (s2) and g6 for its enable inverter (s1).
+# Left edges of the gate columns. The stop stage uses g1 for its isolation
+# inverter, g2 for that inverter's held-on foot and g6 for its enable inverter.
 array set column {
     g1 0.475  g2 1.045  g3 1.585  g4 1.895  g5 2.405  g6 2.945  g7 3.485
 }
@@ -225,56 +227,64 @@ set w6 $width(stop.XM6)
 set w7 $width(stop.XM7)
 set w8 $width(stop.XM8)
 set w9 $width(stop.XM9)
+set w10 $width(stop.XM10)
 
 # Diffusion
 strip ndiff $n_bottom up [list \
-    [list 0.675 1.045 0 $w7 c] \
-    [list 1.175 1.585 $w7 $width(stop.XM3) c] \
+    [list 0.105 0.475 0 $w7 c] \
+    [list 0.605 1.045 $w7 $w10 u] \
+    [list 1.175 1.585 $w10 $width(stop.XM3) c] \
     [list 1.715 1.895 $width(stop.XM3) $width(stop.XM2) u] \
     [list 2.025 2.365 $width(stop.XM2) 0 c] \
     [list 2.575 2.945 0 $w9 c] \
     [list 3.075 3.485 $w9 $width(stop.XM5) c] \
     [list 3.615 3.955 $width(stop.XM5) 0 c]]
-gates ndiff $n_bottom up [list g2 $w7 g3 $width(stop.XM3) g4 $width(stop.XM2) \
-    g6 $w9 g7 $width(stop.XM5)]
+gates ndiff $n_bottom up [list g1 $w7 g2 $w10 g3 $width(stop.XM3) \
+    g4 $width(stop.XM2) g6 $w9 g7 $width(stop.XM5)]
 strip pdiff $p_top down [list \
-    [list 0.675 1.045 0 $w6 c] \
-    [list 1.175 1.895 $w6 $width(stop.XM1) c] \
+    [list 0.105 0.475 0 $w6 c] \
+    [list 0.605 1.895 $w6 $width(stop.XM1) c] \
     [list 2.025 2.365 $width(stop.XM1) 0 c] \
     [list 2.575 2.945 0 $w8 c] \
     [list 3.075 3.485 $w8 $width(stop.XM4) c] \
     [list 3.615 3.955 $width(stop.XM4) 0 c]]
-gates pdiff $p_top down [list g2 $w6 g4 $width(stop.XM1) g6 $w8 g7 $width(stop.XM4)]
+gates pdiff $p_top down [list g1 $w6 g4 $width(stop.XM1) g6 $w8 g7 $width(stop.XM4)]
 
 # Gates
-foreach col {g2 g4 g6 g7} {poly_line $col $poly_low $poly_high}
+foreach col {g1 g4 g6 g7} {poly_line $col $poly_low $poly_high}
+poly_line g2 $poly_low 1.80
 poly_line g3 $poly_low 1.80
-set a_iso  [gate_contact g2 r t2]
+set a_iso  [gate_contact g1 r t2]
 set foot   [gate_contact g3 l t1]
 set a_main [gate_contact g4 l t2]
 set f_en   [gate_contact g6 r t3]
 set n1_inv [gate_contact g7 l t1]
 
+# XM10's gate is joined to the footer's pad in poly, because the pdiff from
+# XM6's source to XM1's crosses g2 and leaves it no way up to VVDD.
+rect poly $column(g2) [expr {$track(t1) - 0.15}] [expr {$column(g3) - 0.17}] [expr {$track(t1) + 0.15}]
+
 # Supplies
 supply_contact ndc 1.315
 supply_contact ndc 3.215
+supply_contact pdc 0.745
 supply_contact pdc 1.315
 supply_contact pdc 3.215
 
 # F, N1, EN and Y
-strap 0.745
+strap 0.175
 strap 2.135
 strap 2.645
 strap 3.725
 
-# Footer gate to the VVDD strap on Metal3
+# Footer gates to the VVDD strap on Metal3
 pad_via $foot t1 down
 hline m2 0.945 [expr {$foot + 0.10}] t1
 via via2 1.10 $track(t1)
 rect m3 1.00 $track(t1) 1.20 4.20
 
 # A to both gates, Y out, N1 to the second inverter, F to the enable inverter
-pad_via $a_iso t2 side 1.53
+pad_via $a_iso t2 up
 pad_via [expr {$a_main - 0.06}] t2 up
 hline m2 0 [expr {$a_main + 0.04}] t2
 via via1 3.805 $track(t2)
@@ -282,15 +292,15 @@ hline m2 3.705 $pitch t2
 via via1 2.215 $track(t1)
 pad_via [expr {$n1_inv - 0.03}] t1 down
 hline m2 2.115 [expr {$n1_inv + 0.10}] t1
-via via1 0.825 $track(t4)
+via via1 0.255 $track(t4)
 pad_via [expr {$f_en + 0.02}] t4 down
-hline m2 0.725 [expr {$f_en + 0.12}] t4
+hline m2 0.155 [expr {$f_en + 0.12}] t4
 
 # F and EN up to the start row
-via via1 0.825 3.51
+via via1 0.255 3.51
 via via1 2.725 3.51
-rect m2 0.725 3.36 0.925 4.65
-rect m2 0.725 4.45 1.665 4.65
+rect m2 0.155 3.36 0.355 4.65
+rect m2 0.155 4.45 1.665 4.65
 rect m2 2.625 3.36 2.825 4.65
 rect m2 2.625 4.45 3.025 4.65
 
