@@ -9,8 +9,6 @@
 * that cuts the footer of the freezing stage (one crossing) are left out, as
 * they add five crossings to the 258 of the line.
 
-.include ../spice/pv_line.spice
-
 * -----------------------------------------------------------------------------
 * Supplies
 * -----------------------------------------------------------------------------
@@ -26,10 +24,9 @@ Vss    vss  0     0
 * =============================================================================
 * Loaded chain
 * =============================================================================
-* The drawn line, on its extracted netlist, gives the step and the edge slopes,
-* since most of its node capacitance is wiring that the leaves do not carry.
-* Pairs 2 to 6 are measured. START leads STOP by 300 ps, so every measured
-* stage switches with its footer still on.
+* The chain of the pair bench: pair 3 is measured, with three real pairs on
+* each side. START leads STOP by 300 ps, so every measured stage switches with
+* its footer still on.
 Vstart start 0 pwl 0 0 100p 0 130p {vdd}
 Vstop  stop  0 pwl 0 0 400p 0 430p {vdd}
 Xbufa  sa start vdd vss sg13g2_buf_1
@@ -37,22 +34,82 @@ Xbufb  sb stop  vdd vss sg13g2_buf_1
 Cwsa   sa vss 2f
 Cwsb   sb vss 2f
 
-Xline sa sb
-+ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
-+ T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
-+ T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
-+ T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
-+ DONE vss vvdd vss pv_line
+Xstart0 sa   a1   f0  en0  f0  t0  vss vvdd vss pv_start_stage
+Xstop0  sb   b1   f0  en0  vvdd vss pv_stop_stage
+Xstart1 a1   a2   f1  en1  f1  t1  vss vvdd vss pv_start_stage
+Xstop1  b1   b2   f1  en1  vvdd vss pv_stop_stage
+Xstart2 a2   a3   f2  en2  f2  t2  vss vvdd vss pv_start_stage
+Xstop2  b2   b3   f2  en2  vvdd vss pv_stop_stage
+Xstart3 a3   a4   f3  en3  f3  t3  vss vvdd vss pv_start_stage
+Xstop3  b3   b4   f3  en3  vvdd vss pv_stop_stage
+Xstart4 a4   a5   f4  en4  f4  t4  vss vvdd vss pv_start_stage
+Xstop4  b4   b5   f4  en4  vvdd vss pv_stop_stage
+Xstart5 a5   a6   f5  en5  f5  t5  vss vvdd vss pv_start_stage
+Xstop5  b5   b6   f5  en5  vvdd vss pv_stop_stage
+Xstart6 a6   a7   f6  en6  f6  t6  vss vvdd vss pv_start_stage
+Xstop6  b6   b7   f6  en6  vvdd vss pv_stop_stage
 
-* Only the outputs near the measured pairs switch in this run.
-Xload0 tl0 T0 vdd vss sg13g2_inv_1
-Xload1 tl1 T1 vdd vss sg13g2_inv_1
-Xload2 tl2 T2 vdd vss sg13g2_inv_1
-Xload3 tl3 T3 vdd vss sg13g2_inv_1
-Xload4 tl4 T4 vdd vss sg13g2_inv_1
-Xload5 tl5 T5 vdd vss sg13g2_inv_1
-Xload6 tl6 T6 vdd vss sg13g2_inv_1
-Xload7 tl7 T7 vdd vss sg13g2_inv_1
+* Wire loads of the drawn line: per-node means over pairs 2 to 61 of its
+* extraction, with coupling taken to VSS. A source or capacitor on an inner
+* node (x*.n1) reaches the node of that instance.
+Cwa1 a1 vss 2.41f
+Cwa2 a2 vss 2.41f
+Cwa3 a3 vss 2.41f
+Cwa4 a4 vss 2.41f
+Cwa5 a5 vss 2.41f
+Cwa6 a6 vss 2.41f
+Cwa7 a7 vss 2.41f
+Cwb1 b1 vss 1.72f
+Cwb2 b2 vss 1.72f
+Cwb3 b3 vss 1.72f
+Cwb4 b4 vss 1.72f
+Cwb5 b5 vss 1.72f
+Cwb6 b6 vss 1.72f
+Cwb7 b7 vss 1.72f
+Cwf0 f0 vss 2.94f
+Cwf1 f1 vss 2.94f
+Cwf2 f2 vss 2.94f
+Cwf3 f3 vss 2.94f
+Cwf4 f4 vss 2.94f
+Cwf5 f5 vss 2.94f
+Cwf6 f6 vss 2.94f
+Cwe0 en0 vss 1.51f
+Cwe1 en1 vss 1.51f
+Cwe2 en2 vss 1.51f
+Cwe3 en3 vss 1.51f
+Cwe4 en4 vss 1.51f
+Cwe5 en5 vss 1.51f
+Cwe6 en6 vss 1.51f
+Cwn0 xstart0.n1 vss 1.94f
+Cwn1 xstart1.n1 vss 1.94f
+Cwn2 xstart2.n1 vss 1.94f
+Cwn3 xstart3.n1 vss 1.94f
+Cwn4 xstart4.n1 vss 1.94f
+Cwn5 xstart5.n1 vss 1.94f
+Cwn6 xstart6.n1 vss 1.94f
+Cwm0 xstop0.n1 vss 1.31f
+Cwm1 xstop1.n1 vss 1.31f
+Cwm2 xstop2.n1 vss 1.31f
+Cwm3 xstop3.n1 vss 1.31f
+Cwm4 xstop4.n1 vss 1.31f
+Cwm5 xstop5.n1 vss 1.31f
+Cwm6 xstop6.n1 vss 1.31f
+Cwt0 t0 vss 0.69f
+Cwt1 t1 vss 0.69f
+Cwt2 t2 vss 0.69f
+Cwt3 t3 vss 0.69f
+Cwt4 t4 vss 0.69f
+Cwt5 t5 vss 0.69f
+Cwt6 t6 vss 0.69f
+
+* Output loads
+Xload0 tl0 t0 vdd vss sg13g2_inv_1
+Xload1 tl1 t1 vdd vss sg13g2_inv_1
+Xload2 tl2 t2 vdd vss sg13g2_inv_1
+Xload3 tl3 t3 vdd vss sg13g2_inv_1
+Xload4 tl4 t4 vdd vss sg13g2_inv_1
+Xload5 tl5 t5 vdd vss sg13g2_inv_1
+Xload6 tl6 t6 vdd vss sg13g2_inv_1
 
 * =============================================================================
 * Noise fixtures
@@ -73,7 +130,8 @@ Xnoise1 in1 y1 fn1 enn1 fn1 tn1 vss vnvdd vss pv_start_stage
 Xpart1  vss yp1 fn1 enn1 vnvdd vss pv_stop_stage
 Vhold1  y1       0   dc 0
 Vholdt1 tn1      0   dc 0
-Cwfn1   fn1      vss 1f
+Cwfn1   fn1      vss 2.94f
+Cwq1    xnoise1.n1 vss 1.94f
 
 * -----------------------------------------------------------------------------
 * Start stage, second inverter (N1 to Y)
@@ -83,10 +141,11 @@ Xnoise2 vnvdd y2  fn2 enn2 fn2 tn2  vss vnvdd vss pv_start_stage
 Xnext2  y2    yn2 fn2 enn2 fn2 tnn2 vss vnvdd vss pv_start_stage
 Xpart2  vss   yp2 fn2 enn2 vnvdd vss pv_stop_stage
 Vhold2  xnext2.n1 0 dc {vdd}
-Cwy2    y2       vss 1f
-Cwfn2   fn2      vss 1f
-Cwtn2   tn2      vss 2f
-Cwtnn2  tnn2     vss 2f
+Cwy2    y2       vss 2.41f
+Cwfn2   fn2      vss 2.94f
+Cwq2    xnoise2.n1 vss 1.94f
+Cwtn2   tn2      vss 0.69f
+Cwtnn2  tnn2     vss 0.69f
 
 * -----------------------------------------------------------------------------
 * Stop stage, first stacked inverter (A to N1)
@@ -94,7 +153,8 @@ Cwtnn2  tnn2     vss 2f
 Vin3    in3      0   dc 0.6 ac 1
 Xnoise3 in3 y3 fn3 enn3 vnvdd vss pv_stop_stage
 Vhold3  y3       0   dc 0
-Cwfn3   fn3      vss 1f
+Cwfn3   fn3      vss 2.94f
+Cwq3    xnoise3.n1 vss 1.31f
 
 * -----------------------------------------------------------------------------
 * Stop stage, second inverter (N1 to Y)
@@ -106,8 +166,9 @@ Xnoise4 vnvdd y4  fn4 enn4 vnvdd vss pv_stop_stage
 Xnext4  y4    yn4 fnn4 ennn4 vnvdd vss pv_stop_stage
 Vhold4  xnext4.n1 0 dc {vdd}
 Vholdf4 fnn4     0   dc {vdd}
-Cwy4    y4       vss 1f
-Cwfn4   fn4      vss 1f
+Cwy4    y4       vss 1.72f
+Cwfn4   fn4      vss 2.94f
+Cwq4    xnoise4.n1 vss 1.31f
 
 * AC probe for the node capacitance, open in every other analysis. The bias
 * sources keep an AC value for .noise, and lose it before the probe is used.
@@ -117,8 +178,7 @@ Iprobe4 0 y4 dc 0 ac 1
 * Analyses
 * =============================================================================
 .option method=gear reltol=1e-4
-.save v(vvdd) v(xline.a2) v(xline.a3) v(xline.a6) v(xline.b2) v(xline.b3) v(xline.b6)
-+ v(xline.xstart3.n1) v(xline.xstop3.n1)
+.save v(vvdd) v(a3) v(a4) v(b3) v(b4) v(xstart3.n1) v(xstop3.n1)
 + v(vnvdd) v(xnoise1.n1) v(y2) v(xnoise3.n1) v(y4)
 
 .control
@@ -140,18 +200,18 @@ let slope1 = 0
 let slope2 = 0
 let slope3 = 0
 let slope4 = 0
-meas tran starts when v(xline.a2)=$&half rise=1
-meas tran startd when v(xline.a6)=$&half rise=1
-meas tran stops  when v(xline.b2)=$&half rise=1
-meas tran stopd  when v(xline.b6)=$&half rise=1
-let rate1 = deriv(v(xline.xstart3.n1))
-let rate2 = deriv(v(xline.a3))
-let rate3 = deriv(v(xline.xstop3.n1))
-let rate4 = deriv(v(xline.b3))
-meas tran slope1 find rate1 when v(xline.xstart3.n1)=$&half fall=1
-meas tran slope2 find rate2 when v(xline.a3)=$&half rise=1
-meas tran slope3 find rate3 when v(xline.xstop3.n1)=$&half fall=1
-meas tran slope4 find rate4 when v(xline.b3)=$&half rise=1
+meas tran starts when v(a3)=$&half rise=1
+meas tran startd when v(a4)=$&half rise=1
+meas tran stops  when v(b3)=$&half rise=1
+meas tran stopd  when v(b4)=$&half rise=1
+let rate1 = deriv(v(xstart3.n1))
+let rate2 = deriv(v(a4))
+let rate3 = deriv(v(xstop3.n1))
+let rate4 = deriv(v(b4))
+meas tran slope1 find rate1 when v(xstart3.n1)=$&half fall=1
+meas tran slope2 find rate2 when v(a4)=$&half rise=1
+meas tran slope3 find rate3 when v(xstop3.n1)=$&half fall=1
+meas tran slope4 find rate4 when v(b4)=$&half rise=1
 
 set chain_ok = 0
 if starts > 0 and startd > starts and stops > startd and stopd > stops
@@ -159,7 +219,7 @@ if starts > 0 and startd > starts and stops > startd and stopd > stops
     set chain_ok = 1
   end
 end
-let lsb_ps = ((startd - starts) - (stopd - stops)) * 1e12 / 4
+let lsb_ps = ((startd - starts) - (stopd - stops)) * 1e12
 set lsb_ps = "$&lsb_ps"
 set slope1 = "$&slope1"
 set slope2 = "$&slope2"

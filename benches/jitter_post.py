@@ -1,8 +1,7 @@
 # =============================================================================
-# jitter_post.py  Conversion jitter from the jitter bench's noise
+# jitter_post.py  Conversion jitter from the noise and line runs
 # =============================================================================
 
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -40,6 +39,9 @@ PROBE_NOISE   = "stop_second_noise_v"
 PROBE_CAP     = "stop_second_node_f"
 FEMTO         = 1e-15
 MICRO         = 1e-6
+PICO          = 1e-12
+LINE_CROSSINGS = ["a2_s", "a6_s", "b2_s", "b6_s"]
+LINE_STAGES   = 4
 
 
 @dataclass(frozen=True)
@@ -53,11 +55,28 @@ class ConversionJitter:
     probe_ktc_uv:   float
 
 
-def conversion_jitter(text: str, temperature_celsius: float) -> ConversionJitter:
-    """Jitter figures from the printed values of one jitter bench run."""
+def line_step(text: str) -> float:
+    """Mean step of pairs 2 to 5 from the crossings printed by the line run."""
+    values = require(parse_printed(text), LINE_CROSSINGS)
+    start = values["a6_s"] - values["a2_s"]
+    stop = values["b6_s"] - values["b2_s"]
+    if not (values["a2_s"] < values["a6_s"] and values["b2_s"] < values["b6_s"]
+            and values["a6_s"] < values["b6_s"]):
+        raise ValueError("line crossings out of order: the stop edge caught the start edge")
+    step_ps = (start - stop) / LINE_STAGES / PICO
+    if not step_ps > 0:
+        raise ValueError(f"line step {step_ps:.4g} ps is not positive")
+    return step_ps
+
+
+def conversion_jitter(text: str, temperature_celsius: float,
+                      lsb_ps: float | None = None) -> ConversionJitter:
+    """Jitter figures from the printed values of one noise run, in LSB of lsb_ps if given."""
     names = [f"{kind}_noise_v" for kind, _ in CROSSINGS]
     names += [f"{kind}_slope" for kind, _ in CROSSINGS]
     values = require(parse_printed(text), names + [LSB_NAME, PROBE_CAP])
+    if lsb_ps is not None:
+        values[LSB_NAME] = float(lsb_ps)
 
     # One entry per crossing
     noise = np.concatenate([np.full(count, values[f"{kind}_noise_v"])
@@ -84,32 +103,14 @@ def conversion_jitter(text: str, temperature_celsius: float) -> ConversionJitter
     )
 
 
-def main() -> int:
-    folder = os.environ.get("SIGNOFF_DIR")
-    temperature = os.environ.get("SIGNOFF_TEMP")
-    if not folder or temperature is None:
-        print("jitter_post: SIGNOFF_DIR and SIGNOFF_TEMP must be set", file=sys.stderr)
-        return 2
-    log = Path(folder) / "run.log"
-    try:
-        if not log.is_file():
-            raise ValueError(f"{log} does not exist")
-        result = conversion_jitter(log.read_text(errors="replace"), temperature)
-    except ValueError as error:
-        print(f"jitter_post: {error}", file=sys.stderr)
-        return 1
-
-    # Figures
+def print_figures(result: ConversionJitter, chain_lsb_ps: float) -> None:
     print(f"rms_lsb = {result.figures.rms_lsb:.4f}")
     print(f"rms_ps = {result.figures.rms_s * 1e12:.4f}")
+    print(f"lsb_ps = {result.lsb_ps:.4f}")
+    print(f"chain_lsb_ps = {chain_lsb_ps:.4f}")
     print(f"crossings = {result.crossings}")
     for kind, sigma in result.sigma_fs.items():
         print(f"{kind}_sigma_fs = {sigma:.3f}")
     print(f"probe_noise_uv = {result.probe_noise_uv:.2f}")
     print(f"probe_ktc_uv = {result.probe_ktc_uv:.2f}")
     print(f"probe_cap_ff = {result.probe_cap_ff:.3f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

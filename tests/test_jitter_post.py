@@ -120,29 +120,40 @@ def test_empty_log_and_bad_temperature_fail():
 
 
 # =============================================================================
-# Command line
+# Line step and printed figures
 # =============================================================================
 
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text(bench_log())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    assert jitter_post.main() == 0
+def line_log(a2=1.0e-10, a6=4.6e-10, b2=4.0e-10, b6=7.2e-10):
+    return "\n".join(f"{name} = {value:.6e}" for name, value in
+                     (("a2_s", a2), ("a6_s", a6), ("b2_s", b2), ("b6_s", b6))) + "\n"
 
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+def test_line_step_of_known_crossings():
+    # 360 ps over four start stages against 320 ps over four stop stages
+    assert jitter_post.line_step(line_log()) == pytest.approx(10.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"b6": 4.5e-10}, "out of order"),
+    ({"a6": 4.2e-10, "b6": 7.6e-10}, "not positive"),
+])
+def test_line_step_bad_crossings_fail(changes, message):
+    with pytest.raises(ValueError, match=message):
+        jitter_post.line_step(line_log(**changes))
+
+
+def test_line_step_missing_crossing_fails():
+    with pytest.raises(ValueError, match="b6_s"):
+        jitter_post.line_step("a2_s = 1e-10\na6_s = 4.6e-10\nb2_s = 4e-10\nb6_s = failed\n")
+
+
+def test_line_step_replaces_the_chain_step(capsys):
+    result = jitter_post.conversion_jitter(bench_log(), 25.0, lsb_ps=25.0)
     rms_ps = math.sqrt(128 * 0.2 ** 2 + 130 * 0.1 ** 2)
-    assert float(printed["rms_lsb"]) == pytest.approx(rms_ps / 12.5, abs=1e-4)
+    assert result.figures.rms_lsb == pytest.approx(rms_ps / 25.0, abs=1e-6)
+
+    jitter_post.print_figures(result, 12.5)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["rms_lsb"]) == pytest.approx(rms_ps / 25.0, abs=1e-4)
+    assert float(printed["chain_lsb_ps"]) == pytest.approx(12.5)
     assert printed["crossings"] == "258"
-
-
-def test_main_fails_without_a_run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    assert jitter_post.main() != 0
-
-    (tmp_path / "run.log").write_text("jitter: a crossing, trip point or node capacitance was not found\n")
-    assert jitter_post.main() != 0
-
-    monkeypatch.delenv("SIGNOFF_DIR")
-    assert jitter_post.main() != 0
-    assert "rms_lsb" not in capsys.readouterr().out
