@@ -10,7 +10,7 @@
 # 0.8 um without other changes, because its diffusion grows away from the
 # channel. Above 0.8 um XM10 runs into the footer's gate contact.
 array set width {
-    start.XM1   0.52
+    start.XM1   0.66
     start.XM2   0.80
     start.XM3   0.80
     start.XM4   0.90
@@ -29,10 +29,10 @@ array set width {
     stop.XM4    0.90
     stop.XM5    0.60
     stop.XM6    0.30
-    stop.XM7    0.55
+    stop.XM7    0.26
     stop.XM8    0.30
     stop.XM9    0.20
-    stop.XM10   0.55
+    stop.XM10   0.80
 }
 
 # -----------------------------------------------------------------------------

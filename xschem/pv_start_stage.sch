@@ -16,10 +16,10 @@ C {iopin.sym} -300 280 0 0 {name=p8 lab=VVDD}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=M1
 l=0.13u
-w=0.52u
+w=0.66u
 ng=1
 m=1
-as=0.177p ad=0.177p ps=1.72u pd=1.72u
+as=0.2244p ad=0.2244p ps=2u pd=2u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

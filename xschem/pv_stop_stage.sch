@@ -103,10 +103,10 @@ C {lab_pin.sym} 520 200 2 0 {name=l_M6_B sig_type=std_logic lab=VVDD}
 T {isolation: small, its delay sets the zero offset} 560 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M7
 l=0.13u
-w=0.55u
+w=0.26u
 ng=1
 m=1
-as=0.187p ad=0.187p ps=1.78u pd=1.78u
+as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -148,10 +148,10 @@ C {lab_pin.sym} 120 400 2 0 {name=l_M9_B sig_type=std_logic lab=VSS}
 T {minimum-size partner} 160 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=M10
 l=0.13u
-w=0.55u
+w=0.8u
 ng=1
 m=1
-as=0.187p ad=0.187p ps=1.78u pd=1.78u
+as=0.272p ad=0.272p ps=2.28u pd=2.28u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
