@@ -28,7 +28,7 @@ C {lab_pin.sym} 120 -30 2 0 {name=l_M1_S sig_type=std_logic lab=VVDD}
 C {lab_pin.sym} 80 0 0 0 {name=l_M1_G sig_type=std_logic lab=A}
 C {lab_pin.sym} 120 30 2 0 {name=l_M1_D sig_type=std_logic lab=N1}
 C {lab_pin.sym} 120 0 2 0 {name=l_M1_B sig_type=std_logic lab=VVDD}
-T {W 0.52u: its gate load sets the step, centred on the extracted line} 160 -10 0 0 0.2 0.2 {}
+T {W 0.66u: its gate load sets the step on the extracted line} 160 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2
 l=0.13u
 w=0.8u

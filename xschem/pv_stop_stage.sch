@@ -100,7 +100,7 @@ C {lab_pin.sym} 520 170 2 0 {name=l_M6_S sig_type=std_logic lab=VVDD}
 C {lab_pin.sym} 480 200 0 0 {name=l_M6_G sig_type=std_logic lab=A}
 C {lab_pin.sym} 520 230 2 0 {name=l_M6_D sig_type=std_logic lab=F}
 C {lab_pin.sym} 520 200 2 0 {name=l_M6_B sig_type=std_logic lab=VVDD}
-T {isolation: small, its delay sets the zero offset} 560 190 0 0 0.2 0.2 {}
+T {isolation pull-up: reset edge} 560 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M7
 l=0.13u
 w=0.26u
@@ -115,7 +115,7 @@ C {lab_pin.sym} 920 170 2 0 {name=l_M7_D sig_type=std_logic lab=F}
 C {lab_pin.sym} 880 200 0 0 {name=l_M7_G sig_type=std_logic lab=A}
 C {lab_pin.sym} 920 230 2 0 {name=l_M7_S sig_type=std_logic lab=FX}
 C {lab_pin.sym} 920 200 2 0 {name=l_M7_B sig_type=std_logic lab=VSS}
-T {isolation pull-down, stacked like the freeze inverter so the offset tracks the step} 960 190 0 0 0.2 0.2 {}
+T {isolation input, narrow: light load on the stop node} 960 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=M8
 l=0.13u
 w=0.3u
@@ -160,4 +160,4 @@ C {lab_pin.sym} 520 370 2 0 {name=l_M10_D sig_type=std_logic lab=FX}
 C {lab_pin.sym} 480 400 0 0 {name=l_M10_G sig_type=std_logic lab=VVDD}
 C {lab_pin.sym} 520 430 2 0 {name=l_M10_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 400 2 0 {name=l_M10_B sig_type=std_logic lab=VSS}
-T {isolation footer held on, as in the freeze stack} 560 390 0 0 0.2 0.2 {}
+T {isolation footer held on, stacked like the freeze inverter: W 0.8u sets the offset off the stop node} 560 390 0 0 0.2 0.2 {}

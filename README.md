@@ -26,9 +26,13 @@ frozen nodes into a thermometer code.
  T[63:0], DONE ───►             ──► code[5:0], overflow, valid, ready
 ```
 
-The four analog leaf cells are xschem schematics (xschem/). The line
-(spice/pv_line.spice, one dummy pair, 64 active pairs, one dummy pair) and the
-macro (spice/pv_afe.spice) are hand-written SPICE above them. The control is
+The six analog leaf cells are xschem schematics (xschem/): the two stages,
+the input buffer, the header, the release guard (pv_guard) and the DONE clamp
+with the start-seen flag (pv_seen). The line (spice/pv_line.spice, one dummy
+pair, 64 active pairs, one dummy pair) and the macro (spice/pv_afe.spice) are
+hand-written SPICE above them. The line is drawn by one Magic script
+(layout/pv_line.tcl) as 66 identical stage-pair cells at a 4.06 um pitch, and
+every macro bench simulates its extracted netlist. The control is
 synthesisable SystemVerilog (rtl/pirvel_ctrl.sv) and runs inside ngspice through
 d_cosim with Icarus (spice/pv_ctrl.spice).
 
@@ -71,7 +75,7 @@ The macro's ports are listed in the following table.
 | VDD, VSS | supply | 1.08 V to 1.32 V timer supply |
 | PD | in | power-down, high turns the header off and holds LRST |
 | ARM_START, ARM_STOP | in | arm the input buffers; ARM_START falls a clock before ARM_STOP |
-| START, STOP | in | rising edges bound the interval; low when armed |
+| START, STOP | in | rising edges bound the interval; low when armed; each driven by a kit sg13g2_buf_4 or stronger |
 | T[63:0] | out | thermometer code of the frozen start line, low in power-down |
 | DONE | out | stop edge at the far end of the stop line, low while LRST is high |
 | PG | out | high once VVDD is within about 1 % and the input buffers have left reset and settled, low in power-down |
@@ -83,7 +87,7 @@ The control's ports are listed in the following table.
 |---|---|---|
 | clk | in | 100 MHz bench clock |
 | rst_n | in | reset, active low, asserted at once and released through two flip-flops |
-| en | in | enable; PD falls and both ARMs rise on the next clock |
+| en | in | enable; PD falls as en rises and both ARMs rise on the next clock, once rst_n has been released for two clocks |
 | pg, seen | in | PG and SEEN of the macro, synchronised in two flip-flops each |
 | code[5:0] | out | ones in T[62:0], held until the next capture |
 | overflow | out | T[63], held with the code |
