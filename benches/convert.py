@@ -40,9 +40,9 @@ EVENT_WIDTH_NS  = 2.0
 EDGE_PS         = 30.0
 IDLE_STEP_NS    = 1.0
 
-# Each run pays for its own power-up, about 80 s of CPU time, so transfer
-# packs four captures a run. Six would pass 15 CPU minutes at fast_cold.
-CAPTURES_PER_RUN = {"convert": 3, "transfer": 4}
+# Each run pays for its own power-up, but on the extracted line a capture
+# costs about 150 s of CPU time, so four would bring a run near 15 minutes.
+CAPTURES_PER_RUN = {"convert": 3, "transfer": 3}
 PARALLEL_RUNS    = min(3, len(os.sched_getaffinity(0)))
 CPU_LIMIT_S      = 15 * 60
 

@@ -84,7 +84,7 @@ def test_garbled_log_gives_missing_conversions():
 
 
 @pytest.mark.parametrize("cases, per_run, runs", [
-    (convert.TRANSFER_CASES, 4, 6),
+    (convert.TRANSFER_CASES, 3, 8),
     (convert.CONVERT_CASES, 3, 2),
 ])
 def test_split_keeps_each_run_within_its_captures(cases, per_run, runs):
