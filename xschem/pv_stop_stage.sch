@@ -148,10 +148,10 @@ C {lab_pin.sym} 120 400 2 0 {name=l_M9_B sig_type=std_logic lab=VSS}
 T {minimum-size partner} 160 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=M10
 l=0.13u
-w=0.8u
+w=0.6u
 ng=1
 m=1
-as=0.272p ad=0.272p ps=2.28u pd=2.28u
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -160,4 +160,4 @@ C {lab_pin.sym} 520 370 2 0 {name=l_M10_D sig_type=std_logic lab=FX}
 C {lab_pin.sym} 480 400 0 0 {name=l_M10_G sig_type=std_logic lab=VVDD}
 C {lab_pin.sym} 520 430 2 0 {name=l_M10_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 400 2 0 {name=l_M10_B sig_type=std_logic lab=VSS}
-T {isolation footer held on, stacked like the freeze inverter: W 0.8u sets the offset off the stop node} 560 390 0 0 0.2 0.2 {}
+T {isolation footer held on, stacked like the freeze inverter: W 0.6u sets the offset off the stop node} 560 390 0 0 0.2 0.2 {}
