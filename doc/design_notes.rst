@@ -324,6 +324,48 @@ On the extracted line, A14 and later nodes crossed half VVDD at 18.4 ns while
 VVDD ramped, and the post script refused the crossing table as out of order.
 The line benches now take their crossings from START.
 
+1.27 Offset and step on the extracted line
+------------------------------------------
+
+The isolation stack tuned on the schematic (two 0.25 um NMOS) gave a best-fit
+intercept of +1.44 codes on the extracted line at typical (convert bench,
+``signoff sim`` at typical), so STOP 5 ps before START read code 1. The drawn
+F node carries 2.9 fF of wiring against the 1 fF estimated, and the footer is
+cut late. Two stacked 0.55 um NMOS moved the intercept to -2.0 codes but
+loaded every stop node, and the step at typical fell from 10.3 ps to 8.3 ps.
+Only the held-on lower device is widened now (0.26 um input device over a
+0.8 um and then 0.6 um held-on device), which speeds F without loading the
+stop node, and the start stage's first PMOS went from 0.52 um to 0.66 um to
+recentre the step. With the 0.8 um device the convert bench gave an intercept
+of -0.80 codes and a fitted step of 11.45 ps at typical, and the macro's line
+bench gave 11.61 ps (typical), 7.80 ps (fast_cold), 8.50 ps (fast_hot) and
+19.14 ps (slow_hot). The 0.6 um device moves the intercept up by about a
+quarter code.
+
+1.28 Jitter over the step of the schematic chain
+------------------------------------------------
+
+With the start stage's PMOS narrowed for the drawn line, the jitter bench's
+chain of schematic leaves gave a step of 1.2 ps at typical, since most of the
+drawn line's node capacitance is wiring, and the jitter read 2.5 LSB. The
+chain now carries the drawn line's per-node wiring means (A 2.41 fF, B
+1.72 fF, F 2.94 fF, EN 1.51 fF, start N1 1.94 fF, stop N1 1.31 fF, T 0.69 fF),
+which still gives only 6.7 ps because the leaves' junction estimates are
+larger than the drawn diffusions. The bench is now a command bench that takes
+the step from a short run of the extracted line (pairs 2 to 5) and keeps the
+noise and the slopes of the leaf chain, because a 1 ps step over the whole
+extracted line took more than 11 CPU minutes.
+
+1.29 CPU time of the extracted line
+-----------------------------------
+
+On the extracted line a convert run of three captures took 443 to 590 s of CPU
+time at typical, against 367 to 374 s on the schematic (single ``signoff sim``
+runs with other runs beside them). The extracted netlist adds about 4,950
+capacitors, many of them coupling between nets. Transfer therefore stays at
+three captures a run, and the whole run no longer fits 200 CPU minutes
+(Section 3).
+
 2 Line bench time step
 ======================
 
