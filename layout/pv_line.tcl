@@ -10,7 +10,7 @@
 # 0.8 um without other changes, because its diffusion grows away from the
 # channel. Above 0.8 um XM10 runs into the footer's gate contact.
 array set width {
-    start.XM1   0.66
+    start.XM1   0.70
     start.XM2   0.80
     start.XM3   0.80
     start.XM4   0.90

@@ -16,10 +16,10 @@ C {iopin.sym} -300 280 0 0 {name=p8 lab=VVDD}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=M1
 l=0.13u
-w=0.66u
+w=0.7u
 ng=1
 m=1
-as=0.2244p ad=0.2244p ps=2u pd=2u
+as=0.238p ad=0.238p ps=2.08u pd=2.08u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -28,7 +28,7 @@ C {lab_pin.sym} 120 -30 2 0 {name=l_M1_S sig_type=std_logic lab=VVDD}
 C {lab_pin.sym} 80 0 0 0 {name=l_M1_G sig_type=std_logic lab=A}
 C {lab_pin.sym} 120 30 2 0 {name=l_M1_D sig_type=std_logic lab=N1}
 C {lab_pin.sym} 120 0 2 0 {name=l_M1_B sig_type=std_logic lab=VVDD}
-T {W 0.66u: its gate load sets the step on the extracted line} 160 -10 0 0 0.2 0.2 {}
+T {W 0.70u: its gate load sets the step on the extracted line} 160 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2
 l=0.13u
 w=0.8u
