@@ -149,7 +149,9 @@ covers it.
        inverter's, sized so that the first code step lies near 1 LSB at every
        corner.
      - Row offset of the project's configuration (convert.offset_code from
-       -1.0 to 0.0 codes) at every corner.
+       -1.0 to 0.0 codes) at every corner. It is open at slow_cold, where the
+       extracted line gave -1.59 codes against -0.20 at slow_hot (design notes,
+       Sections 1.18 and 1.27).
    * - 16
      - The late-footer fault left the dummy's footer alone, was caught only by
        the 15 ps point, and reran the transfer row.
@@ -157,8 +159,10 @@ covers it.
      - The fault now wires every isolation inverter, the dummies' included,
        from its stage's output, and is aimed at the underflow row, whose bench
        costs about a minute and a half of CPU time a corner.
-     - The fault entry footers_one_stage_late, caught by row underflow
-       (zero bench, code 6 against 0 at typical in a single run).
+     - The fault entry footers_one_stage_late, which changes the stop stage's
+       schematic and the drawn line alike, caught by row underflow (zero
+       bench, code 46 against 0 at typical on the extracted line in a single
+       ``signoff sim`` run).
    * - 17
      - transfer_error fitted its own slope, so half-scale codes passed.
      - figure blind to a factor of 2
