@@ -454,3 +454,59 @@ The start-up run at slow_cold is the only one whose elapsed time in CI is
 above 15 minutes. Run alone with ``signoff sim`` on the same benches and netlists, it took
 490 s of CPU time (user time of the whole command), below the 15 CPU
 minutes allowed for one ngspice run.
+
+4 Corner crossings
+==================
+
+``make crossings`` runs the shortest bench of each block once, without
+mismatch, at the crossings that the specification's ranges allow: slow_cold
+(ss, 1.08 V, -40 C, the locked corner), fast_low_hot (ff, 1.08 V, 85 C, bcs
+passives), slow_bcs (ss, 1.08 V, 85 C, bcs passives) and fast_wcs (ff, 1.32 V,
+-40 C, wcs passives). It was run once, before the line was drawn, and its
+results are given in the following table. The pair, buffers and powerdown
+benches ran on the leaves as they stand except the start stage's first PMOS
+(1.16 um then) and the isolation stack (0.25 um devices then). The first three
+line runs used the first cut's line with its estimated wire loads, and the
+fast_wcs line run started after the drawn line was merged, so it simulated the
+schematic line without wire loads and with a 0.52 um first PMOS, which is not
+the line that is signed off. The crossings have not been run on the extracted
+line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - slow_cold
+     - fast_low_hot
+     - slow_bcs
+     - fast_wcs
+   * - pair, Vernier step (ps)
+     - 20.39
+     - 12.74
+     - 19.96
+     - 8.29
+   * - buffers, skew (ps)
+     - 1.15
+     - 0.90
+     - 1.26
+     - 0.59
+   * - powerdown, current (nA)
+     - 0.06
+     - 115.5
+     - 5.83
+     - 1.74
+   * - line, LSB (ps)
+     - 19.05
+     - 13.15
+     - 19.30
+     - 7.01 (not the signed-off line)
+   * - line, DNL (LSB)
+     - 0.045
+     - 0.054
+     - 0.078
+     - 0.080
+
+Every figure met its row except the fast_wcs line step, whose netlist is not
+the drawn line's. The step at the crossings follows the step at the locked
+corners, whose spread on the extracted line is the open item of Section 1.25.
+No block stopped working at a crossing.
