@@ -102,8 +102,9 @@ no code. Events whose START comes after PG convert within 1 LSB.
 
 ## 4 Tools
 
-The project needs ngspice, xschem, Icarus Verilog, python3 with numpy and
-pytest, GNU make, patch, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`,
+The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog,
+python3 with numpy and pytest, GNU make, patch, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`,
 the sign-off command installed on the machine. Only the last line
 `SIGNOFF PASS` of `signoff run` is a sign-off. Rows that are not met yet are
 listed with their best figure and reason in signoff/pending, which CI prints.
@@ -114,4 +115,7 @@ On a fresh machine, `make convert` builds everything and runs the typical
 conversions of the whole macro with its control, printing the interval, code
 and flags of each conversion. `.ci/run` installs what it uses and then runs
 `make test`, the test command: the pytest tests, `signoff run` on every
-configuration in signoff/, and a print of signoff/pending.
+configuration in signoff/ (the macro in pirvel.toml and the drawn line alone
+in pv_line.toml), and a print of signoff/pending. `make crossings` runs the
+blocks' shortest benches at the corner crossings outside CI, and `make plot`
+redraws doc/pv_line_layout.png.
