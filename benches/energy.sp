@@ -221,7 +221,7 @@ XLSN nsn SEEN aon 0 sg13g2_inv_1
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-.option method=gear reltol=1e-4 acct
+.option method=gear reltol=1e-4 klu acct
 .save i(Vmain) v(xdut.VVDD) v(DONE)
 + v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(T7) v(T8) v(T9) v(T10) v(T11) v(T12) v(T13) v(T14) v(T15)
 + v(T16) v(T17) v(T18) v(T19) v(T20) v(T21) v(T22) v(T23) v(T24) v(T25) v(T26) v(T27) v(T28) v(T29) v(T30) v(T31)

@@ -122,7 +122,7 @@ XLSN nsn SEEN aon 0 sg13g2_inv_1
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 save i(Vmain) v(xdut.VVDD) v(DONE) v(PG) v(SEEN)

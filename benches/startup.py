@@ -53,7 +53,6 @@ EVENT_WIDTH_NS = 2.0
 DONE_MAX_NS    = 8.0       # START to DONE, full range at slow_hot with margin
 REARM_CLOCKS   = 4         # capture to re-arm of a stop-only capture
 READ_AFTER_NS  = 1.0       # code read after its strobe rises
-PILOT_LOAD_PF  = 3.5       # line and flag cells on VVDD, from the typical run
 
 CPU_LIMIT_S    = 15 * 60
 PARALLEL_RUNS  = min(3, len(os.sched_getaffinity(0)))
@@ -100,17 +99,21 @@ class Case:
 
 
 def pilot_deck(title: str, half: float) -> str:
-    """Header, release delay and buffers alone, to place the events against PG."""
+    """The whole macro powering up with no event, to place the events against PG."""
+    # The line's own capacitance on VVDD moves PG by most of a nanosecond at
+    # slow_cold, so the pilot powers the extracted line too.
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     pd_fall = ENABLE_NS + 0.13
     arm_rise = ARM_NS + 0.13
+    thermo = " ".join(f"T{index}" for index in range(STAGES))
     return "\n".join([
         title,
         f".include {header}",
         f".include {netlist}",
         convert.kit_cells(netlist).rstrip(),
-        ".option method=gear reltol=1e-4",
+        f".include {ROOT / 'spice' / 'pv_afe.spice'}",
+        ".option method=gear reltol=1e-4 klu",
         "Vdd     vdd    0      {vdd}",
         "Rsupply vdd    vsup   1",
         "Lsupply vsup   vddm   1n",
@@ -118,18 +121,12 @@ def pilot_deck(title: str, half: float) -> str:
         f"Varm    arm_s  0      pwl({convert.step_pwl(arm_rise)})",
         "Xbpd    PD     pd_s   vdd 0 sg13g2_buf_1",
         "Xbarm   ARM    arm_s  vdd 0 sg13g2_buf_1",
-        "Xheader PD vddm VVDD LRST 0 pv_header",
-        "Xguard  LRST LRSTB PG vddm 0 pv_guard",
-        "Cwlrst  LRST 0 40f",
-        "Xbstart 0 ARM LRSTB SA VVDD 0 pv_inbuf",
-        "Xbstop  0 ARM LRSTB SB VVDD 0 pv_inbuf",
+        f"Xafe    vddm 0 PD ARM ARM 0 0 {thermo} DONE PG SEEN pv_afe",
         "Xload   pg_n PG vdd 0 sg13g2_inv_1",
-        f"Cline   VVDD 0 {PILOT_LOAD_PF:g}p",
-        ".ic v(VVDD)=0",
         ".control",
         f"tran 20p {ARM_NS + 90:.6g}n 0 0.5n",
         f"meas tran pg_rise when v(PG)={half:.6g} rise=1",
-        f"meas tran release when v(LRSTB)={half:.6g} fall=1",
+        f"meas tran release when v(xafe.LRSTB)={half:.6g} fall=1",
         ".endc",
         ".end",
         "",
