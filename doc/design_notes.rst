@@ -366,6 +366,28 @@ capacitors, many of them coupling between nets. Transfer therefore stays at
 three captures a run, and the whole run no longer fits 200 CPU minutes
 (Section 3).
 
+1.30 Sparse solver on the extracted line
+----------------------------------------
+
+The line bench of the line alone at typical took 157 s of analysis time with
+ngspice's default sparse solver and 61 s with KLU (the same deck run twice by
+hand), and its crossings agreed within 0.15 ps a stage (0.012 LSB). The
+extracted line's coupling capacitors make the matrix factorisation, not the
+device evaluation, the larger cost. Every transient deck that holds the line
+now sets KLU. The jitter bench's noise run keeps the default solver, because
+KLU breaks .noise.
+
+1.31 Start-up pilot without the line
+------------------------------------
+
+The start-up bench places its events against PG found by a short pilot run
+of the header, guard and buffers with a 3.5 pF stand-in for the line. On the
+extracted line at slow_cold PG came 0.73 ns later than the pilot said, so the
+first phase's START fell before PG and the straddling event's STOP before the
+release, and the bench gave its failing figure (``signoff sim`` of the startup
+bench at slow_cold). The pilot now powers the whole macro, extracted line
+included, with no event.
+
 2 Line bench time step
 ======================
 
