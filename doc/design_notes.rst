@@ -2,11 +2,12 @@
 Pirvel design notes
 ===================
 
-The notes below keep each design failure met while the first transistor cut
-of Pirvel was built, with its cause and the fix. Every figure names the run
-that made it. All figures come from the schematic (leaf netlists from xschem
-with junction areas and the estimated wire loads of pv_line); nothing is
-extracted yet.
+The notes below keep each design failure met while Pirvel was built, with its
+cause and the fix. Every figure names the run that made it. Notes 1.1 to 1.12
+come from the first transistor cut, on the schematic (leaf netlists from
+xschem with junction areas and the estimated wire loads of pv_line). From note
+1.22 on, the line is drawn, and figures named as extracted come from its
+extracted netlist.
 
 1 Design failures
 =================
@@ -394,8 +395,10 @@ included, with no event.
 The line bench runs with a 20 ps ceiling on the step, method=gear,
 reltol=1e-4 and trtol=1. It was compared once against a 1 ps ceiling at
 typical, on the same deck with PD held low and the first start-stage PMOS at
-1.14 um (a version of the bench before the final timing). The following table
-gives the result.
+1.14 um (a version of the bench before the final timing, on the schematic).
+The 1 ps reference was not repeated on the extracted line; the KLU solver was
+compared against the default one on it instead (note 1.30). The following
+table gives the first cut's result.
 
 .. list-table::
    :header-rows: 1
@@ -424,58 +427,94 @@ gives the result.
 3 CPU time of the benches
 =========================
 
-The times below come from the final CI run (`.ci/run` of commit ef36c40 in
-a fresh clone, 8 cores). For the decks they are ngspice's own analysis time
-(``rusage time``, or ``.option acct`` in the energy deck), which is elapsed
-time. Up to about 18 ngspice processes shared the 8 cores in that run, so
-these times bound the CPU time from above. The convert and transfer benches
-record the CPU time of each ngspice run themselves. The whole CI run took
-32.5 minutes of elapsed time, against the 30 minutes it aims at.
+The times below come from the final CI run (`.ci/run` of commit 79f4ed9 in a
+fresh clone with an empty HOME, 8 cores). The whole run took 11,843 s of user
+and 32 s of system time, 197.9 CPU minutes in all (``/usr/bin/time`` around
+``.ci/run``), and 29.0 minutes of elapsed time. The command benches (convert,
+transfer, startup) record the CPU time (user plus system) of each ngspice run
+themselves. For the decks the table gives ngspice's analysis time, which leaves
+out netlist parsing and model loading; up to about 18 processes shared the
+cores, and it was not established whether ngspice counts that figure as CPU or
+elapsed time, so the rows do not add up to the measured total exactly (they
+sum to about 203 minutes). No single ngspice run took more than 377 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Slowest run
-     - Time
+     - Corners or samples
+     - Time (s)
+     - Slowest run (s)
      - Kind
-   * - line
-     - fast_hot
-     - 464 s
-     - elapsed, under load
-   * - pair
-     - typical, one of 40 samples
-     - 1.9 s
-     - elapsed, under load
-   * - jitter
-     - slow_hot
-     - 15 s
-     - elapsed, under load
-   * - energy
-     - typical
-     - 279 s
-     - elapsed, under load
-   * - powerdown
-     - fast_hot
-     - 13 s
-     - elapsed, under load
-   * - startup
-     - slow_cold
-     - 1019 s
-     - elapsed, under load
    * - convert
-     - fast_cold, second run of three captures
-     - 430 s
+     - five corners, two runs each
+     - 3,370
+     - 377 (fast_cold)
      - CPU
    * - transfer
-     - typical, sixth run of three captures
-     - 430 s
+     - typical, eight runs
+     - 2,449
+     - 349
      - CPU
+   * - startup
+     - five corners, pilot and three runs each
+     - 3,471
+     - about 360 (straddling run)
+     - CPU
+   * - line
+     - five corners
+     - 1,018
+     - 235 (fast_cold)
+     - analysis
+   * - line of the line alone (pv_line.toml)
+     - five corners
+     - 337
+     - 78 (slow_hot)
+     - analysis
+   * - zero
+     - five corners
+     - 648
+     - 151 (slow_cold)
+     - analysis
+   * - late-footer fault, zero rerun
+     - five corners
+     - 351
+     - about 100
+     - analysis
+   * - energy
+     - typical
+     - 309
+     - 309
+     - analysis
+   * - buffers
+     - 40 samples at typical
+     - 100
+     - about 3
+     - analysis
+   * - pair
+     - 40 samples at typical
+     - 56
+     - about 2
+     - analysis
+   * - jitter
+     - typical and slow_hot, line and noise runs
+     - 55
+     - 28
+     - analysis
+   * - powerdown
+     - fast_hot
+     - 8
+     - 8
+     - analysis
+   * - DRC, LVS, extraction and the layout fault
+     - once
+     - about 15
+     -
+     - elapsed in the sign-off log
 
-The start-up run at slow_cold is the only one whose elapsed time in CI is
-above 15 minutes. Run alone with ``signoff sim`` on the same benches and netlists, it took
-490 s of CPU time (user time of the whole command), below the 15 CPU
-minutes allowed for one ngspice run.
+The margin to the 200-minute budget is about 1 %. On a 2-core machine the
+same CPU time gives about 100 minutes of elapsed time if the runs keep both
+cores busy, which leaves little margin to the two hours of CI.
 
 4 Corner crossings
 ==================

@@ -14,16 +14,16 @@ frozen nodes into a thermometer code.
 ```
  VDD ──┬────────────────────────────────────────────────────┐
        │ pv_header: stacked PMOS header, soft start,        │ VVDD, 100 pF MOS decap
- PD ───┤ power-good detector ─────────────── LRST ──────────┤
+ PD ───┤ power-good detector ─── LRST ──► pv_guard ─► LRSTB, PG
        │                                                    │
  ARM_START ─┐                                               │
  START ─────┤ pv_inbuf ── SA ──► start stages 0..65 (freeze, latch) ──► T[63:0]
             │                        ▲ footer F, enables EN/ENB (isolated side)
  ARM_STOP ──┐                        │
- STOP ──────┤ pv_inbuf ── SB ──► stop stages 0..65 (isolation, EN) ──► DONE
+ STOP ──────┤ pv_inbuf ── SB ──► stop stages 0..65 (isolation, EN) ──► pv_seen ──► DONE, SEEN
 
- clk, rst_n, en ──► pirvel_ctrl ──► PD, ARM_START, ARM_STOP
- T[63:0], DONE ───►             ──► code[5:0], overflow, valid, ready
+ clk, rst_n, en ──────────► pirvel_ctrl ──► PD, ARM_START, ARM_STOP
+ T[63:0], DONE, PG, SEEN ─►             ──► code[5:0], overflow, valid, ready
 ```
 
 The six analog leaf cells are xschem schematics (xschem/): the two stages,
@@ -38,33 +38,44 @@ d_cosim with Icarus (spice/pv_ctrl.spice).
 
 ## 2 Results
 
-Every figure below comes from the schematic (xschem leaf netlists with
-junction areas and the estimated wire loads of pv_line), from the CI run
-`.ci/run` of commit ef36c40 on 2026-12-23 (`signoff run signoff/pirvel.toml`,
-whose logs are in build/signoff/pirvel). Nothing is extracted yet. The
-results are listed in the following table.
+Every figure below comes from the final CI run, `.ci/run` of commit 79f4ed9 in
+a fresh clone with an empty HOME on 2026-12-23 (`signoff run` of
+signoff/pirvel.toml and signoff/pv_line.toml, whose logs are in build/signoff).
+Every bench that holds the line simulates the line's extracted netlist (C only,
+from Magic) with the other blocks as xschem schematics with junction areas.
+signoff's own table labels these rows "schematic", because the other blocks
+are schematics, although the line in them is the extracted one. The pair,
+buffers and jitter noise runs hold leaves only and are schematic figures. The
+rows are listed in the following table at their worst corner, with the margin
+left to the limit.
 
-| Row | Limit | Figure | Corner | Bench | Status |
-|---|---|---|---|---|---|
-| lsb | 8 to 20 ps | 8.14 to 19.54 ps | fast_cold, slow_hot | line | met (schematic) |
-| dnl | 0.5 LSB | 0.043 LSB | typical | line | met (schematic) |
-| stage_sigma | 2.4 ps | 2.02 ps (sigma of 40 samples) | typical | pair | met (schematic) |
-| jitter | 0.3 LSB | 0.267 LSB (estimate from .noise) | slow_hot | jitter | met (schematic) |
-| energy | 8 pJ | 2.64 pJ | typical | energy | met (schematic) |
-| energy_low (stretch) | 4 pJ | 2.64 pJ | typical | energy | met (schematic) |
-| powerdown | 200 nA | 79.1 nA | fast_hot | powerdown | met (schematic) |
-| startup | 60 ns | 153 ns (33 to 53 ns at the other corners) | typical | startup | open, see signoff/pending |
-| transfer | 1 LSB | 0.51 LSB | typical | transfer | met (schematic) |
-| convert | 1 LSB | 0.31 LSB | typical | convert | met (schematic) |
-| model_lsb, model_inl | 4 %, 1 LSB | not built | | | open |
-| logic_bench, logic_reset | 0, 0 | not built | | | open |
-| flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | | | open |
+| Row | Limit | Worst figure | Corner | Margin | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|
+| lsb | 8 to 20 ps | 20.38 ps (8.09 ps at fast_cold) | slow_cold | -1.9 % | line | extracted line | open, see signoff/pending |
+| dnl | 0.5 LSB | 0.095 LSB | slow_cold | 0.405 LSB | line | extracted line | met |
+| stage_sigma | 2.4 ps | 2.30 ps (sigma of 40 samples) | typical | 4 % | pair | schematic | met |
+| jitter | 0.3 LSB | 0.295 LSB (estimate from .noise) | slow_hot | 1.6 % | jitter | leaf noise over the extracted line's step | met |
+| energy | 8 pJ | 3.26 pJ | typical | 59 % | energy | extracted line | met |
+| energy_low (stretch) | 4 pJ | 3.26 pJ | typical | 18 % | energy | extracted line | met |
+| powerdown | 200 nA | 123.9 nA | fast_hot | 38 % | powerdown | extracted line | met |
+| startup | 60 ns | 50.17 ns | slow_cold | 9.8 ns | startup | extracted line | met |
+| transfer | 1 LSB | 0.51 LSB | typical | 0.49 LSB | transfer | extracted line | met |
+| convert | 1 LSB | 0.52 LSB | fast_hot | 0.48 LSB | convert | extracted line | met |
+| underflow (project) | code 0 | 0 | every corner | | zero | extracted line | met |
+| offset (project) | -1.0 to 0.0 codes | +0.84 codes (-1.20 at slow_cold) | fast_hot | -0.84 codes | convert | extracted line | open, see signoff/pending |
+| buffer_skew (project) | 1.5 ps | 0.98 ps (sigma of 40 samples) | typical | 35 % | buffers | schematic | met |
+| lsb of the line alone | 8 to 20 ps | 20.80 ps (20.26 ps at slow_hot, 8.35 ps at fast_cold) | slow_cold | -4.0 % | line (pv_line.toml) | extracted line | open, see signoff/pending |
+| model_lsb, model_inl | 4 %, 1 LSB | not built | | | | | open |
+| logic_bench, logic_reset | 0, 0 | not built | | | | | open |
+| flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | | | | | open |
 
-The line bench also gives a VVDD droop of 0.80 % at most (fast_hot) during a
-full-range freeze run, and first and last quarter steps of 11.89 and
-12.24 ps at typical. At typical the whole macro with its control converts
-250 ps to code 19, and its best-fit step is 12.05 ps with an offset of -1.4
-codes.
+The drawn line is clean in DRC (the kit's KLayout deck) and matches its
+schematic in LVS, with 2,537 um2 of area at a pair pitch of 4.06 um. Both
+planted faults were caught: the late-footer fault reads code 46 in place of 0
+in the underflow row, and the layout fault fails LVS. The whole CI run took
+197.9 CPU minutes (user plus system) and 29 minutes on 8 cores. At typical
+the whole macro with its control converts 250 ps to code 20, with a best-fit
+step of 12.05 ps and an intercept of -0.44 codes.
 
 ## 3 Ports
 
