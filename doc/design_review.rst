@@ -257,11 +257,13 @@ fault that the reading showed, with what was done about it.
      - At slow_hot en to PG and the first START sum to 57.4 ns, so the code
        is read only about 80 ns after en.
      - blocks startup (as read)
-     - None to the figure: the start-up row is counted to the START of the
-       first good event, not to its strobe, as the architecture defines it
-       (Section 3). Driving PD from en rather than from the first clock would
-       gain up to 10 ns and is kept as a margin option.
-     - Row startup at every corner.
+     - The start-up row stays counted to the START of the first good event,
+       not to its strobe, as the architecture defines it (Section 3). PD now
+       falls as soon as en rises (qualified by the released reset) rather than
+       on the first clock, which gains up to 10 ns: slow_cold went from
+       59.2 ns to 49.4 ns on the schematic line.
+     - Row startup at every corner (50.17 ns at slow_cold in the final CI
+       run).
    * - 28
      - The eighth clock counted from arming falls on clock 9 after en, and a
        START just before it can be in flight when ready rises.
