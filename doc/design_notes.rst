@@ -389,6 +389,16 @@ release, and the bench gave its failing figure (``signoff sim`` of the startup
 bench at slow_cold). The pilot now powers the whole macro, extracted line
 included, with no event.
 
+1.32 Start-up margin at slow_cold
+---------------------------------
+
+With the new input buffer and the release guard the start-up bench gave
+59.2 ns at slow_cold on the schematic line (``signoff sim`` at slow_cold), with
+en seen a clock late. The control now lowers PD as soon as en rises, qualified
+by the released reset, and still raises both ARMs on the next clock, so the
+header's ramp starts up to a clock earlier. The same run then gave 49.4 ns,
+and the final CI run gives 50.17 ns on the extracted line.
+
 2 Line bench time step
 ======================
 
