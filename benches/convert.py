@@ -178,16 +178,14 @@ def kit_cells(netlist: Path) -> str:
     return f".include {cells}\n"
 
 
-def deck(title: str, events: list[Event], half: float) -> str:
+def macro_lines(title: str, events: list[Event], start_pwl: str, stop_pwl: str,
+                enable_ns: float = ENABLE_NS, initial: tuple[str, ...] = ()) -> list[str]:
+    """Deck lines up to the control section: supplies, drivers, macro, control, step comb."""
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     thermo = " ".join(f"T{index}" for index in range(STAGES))
     codes = " ".join(f"CODE{bit}" for bit in range(CODE_BITS))
-    stop_ns = events[-1].read_ns + 2.0
-    starts = [event.start_ns for event in events]
-    stops = [event.start_ns + event.interval_ps / 1000 for event in events]
-
-    lines = [
+    return [
         title,
         f".include {header}",
         f".include {netlist}",
@@ -202,13 +200,14 @@ def deck(title: str, events: list[Event], half: float) -> str:
         "Rsupply vdd    vsup   1",
         "Lsupply vsup   vddm   1n",
         "",
+        *initial,
         "* Drivers",
         f"Vclk    clk_s  0      pulse(0 {{vdd}} {FIRST_EDGE_NS - 0.05}n {EDGE_PS}p {EDGE_PS}p "
         f"{CLOCK_NS / 2 - EDGE_PS / 1000}n {CLOCK_NS}n)",
         f"Vrst    rst_s  0      pwl({step_pwl(RESET_NS)})",
-        f"Ven     en_s   0      pwl({step_pwl(ENABLE_NS)})",
-        f"Vstart  start_s 0     pwl({pulse_pwl(starts)})",
-        f"Vstop   stop_s  0     pwl({pulse_pwl(stops)})",
+        f"Ven     en_s   0      pwl({step_pwl(enable_ns)})",
+        f"Vstart  start_s 0     pwl({start_pwl})",
+        f"Vstop   stop_s  0     pwl({stop_pwl})",
         "Xbclk   CLK    clk_s   vdd vss sg13g2_buf_1",
         "Xbrst   RST_N  rst_s   vdd vss sg13g2_buf_1",
         "Xben    EN     en_s    vdd vss sg13g2_buf_1",
@@ -224,6 +223,15 @@ def deck(title: str, events: list[Event], half: float) -> str:
         f"Vcomb   comb   0      pwl({step_comb(events)})",
         "Rcomb   comb   0      1meg",
         "",
+    ]
+
+
+def deck(title: str, events: list[Event], half: float) -> str:
+    stop_ns = events[-1].read_ns + 2.0
+    starts = [event.start_ns for event in events]
+    stops = [event.start_ns + event.interval_ps / 1000 for event in events]
+
+    lines = macro_lines(title, events, pulse_pwl(starts), pulse_pwl(stops)) + [
         "* XSPICE devices make ngspice drop trtol from 7 to 1 for the whole circuit,",
         "* so xtrtol sets it, segment by segment.",
         ".control",

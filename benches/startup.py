@@ -136,53 +136,13 @@ def pilot_deck(title: str, half: float) -> str:
 
 
 def run_deck_text(case: Case, title: str) -> str:
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    thermo = " ".join(f"T{index}" for index in range(STAGES))
-    codes = " ".join(f"CODE{bit}" for bit in range(CODE_BITS))
     # Only events that convert need the fine step, the rest cost time points.
     events = [convert.Event(0.0, convert.IN_RANGE, rise, rise) for rise in case.timed]
     saved = " ".join(f"v({name})" for name in SAVED)
-    return "\n".join([
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        convert.kit_cells(netlist).rstrip(),
-        f".include {ROOT / 'spice' / 'pv_afe.spice'}",
-        convert.control_netlist(),
-        ".option method=gear reltol=1e-4 klu",
-        "",
-        "* Supplies",
-        "Vdd     vdd    0      {vdd}",
-        "Vss     vss    0      0",
-        "Rsupply vdd    vsup   1",
-        "Lsupply vsup   vddm   1n",
-        "",
-        "* The switched supply starts discharged, the slowest start it can see.",
-        ".ic v(xafe.vvdd)=0",
-        "",
-        "* Drivers",
-        f"Vclk    clk_s  0      pulse(0 {{vdd}} {FIRST_EDGE_NS - 0.05}n {EDGE_PS}p {EDGE_PS}p "
-        f"{CLOCK_NS / 2 - EDGE_PS / 1000}n {CLOCK_NS}n)",
-        f"Vrst    rst_s  0      pwl({convert.step_pwl(RESET_NS)})",
-        f"Ven     en_s   0      pwl({convert.step_pwl(ENABLE_NS)})",
-        f"Vstart  start_s 0     pwl({pulses(case.starts)})",
-        f"Vstop   stop_s  0     pwl({pulses(case.stops)})",
-        "Xbclk   CLK    clk_s   vdd vss sg13g2_buf_1",
-        "Xbrst   RST_N  rst_s   vdd vss sg13g2_buf_1",
-        "Xben    EN     en_s    vdd vss sg13g2_buf_1",
-        "Xbstart START  start_s vdd vss sg13g2_buf_4",
-        "Xbstop  STOP   stop_s  vdd vss sg13g2_buf_4",
-        "",
-        "* Macro and control",
-        f"Xafe vddm vss PD ARM_START ARM_STOP START STOP {thermo} DONE PG SEEN pv_afe",
-        f"Xctrl CLK RST_N EN {thermo} DONE PG SEEN PD ARM_START ARM_STOP {codes}",
-        "+ OVERFLOW VALID READY vdd vss pv_ctrl",
-        "",
-        "* Step control",
-        f"Vcomb   comb   0      pwl({convert.step_comb(events)})",
-        "Rcomb   comb   0      1meg",
-        "",
+    initial = ("* The switched supply starts discharged, the slowest start it can see.",
+               ".ic v(xafe.vvdd)=0", "")
+    return "\n".join(convert.macro_lines(title, events, pulses(case.starts), pulses(case.stops),
+                                         ENABLE_NS, initial) + [
         "* XSPICE devices make ngspice drop trtol from 7 to 1 for the whole circuit.",
         "* At 7 the cold start stops with a time step too small, so 3 is used.",
         ".control",
