@@ -149,6 +149,7 @@ XLSN nsn SEEN aon 0 sg13g2_inv_1
 * -----------------------------------------------------------------------------
 * The post script prints the energy only once DONE has risen and the code read
 * here fits the interval, so a dead or unarmed line cannot pass on less charge.
+.meas tran interval_s param='tinterval'
 .meas tran done_s when v(DONE)={vdd/2} rise=1 from={tstart} to={treset}
 .meas tran t0_v find v(T0) at={tread}
 .meas tran t1_v find v(T1) at={tread}

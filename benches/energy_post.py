@@ -8,23 +8,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pirvel.measure import conversion_energy, parse_printed  # noqa: E402
-
-INTERVAL_PS = 250.0
+from pirvel.measure import conversion_energy, require, run_log  # noqa: E402
 
 
 def main() -> int:
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        print("energy_post: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
-        return 2
-    log = Path(folder) / "run.log"
     try:
-        if not log.is_file():
-            raise ValueError(f"{log} does not exist")
-        figures = conversion_energy(parse_printed(log.read_text(errors="replace")),
-                                    float(vdd), INTERVAL_PS)
+        values = run_log(os.environ.get("SIGNOFF_DIR"))
+        interval_ps = require(values, ["interval_s"])["interval_s"] * 1e12
+        figures = conversion_energy(values, float(os.environ.get("SIGNOFF_VDD", "nan")),
+                                    interval_ps)
     except ValueError as error:
         print(f"energy_post: {error}", file=sys.stderr)
         return 1

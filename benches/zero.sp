@@ -128,6 +128,7 @@ XLSN nsn SEEN aon 0 sg13g2_inv_1
 * -----------------------------------------------------------------------------
 * The post script counts the code only once PG rose before the edges and both
 * buffers fired, so a dead macro cannot read 0 and pass.
+.meas tran start_s param='tstart'
 .meas tran pg_s   when v(PG)={vdd/2} rise=1
 .meas tran sa_s   when v(xdut.SA)={vdd/2} rise=1 from={tstart-1n}
 .meas tran sb_s   when v(xdut.SB)={vdd/2} rise=1 from={tstart-1n}

@@ -486,6 +486,16 @@ def parse_printed(text: str) -> Measures:
     return Measures(values, problems)
 
 
+def run_log(folder) -> Measures:
+    """Printed values of one deck run, from run.log in its sign-off folder."""
+    if not folder:
+        raise ValueError("no run folder given")
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise ValueError(f"{log} does not exist")
+    return parse_printed(log.read_text(errors="replace"))
+
+
 def require(values: Mapping, names: Iterable[str]) -> dict[str, float]:
     """The named values as floats, raising with every missing or bad name at once."""
     if values is None:
