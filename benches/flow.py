@@ -220,9 +220,9 @@ def main() -> int:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
-    print(f"flow.route_violations = {violations}")
-    print(f"flow.slack_slow_ns = {slack['slow']:.4f}")
-    print(f"flow.slack_fast_ns = {slack['fast']:.4f}")
+    print(f"route_violations = {violations}")
+    print(f"slack_slow_ns = {slack['slow']:.4f}")
+    print(f"slack_fast_ns = {slack['fast']:.4f}")
     return 0
 
 
