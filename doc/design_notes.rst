@@ -399,6 +399,19 @@ by the released reset, and still raises both ARMs on the next clock, so the
 header's ramp starts up to a clock earlier. The same run then gave 49.4 ns,
 and the final CI run gives 50.17 ns on the extracted line.
 
+1.33 False capture hidden by the start-seen flag
+-----------------------------------------------
+
+Re-arming without waiting for the synchronised DONE to read low no longer
+gives the false code 0 of the first plan. The second capture of the same
+event finds SEEN low and is rejected without a strobe, so a bench that
+counts strobes and codes alone passes the slip. Every event then costs two
+captures and a late re-arm. The logic bench therefore counts the captures
+(ARM_START falling while en is high) and requires exactly one for each
+event, and the planted logic fault is this slip (37 failed checks in the
+logic bench, ``signoff sim`` of the logic bench on a patched copy). The
+control itself passed every case of the logic bench unchanged.
+
 2 Line bench time step
 ======================
 

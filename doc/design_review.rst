@@ -63,8 +63,9 @@ covers it.
      - risks convert, transfer, logic
      - T is captured on the rising edge of the synchronised DONE, and the
        ARMs rise again only once it reads low.
-     - Back-to-back captures in rows convert and transfer. The case in the
-       logic bench is pending (row logic_bench).
+     - Back-to-back captures in rows convert and transfer, and the
+       back_to_back case of the logic bench (one capture and one strobe for
+       each event, row logic_bench).
    * - 6
      - A 30 mV droop of VVDD moved the LSB by 4.6 to 6.2 % along the line.
      - risks model_lsb, convert, transfer
@@ -91,8 +92,7 @@ covers it.
      - minor
      - On en falling the control runs the ordered reset before PD rises, and
        clears its capture state.
-     - The power-down-during-capture case of the logic bench is pending (row
-       logic_bench).
+     - The power_down case of the logic bench (row logic_bench).
    * - 10
      - ARM_START, ARM_STOP, START and STOP cross into the VVDD domain as well
        as PD and LRST.
@@ -112,8 +112,8 @@ covers it.
        kept OUT at 0.2 mV and set it on the next edge, so the case held for
        the plan's control. The convert and transfer benches check at every
        capture that ready is high at the event and low after the capture.
-       The timer-side case in the logic bench is pending (row logic_bench,
-       open item rearm_case).
+       The rearm case of the logic bench covers the timer side (row
+       logic_bench).
    * - 12
      - The power-good detector released LRST with VVDD at 97.6 to 98.6 % of
        VDD, and an event 0.3 ns after the release read code 15 against a
@@ -183,8 +183,8 @@ covers it.
        could leave the sequencer armed with PD high.
      - product fault, rare
      - rst_n is asserted at once and released through two flip-flops.
-     - Pending: the logic bench's release near a clock edge and the Icarus
-       reset test (rows logic_bench and logic_reset).
+     - The reset_release and reset cases of the logic bench (rows
+       logic_bench and logic_reset).
    * - 20
      - DONE was not driven in power-down, and en<i> and LRST had no wire load.
      - minor
@@ -220,8 +220,8 @@ covers it.
      - wrong code accepted by the timer
      - ready rises on the eighth clock only while both DONE and both SEEN
        flip-flops are low, otherwise on the clock after the re-arm.
-     - Pending: the case in the logic bench (row logic_bench) and the
-       datasheet's timing section.
+     - The ready case of the logic bench and its monitor on every rise of
+       ready (row logic_bench). The datasheet's timing section is pending.
    * - 25
      - An intercept of +1.0 code put the first step at -6 ps, so STOP 5 ps
        before START read 1.
@@ -268,9 +268,9 @@ fault that the reading showed, with what was done about it.
      - The eighth clock counted from arming falls on clock 9 after en, and a
        START just before it can be in flight when ready rises.
      - blocks the ready rule
-     - To be settled with the logic bench: ready is decided on the eighth
-       clock after en, with the in-flight check.
-     - Pending (row logic_bench).
+     - ready is decided on the eighth clock after en, with the in-flight
+       check. The logic bench found the control already doing so.
+     - The ready case of the logic bench (row logic_bench).
    * - 29
      - A START that rises just before the buffers' release and stays high,
        with its STOP after the release, could set SA at the release.
@@ -286,8 +286,8 @@ fault that the reading showed, with what was done about it.
        ready to fall and rise waits for ever.
      - blocks a timer
      - Timer rule: the first rise of ready answers any event sent before it.
-     - Pending: the datasheet's timing section and a case in the logic bench
-       (row logic_bench).
+     - The startup case of the logic bench, event before PG (row
+       logic_bench). The datasheet's timing section is pending.
    * - 31
      - A START between LRSTB falling and PG rising is converted and, because
        DONE lags, validated.
@@ -300,7 +300,8 @@ fault that the reading showed, with what was done about it.
        a code after the ordered reset began.
      - minor
      - Block capture and strobe once en is seen low.
-     - Pending (row logic_bench).
+     - The power_down case of the logic bench, with en falling at four
+       times after STOP (row logic_bench).
    * - 33
      - An unlatched power-good detector would reset the line during every
        conversion, when VVDD droops by 17 to 33 mV.

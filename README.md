@@ -66,7 +66,7 @@ left to the limit.
 | buffer_skew (project) | 1.5 ps | 0.98 ps (sigma of 40 samples) | typical | 35 % | buffers | schematic | met |
 | lsb of the line alone | 8 to 20 ps | 20.80 ps (20.26 ps at slow_hot, 8.35 ps at fast_cold) | slow_cold | -4.0 % | line (pv_line.toml) | extracted line | open, see signoff/pending |
 | model_lsb, model_inl | 4 %, 1 LSB | not built | | | | | open |
-| logic_bench, logic_reset | 0, 0 | not built | | | | | open |
+| logic_bench, logic_reset | 0, 0 | 0, 0 (`signoff sim` of the logic bench, not the CI run) | typical | | logic | model | met |
 | flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | | | | | open |
 
 The drawn line is clean in DRC (the kit's KLayout deck) and matches its
