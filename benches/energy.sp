@@ -10,11 +10,10 @@
 * -----------------------------------------------------------------------------
 * The control drops ARM_START three clocks after STOP and ARM_STOP one clock
 * later. The window then runs on until the header has recharged the decap.
-* The run starts powered down, since an operating point of the powered macro
-* fails at fast_cold. VVDD has settled before the leakage window.
-.param tpd       = 1n
-.param tarm      = 2n
-.param tstart    = 80n
+* The run starts from the powered operating point, because the header's ramp
+* is not part of the figure. The ARMs have settled before the leakage window.
+.param tarm      = 1n
+.param tstart    = 14n
 .param tinterval = 250p
 .param tclock    = 10n
 .param treset    = {tstart+30n}
@@ -37,7 +36,7 @@ Vaon   aon    0   {vdd}
 * -----------------------------------------------------------------------------
 * Stimulus through kit buffers
 * -----------------------------------------------------------------------------
-Vpd    pd_in   0 pwl(0 {vdd} {tpd} {vdd} {tpd+tedge} 0)
+Vpd    pd_in   0 0
 Varma  arma_in 0 pwl(0 0 {tarm} 0 {tarm+tedge} {vdd}
 + {treset} {vdd} {treset+tedge} 0)
 Varmb  armb_in 0 pwl(0 0 {tarm} 0 {tarm+tedge} {vdd}
@@ -222,12 +221,17 @@ XLSN nsn SEEN aon 0 sg13g2_inv_1
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
+* The power-good latch is bistable, so the operating point is steered into
+* the state that the header's detector reaches at the end of its ramp.
+.nodeset v(xdut.xheader.GOOD)={vdd} v(xdut.xheader.GOODB)=0 v(xdut.xheader.G)=0
++ v(xdut.xheader.ENC)=0 v(xdut.xheader.ENCB)={vdd} v(xdut.LRST)=0 v(xdut.VVDD)={vdd}
 .option method=gear reltol=1e-4 klu acct
 .save i(Vmain) v(xdut.VVDD) v(DONE)
 + v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(T7) v(T8) v(T9) v(T10) v(T11) v(T12) v(T13) v(T14) v(T15)
 + v(T16) v(T17) v(T18) v(T19) v(T20) v(T21) v(T22) v(T23) v(T24) v(T25) v(T26) v(T27) v(T28) v(T29) v(T30) v(T31)
 + v(T32) v(T33) v(T34) v(T35) v(T36) v(T37) v(T38) v(T39) v(T40) v(T41) v(T42) v(T43) v(T44) v(T45) v(T46) v(T47)
 + v(T48) v(T49) v(T50) v(T51) v(T52) v(T53) v(T54) v(T55) v(T56) v(T57) v(T58) v(T59) v(T60) v(T61) v(T62) v(T63)
-.tran 20p {tend}
+* A 100 ps ceiling gave the same energy as 20 ps within 0.1 %, in half the time.
+.tran 20p {tend} 0 100p
 
 .end

@@ -10,14 +10,13 @@
 * -----------------------------------------------------------------------------
 * START leads STOP by far more than 64 LSB at every corner, so the stop edge
 * never catches up and every stage crossing is measured in both lines. The
-* run starts powered down, since an operating point of the powered macro fails
-* at fast_cold, and VVDD has settled by tstart at every corner.
-.param tpd    = 1n
-.param tarm   = 2n
-.param tstart = 60n
+* run starts from the powered operating point, because the header's ramp costs
+* about as much as the conversion, and the start-up bench covers the ramp.
+.param tarm   = 1n
+.param tstart = 4n
 .param tlead  = 1.5n
 .param tedge  = 30p
-.param tend   = 76n
+.param tend   = 20n
 
 .csparam tidle = {tstart-2n}
 .csparam tbegin = {tstart}
@@ -36,7 +35,7 @@ Vaon   aon    0   {vdd}
 * -----------------------------------------------------------------------------
 * Stimulus through kit buffers
 * -----------------------------------------------------------------------------
-Vpd    pd_in   0 pwl(0 {vdd} {tpd} {vdd} {tpd+tedge} 0)
+Vpd    pd_in   0 0
 Varm   arm_in  0 pwl(0 0 {tarm} 0 {tarm+tedge} {vdd})
 Vstart start_in 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd})
 Vstop  stop_in 0 pwl(0 0 {tstart+tlead} 0 {tstart+tlead+tedge} {vdd})
@@ -133,6 +132,10 @@ XLSN nsn SEEN aon 0 sg13g2_inv_1
 * -----------------------------------------------------------------------------
 * A 20 ps ceiling with trtol=1 keeps every stage within 0.02 LSB of a 1 ps run.
 * KLU factors the extracted line about 2.5 times faster, within 0.15 ps a stage.
+* The power-good latch is bistable, so the operating point is steered into
+* the state that the header's detector reaches at the end of its ramp.
+.nodeset v(xdut.xheader.GOOD)={vdd} v(xdut.xheader.GOODB)=0 v(xdut.xheader.G)=0
++ v(xdut.xheader.ENC)=0 v(xdut.xheader.ENCB)={vdd} v(xdut.LRST)=0 v(xdut.VVDD)={vdd}
 .option method=gear reltol=1e-4 trtol=1 klu
 .tran 20p {tend}
 

@@ -412,6 +412,57 @@ event, and the planted logic fault is this slip (37 failed checks in the
 logic bench, ``signoff sim`` of the logic bench on a patched copy). The
 control itself passed every case of the logic bench unchanged.
 
+1.34 Power-up in the line, zero and energy benches
+-------------------------------------------------
+
+With the model, logic and flow benches added, the whole run no longer fitted
+200 CPU minutes. In the line, zero and energy benches the header's ramp cost
+as much as the conversion (68 of 173 s of the typical line run, 45 of 87 s
+of the zero run, measured with ``rusage`` on single runs). These benches now
+start from the powered operating point, with a nodeset that steers the
+power-good latch into the state that the detector reaches after its ramp, and
+the start-up bench alone simulates the ramp. The operating point converged at
+typical and at fast_cold, where the first cut's had failed. Single
+``signoff sim`` runs gave these changes against the previous CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Before
+     - After
+     - CPU before (s)
+     - CPU after (s)
+   * - line, typical, LSB
+     - 12.035 ps
+     - 12.210 ps
+     - 177
+     - 83
+   * - line, fast_cold, LSB
+     - 8.093 ps
+     - 8.198 ps
+     - 235 (analysis)
+     - 87
+   * - zero, typical and fast_cold, code
+     - 0
+     - 0
+     - 94
+     - 49 and 47
+   * - energy, typical
+     - 3.262 pJ
+     - 3.150 pJ
+     - 227
+     - 72
+
+Every stage delay moved by about 0.2 % (start stages 88.45 to 88.63 ps, stop
+stages unchanged at 77.67 ps, mean over the active stages at typical), which
+is inside the 0.02 LSB a stage that the 20 ps step allows but adds up in the
+step, so the LSB reads 1.4 % higher. The energy falls by 3.4 % because the
+previous leakage window still held the end of the decap's charge. The energy
+bench also takes a 100 ps step ceiling, which gave 3.153 pJ against 3.150 pJ
+at 20 ps. The start-up pilot now stops once PG is up, which gave the same PG
+time (49.364 ns at typical) in 45 s in place of 80 s.
+
 2 Line bench time step
 ======================
 

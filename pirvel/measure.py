@@ -340,12 +340,12 @@ def conversion_energy(values: Mapping, vdd: float, interval_ps: float) -> Energy
 
 
 def underflow_code(values: Mapping, vdd: float, start_s: float) -> int:
-    """Code of a STOP just ahead of START, once PG, both buffers and the stop line ran."""
+    """Code of a STOP just ahead of START, with PG high and both buffers and the stop line run."""
     start_s = _checked_number(start_s, "START time")
-    names = ["pg_s", "sa_s", "sb_s", "b1_s"] + [f"t{index}_v" for index in range(ACTIVE_STAGES)]
+    names = ["pg_v", "sa_s", "sb_s", "b1_s"] + [f"t{index}_v" for index in range(ACTIVE_STAGES)]
     found = require(values, names)
-    if not found["pg_s"] < start_s:
-        raise ValueError(f"PG rose at {found['pg_s']:.4g} s, not before START at {start_s:.4g} s")
+    if not found["pg_v"] > _checked_number(vdd, "VDD") / 2:
+        raise ValueError(f"PG reads {found['pg_v']:.3g} V at START, not high")
     for name in ("sa_s", "sb_s"):
         if not start_s - EDGE_WINDOW_S < found[name] < start_s + EDGE_WINDOW_S:
             raise ValueError(f"{name} at {found[name]:.4g} s is not within "

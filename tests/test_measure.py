@@ -571,7 +571,7 @@ def test_energy_rejects_bad_input():
 # =============================================================================
 
 def zero_values(code=0, vdd=1.2, start_s=60e-9):
-    values = {"pg_s": 47.1e-9, "sa_s": start_s + 0.25e-9, "sb_s": start_s + 0.245e-9,
+    values = {"pg_v": vdd, "sa_s": start_s + 0.25e-9, "sb_s": start_s + 0.245e-9,
               "b1_s": start_s + 0.31e-9}
     values.update({f"t{index}_v": (vdd if index < code else 0.0) for index in range(64)})
     return values
@@ -583,7 +583,7 @@ def test_underflow_code_is_counted(code):
 
 
 @pytest.mark.parametrize("name, value, match", [
-    ("pg_s", 61e-9, "PG rose"),
+    ("pg_v", 0.3, "PG reads"),
     ("sa_s", 58e-9, "sa_s"),
     ("sb_s", 62e-9, "sb_s"),
     ("b1_s", 60.1e-9, "stop line"),

@@ -59,7 +59,7 @@ def test_energy_post_takes_the_interval_from_the_deck(tmp_path, monkeypatch, cap
 
 
 def test_zero_post_takes_start_from_the_deck(tmp_path, monkeypatch, capsys):
-    lines = ["pg_s = 4.7e-08", "sa_s = 6.025e-08", "sb_s = 6.0245e-08", "b1_s = 6.031e-08"]
+    lines = ["pg_v = 1.2", "sa_s = 6.025e-08", "sb_s = 6.0245e-08", "b1_s = 6.031e-08"]
     lines += bits(4)
     (tmp_path / "run.log").write_text("\n".join(lines + ["start_s = 6e-08"]) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -68,7 +68,7 @@ def test_zero_post_takes_start_from_the_deck(tmp_path, monkeypatch, capsys):
     assert zero_post.main() == 0
     assert printed(capsys)["code"] == "4"
 
-    # A START at 45 ns would put PG after it and both buffers 15 ns late.
+    # A START at 45 ns would put both buffers 15 ns late.
     (tmp_path / "run.log").write_text("\n".join(lines + ["start_s = 4.5e-08"]) + "\n")
     assert zero_post.main() != 0
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
