@@ -185,6 +185,7 @@ def test_table_names_its_run_and_holds_every_row(macro):
     assert ".. list-table:: Electrical characteristics, CI run of commit abc1234" in lines
     assert text.count("   * - ") == len(rows) + 1
     assert "   * - lsb\n     - every corner\n     - 8 to 20\n     - 8.5\n     - 12\n     - 19.5\n" in text
+    assert "     - \\%\n" in text
 
 
 # =============================================================================
