@@ -94,6 +94,8 @@ def _included(config_path: Path, root: Path) -> tuple[dict, dict]:
 def _holds_line(bench: dict, root: Path) -> bool:
     if "command" in bench:
         return "pv_line" in bench.get("cell", [])
+    if "deck" not in bench:
+        raise DatasheetError(f"bench {bench['name']} has neither deck nor command")
     deck = root / bench["deck"]
     if not deck.is_file():
         raise DatasheetError(f"{deck}: deck of bench {bench['name']} not found")
@@ -154,6 +156,8 @@ def load_rows(config_path: Path, root: Path = ROOT, suffix: str = "") -> tuple[l
 
     rows = []
     for spec in limits.get("spec", []) + config.get("spec", []):
+        if "name" not in spec or "figure" not in spec:
+            raise DatasheetError(f"{config_path}: a row without name or figure")
         name = spec["name"]
         label = f"{name} {suffix}".strip()
         bench_name = spec["figure"].split(".")[0]
@@ -252,6 +256,14 @@ class Entry:
         else:
             text = "met" if self.met else "not met"
         return f"{text} (stretch)" if self.row.stretch else text
+
+
+def check_known(rows: list[Row], values: dict[tuple[str, str], Value], path: Path) -> None:
+    """A figure of a row that no configuration holds means the files have drifted."""
+    names = {row.name for row in rows}
+    unknown = sorted({name for name, _ in values if name not in names})
+    if unknown:
+        raise DatasheetError(f"{path}: row {unknown[0]} is in no configuration")
 
 
 def characterise(row: Row, values: dict[tuple[str, str], Value]) -> Entry:
@@ -559,6 +571,8 @@ def build(arguments: argparse.Namespace) -> dict[str, str | bytes]:
     macro_values = read_values(arguments.values, corners)
     line_values = read_values(arguments.line_values, line_corners)
     record = read_record(arguments.record) if arguments.record else None
+    check_known(macro_rows, macro_values, arguments.values)
+    check_known(line_rows, line_values, arguments.line_values)
 
     entries = ([characterise(row, macro_values) for row in macro_rows]
                + [characterise(row, line_values) for row in line_rows])

@@ -171,6 +171,14 @@ def test_figure_at_a_corner_the_row_skips_fails(macro, tmp_path):
         plots.characterise(row_named(rows, "energy"), plots.read_values(path, corners))
 
 
+def test_row_in_no_configuration_fails(macro, tmp_path):
+    rows, corners = macro
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nlsb_trimmed,typical,12.0,ps,schematic\n")
+    with pytest.raises(plots.DatasheetError, match="lsb_trimmed is in no configuration"):
+        plots.check_known(rows, plots.read_values(path, corners), path)
+
+
 # =============================================================================
 # Table
 # =============================================================================
