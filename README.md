@@ -114,8 +114,9 @@ no code. Events whose START comes after PG convert within 1 LSB.
 ## 4 Tools
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog,
-python3 with numpy and pytest, GNU make, patch, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`,
+OpenROAD with Yosys and OpenSTA, the stock OpenROAD-flow-scripts under
+`$FLOW_HOME`, python3 with numpy and pytest, GNU make, patch, the IHP SG13G2
+kit under `$PDK_ROOT`, and `signoff`,
 the sign-off command installed on the machine. Only the last line
 `SIGNOFF PASS` of `signoff run` is a sign-off. Rows that are not met yet are
 listed with their best figure and reason in signoff/pending, which CI prints.
@@ -129,4 +130,8 @@ and flags of each conversion. `.ci/run` installs what it uses and then runs
 configuration in signoff/ (the macro in pirvel.toml and the drawn line alone
 in pv_line.toml), and a print of signoff/pending. `make crossings` runs the
 blocks' shortest benches at the corner crossings outside CI, and `make plot`
-redraws doc/pv_line_layout.png.
+redraws doc/pv_line_layout.png. `make logic` runs the control's bench around
+the model, `make flow` runs the stock OpenROAD flow of the control (its work
+folder, route report and pictures stay in build/flow), and `make datasheet`
+regenerates the datasheet's tables and plots from the CI run's values and the
+model's code-density record, installing matplotlib into build/venv.
