@@ -597,15 +597,20 @@ cores busy, which leaves little margin to the two hours of CI.
 mismatch, at the crossings that the specification's ranges allow: slow_cold
 (ss, 1.08 V, -40 C, the locked corner), fast_low_hot (ff, 1.08 V, 85 C, bcs
 passives), slow_bcs (ss, 1.08 V, 85 C, bcs passives) and fast_wcs (ff, 1.32 V,
--40 C, wcs passives). It was run once, before the line was drawn, and its
-results are given in the following table. The pair, buffers and powerdown
-benches ran on the leaves as they stand except the start stage's first PMOS
-(1.16 um then) and the isolation stack (0.25 um devices then). The first three
-line runs used the first cut's line with its estimated wire loads, and the
-fast_wcs line run started after the drawn line was merged, so it simulated the
-schematic line without wire loads and with a 0.52 um first PMOS, which is not
-the line that is signed off. The crossings have not been run on the extracted
-line.
+-40 C, wcs passives). It was run first before the line was drawn (Section 4.1)
+and then on the extracted line, as the leaves and the line now stand
+(Section 4.2). Each run is one ``signoff sim`` without mismatch, so the
+buffers' figure is the skew of the nominal pair and not the row's sigma.
+
+4.1 Before the line was drawn
+-----------------------------
+
+The pair, buffers and powerdown benches ran on the leaves as they stood then
+except the start stage's first PMOS (1.16 um then) and the isolation stack
+(0.25 um devices then). The first three line runs used the first cut's line
+with its estimated wire loads, and the fast_wcs line run started after the
+drawn line was merged, so it simulated the schematic line without wire loads
+and with a 0.52 um first PMOS. Its results are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -641,7 +646,51 @@ line.
      - 0.078
      - 0.080
 
-Every figure met its row except the fast_wcs line step, whose netlist is not
-the drawn line's. The step at the crossings follows the step at the locked
-corners, whose spread on the extracted line is the open item of Section 1.25.
-No block stopped working at a crossing.
+4.2 On the extracted line
+-------------------------
+
+``make crossings`` was run again after the line benches started from the
+powered operating point (Section 1.34), with the line bench on the extracted
+line. Its results are given in the following table. The pair bench holds the
+schematic leaves with the drawn line's mean wire loads, whose step is far below
+the drawn line's (Section 1.28), so its figure tracks the leaves only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - slow_cold
+     - fast_low_hot
+     - slow_bcs
+     - fast_wcs
+   * - pair, Vernier step of the leaves (ps)
+     - 7.90
+     - 4.79
+     - 7.35
+     - 2.14
+   * - buffers, nominal skew (ps)
+     - 2.22
+     - 1.69
+     - 2.44
+     - 1.15
+   * - powerdown, current (nA)
+     - 0.06
+     - 115.2
+     - 5.63
+     - 1.69
+   * - line, LSB (ps)
+     - 20.68 (missed)
+     - 13.00
+     - 20.18 (missed)
+     - 8.20
+   * - line, DNL (LSB)
+     - 0.073
+     - 0.092
+     - 0.068
+     - 0.083
+
+The extracted line misses the 20 ps bound at slow_cold and at slow_bcs, as it
+does at the locked slow corners, and the step spreads from 8.20 ps at fast_wcs
+to 20.68 ps at slow_cold. That is the open lsb row (Section 1.25 and
+signoff/pending), which now names slow_bcs too. Every other figure met its row,
+and no block stopped working at a crossing.
