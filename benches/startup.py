@@ -17,15 +17,18 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 
 import convert  # noqa: E402
-from pirvel.measure import (CODE_BITS, FAILED_STARTUP_NS, StartupEvent,  # noqa: E402
-                            crossing_times, first_valid_start, pair_captures,
-                            read_captures, read_wrdata, startup_figure)
+from pirvel.measure import (CODE_BITS, FAILED_STARTUP_NS, TOP_CODE,  # noqa: E402
+                            StartupEvent, crossing_times, first_valid_start,
+                            pair_captures, read_captures, read_wrdata, startup_figure,
+                            thermometer_code)
 
 # =============================================================================
 # Bench settings
@@ -54,11 +57,19 @@ DONE_MAX_NS    = 8.0       # START to DONE, full range at slow_hot with margin
 REARM_CLOCKS   = 4         # capture to re-arm of a stop-only capture
 READ_AFTER_NS  = 1.0       # code read after its strobe rises
 
+# Release set: one event just after LRSTB falls, one just before PG rises
+RELEASE_LEAD_NS = 0.3
+LINE_READ_NS   = 3.0       # frozen line read after DONE, before the capture edge
+EIGHTH_EDGE_NS = FIRST_EDGE_NS + (ARM_EDGE + convert.READY_EDGE - 2) * CLOCK_NS
+SETTLED_AFTER_NS = EIGHTH_EDGE_NS + convert.EVENT_DELAY_NS
+PHASE_PARALLEL = 2
+
 CPU_LIMIT_S    = 15 * 60
 PARALLEL_RUNS  = min(3, len(os.sched_getaffinity(0)))
 
 SAVED = ["EN", "START", "STOP", "ARM_START", "PG", "DONE", "SEEN", "VALID", "OVERFLOW"] \
     + [f"CODE{bit}" for bit in range(CODE_BITS)] + ["xafe.LRSTB"]
+RELEASE_SAVED = SAVED + ["READY"] + [f"T{index}" for index in range(STAGES)]
 
 
 # =============================================================================
@@ -136,10 +147,10 @@ def pilot_deck(title: str, half: float) -> str:
     ])
 
 
-def run_deck_text(case: Case, title: str) -> str:
+def run_deck_text(case: Case, title: str, names: list[str] = SAVED) -> str:
     # Only events that convert need the fine step, the rest cost time points.
     events = [convert.Event(0.0, convert.IN_RANGE, rise, rise) for rise in case.timed]
-    saved = " ".join(f"v({name})" for name in SAVED)
+    saved = " ".join(f"v({name})" for name in names)
     initial = ("* The switched supply starts discharged, the slowest start it can see.",
                ".ic v(xafe.vvdd)=0", "")
     return "\n".join(convert.macro_lines(title, events, pulses(case.starts), pulses(case.stops),
@@ -201,6 +212,23 @@ def straddle_case(release_ns: float, pg_ns: float) -> Case:
                 [0, 2, 3])
 
 
+def release_case(name: str, start_ns: float) -> Case:
+    """An event at a given START, then a settled event once ready is up."""
+    stop = start_ns + INTERVAL_PS / 1000
+    rearm = capture_edge(stop) + REARM_CLOCKS * CLOCK_NS
+    settled_start = max(rearm + CLOCK_NS + convert.EVENT_DELAY_NS, SETTLED_AFTER_NS)
+    settled_stop = settled_start + INTERVAL_PS / 1000
+    return Case(name, [(start_ns, start_ns + EVENT_WIDTH_NS),
+                       (settled_start, settled_start + EVENT_WIDTH_NS)],
+                [(stop, stop + EVENT_WIDTH_NS), (settled_stop, settled_stop + EVENT_WIDTH_NS)],
+                capture_edge(settled_stop) + 3.0, [start_ns, settled_start], [0, 1])
+
+
+def release_cases(release_ns: float, pg_ns: float) -> list[Case]:
+    return [release_case("after_release", release_ns + RELEASE_LEAD_NS),
+            release_case("before_pg", pg_ns - RELEASE_LEAD_NS)]
+
+
 # =============================================================================
 # Reading a run
 # =============================================================================
@@ -214,10 +242,10 @@ class Reading:
     events:    list[tuple[float, float, object]]   # START, STOP, capture or None
 
 
-def read_run(path: Path, case: Case, half: float) -> Reading:
+def read_run(path: Path, case: Case, half: float, saved: list[str] = SAVED) -> Reading:
     table = read_wrdata(path, header=True, single_scale=True)
     names = [name.lower() for name in table.names]
-    wanted = [f"v({name})".lower() for name in SAVED]
+    wanted = [f"v({name})".lower() for name in saved]
     missing = [name for name in wanted if name not in names]
     if missing:
         raise ValueError(f"{path.name} lacks {', '.join(missing)}")
@@ -261,8 +289,8 @@ def read_run(path: Path, case: Case, half: float) -> Reading:
 # Runs
 # =============================================================================
 
-def run_all(jobs, folder: Path) -> list[convert.RunResult]:
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+def run_all(jobs, folder: Path, parallel: int = PARALLEL_RUNS) -> list[convert.RunResult]:
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
         return list(pool.map(lambda job: convert.run_deck(job[0], job[1], [], folder), jobs))
 
 
@@ -272,7 +300,11 @@ def run_failed(result: convert.RunResult, marker: str) -> bool:
                          r"unable to find definition|could not find", result.log, re.I) is not None)
 
 
-def main() -> int:
+def main(arguments: list[str] | None = None) -> int:
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments not in ([], ["release"]):
+        print(f"usage: startup.py [release], got {' '.join(arguments)}", file=sys.stderr)
+        return 2
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(variable):
             print(f"error: {variable} is not set", file=sys.stderr)
@@ -297,6 +329,8 @@ def main() -> int:
     pg_ns = values["pg_rise"] * 1e9
     release_ns = values["release"] * 1e9
     print(f"pilot: buffers released at {release_ns:.3f} ns, PG at {pg_ns:.3f} ns")
+    if arguments == ["release"]:
+        return release_main(release_ns, pg_ns, pilot.cpu_s, began, folder, half, corner)
 
     cases = [straddle_case(release_ns, pg_ns)] + [phase_case(index, phase, pg_ns)
                                       for index, phase in enumerate(PHASES_NS, start=1)]
@@ -384,6 +418,154 @@ def judge(cases: list[Case], folder: Path, half: float) -> tuple[float, list[str
     if problems:
         return FAILED_STARTUP_NS, problems
     return startup_figure(first_valid, readings[cases[1].name].enable_s), problems
+
+
+# =============================================================================
+# Release set
+# =============================================================================
+
+@dataclass(frozen=True)
+class PhaseEvent:
+    start_s:   float
+    done_s:    float
+    code:      int | None      # strobed code, None without a strobe
+    overflow:  bool
+    line_code: int | None      # ones in the frozen line, None if unreadable
+
+
+def phase_verdict(event: PhaseEvent, settled_code: int, ready_s: float | None,
+                  eighth_edge_s: float) -> tuple[bool, int | None, str]:
+    """Pass, code error and reason for an event near the release or PG.
+
+    A strobed event must read within 1 LSB of the settled code. An event
+    without a strobe passes only if the timer may send it before ready first
+    rises and that first rise follows its DONE, so the timer sees no code and
+    sends its next event on ready.
+    """
+    if isinstance(settled_code, (bool, np.bool_)) or \
+            not isinstance(settled_code, (int, np.integer)) or not 0 <= settled_code <= TOP_CODE:
+        raise ValueError(f"settled code must be an integer from 0 to {TOP_CODE}, "
+                         f"got {settled_code!r}")
+    start = _finite(event.start_s, "START")
+    done = _finite(event.done_s, "DONE")
+    eighth = _finite(eighth_edge_s, "eighth edge")
+    if not done > start:
+        raise ValueError(f"DONE at {done:.6g} s does not follow START at {start:.6g} s")
+    for label, code in (("strobed", event.code), ("line", event.line_code)):
+        if code is not None and (isinstance(code, (bool, np.bool_))
+                                 or not isinstance(code, (int, np.integer))
+                                 or not 0 <= code <= TOP_CODE):
+            raise ValueError(f"{label} code {code!r} is not a code")
+
+    if event.code is not None:
+        error = abs(int(event.code) - settled_code)
+        if event.overflow:
+            return False, error, "strobed with overflow"
+        if error > 1:
+            return False, error, f"strobed {error} codes from the settled code"
+        return True, error, "strobed within 1 LSB"
+
+    error = None if event.line_code is None else abs(int(event.line_code) - settled_code)
+    if ready_s is None:
+        return False, error, "no strobe and ready never rose"
+    ready = _finite(ready_s, "ready")
+    if start >= eighth - 2 * CLOCK_NS * 1e-9:
+        return False, error, "no strobe for a START the timer may not send before ready"
+    if ready <= done:
+        return False, error, "no strobe, and ready was already up at its DONE"
+    return True, error, "no strobe, answered by the first rise of ready"
+
+
+def _finite(value, name: str) -> float:
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.number)) \
+            or not math.isfinite(value):
+        raise ValueError(f"{name} time {value!r} is not a finite number")
+    return float(value)
+
+
+def read_release(path: Path, case: Case, half: float):
+    """Reading, READY rises, DONE rises and the frozen line's code after each DONE."""
+    reading = read_run(path, case, half, RELEASE_SAVED)
+    table = read_wrdata(path, header=True, single_scale=True)
+    names = [name.lower() for name in table.names]
+
+    def wave(name: str):
+        return table.values[:, names.index(f"v({name})".lower())]
+
+    axis = table.time
+    ready = wave("READY")
+    rises = list(crossing_times(axis, ready, half, "rise")) if (ready > half).any() else []
+    dones = crossing_times(axis, wave("DONE"), half, "rise")
+    line_codes = []
+    for done in dones:
+        when = done + LINE_READ_NS * 1e-9
+        levels = [np.interp(when, axis, wave(f"T{index}")) for index in range(STAGES)]
+        try:
+            line_codes.append(thermometer_code(levels, 2 * half))
+        except ValueError as error:
+            print(f"{case.name}: line at DONE + {LINE_READ_NS:g} ns: {error}")
+            line_codes.append(None)
+    return reading, rises, list(dones), line_codes
+
+
+def release_main(release_ns: float, pg_ns: float, pilot_cpu_s: float, began: float,
+                 folder: Path, half: float, corner: str) -> int:
+    cases = release_cases(release_ns, pg_ns)
+    jobs = [(case.name, run_deck_text(case, f"Pirvel start-up {case.name} at {corner}",
+                                      RELEASE_SAVED)) for case in cases]
+    results = run_all(jobs, folder, PHASE_PARALLEL)
+
+    failed = False
+    for result in results:
+        print(f"{result.name}: cpu {result.cpu_s:.1f} s, exit {result.status}")
+        if run_failed(result, "startup run complete"):
+            print(f"{result.name}: ngspice failed, see {folder / (result.name + '.log')}")
+            failed = True
+    total = pilot_cpu_s + sum(result.cpu_s for result in results)
+    print(f"wall time {time.monotonic() - began:.1f} s, cpu total {total:.1f} s")
+    print(f"cpu_total_s = {total:.1f}")
+    if failed:
+        print(f"release_phase_failures = {len(cases)}")
+        return 1
+
+    failures = 0
+    for case in cases:
+        try:
+            reading, rises, dones, line_codes = read_release(folder / f"{case.name}.txt",
+                                                             case, half)
+            passed, error, reason = judge_release(case, reading, rises, dones, line_codes)
+        except ValueError as problem:
+            print(f"{case.name}: {problem}")
+            passed, error, reason = False, None, "unreadable run"
+        print(f"{case.name}_valid = {int(reason.startswith('strobed'))}")
+        print(f"{case.name}_error_codes = {'none' if error is None else error}")
+        print(f"{case.name}_pass = {int(passed)}  ({reason})")
+        failures += not passed
+    print(f"release_phase_failures = {failures}")
+    return 0
+
+
+def judge_release(case: Case, reading: Reading, rises: list[float], dones: list[float],
+                  line_codes: list[int | None]) -> tuple[bool, int | None, str]:
+    (start, _, capture), (settled_start, _, settled) = reading.events
+    ready = rises[0] if rises else None
+    print(f"{case.name}: buffers released {reading.release_s * 1e9:.3f} ns, PG "
+          f"{reading.pg_s * 1e9:.3f} ns, START {start * 1e9:.3f} ns "
+          f"({(start - reading.release_s) * 1e9:+.3f} ns from the release, "
+          f"{(start - reading.pg_s) * 1e9:+.3f} ns from PG): {describe(capture)}, "
+          f"line code {line_codes[0]}")
+    print(f"{case.name}: ready first rose "
+          f"{math.nan if ready is None else ready * 1e9:.3f} ns, settled START "
+          f"{settled_start * 1e9:.3f} ns: {describe(settled)}, line code {line_codes[1]}")
+    if settled is None or settled.overflow:
+        raise ValueError(f"the settled event gave {describe(settled)}")
+    if ready is None or ready > settled_start:
+        raise ValueError("ready was not up at the settled event")
+    if not reading.release_s < start < reading.pg_s:
+        raise ValueError("the event's START is not between the release and PG")
+    event = PhaseEvent(start, dones[0], None if capture is None else int(capture.code),
+                       False if capture is None else bool(capture.overflow), line_codes[0])
+    return phase_verdict(event, int(settled.code), ready, EIGHTH_EDGE_NS * 1e-9)
 
 
 def describe(capture) -> str:

@@ -223,3 +223,152 @@ def test_straddle_case_places_its_edges():
     assert held_fall > case.stops[2][0] > held_start
     assert case.firing == [0, 2, 3]
     assert case.timed == [last_start]
+
+
+# =============================================================================
+# Release set verdict
+# =============================================================================
+
+EIGHTH_S = startup.EIGHTH_EDGE_NS * NS
+
+
+def phase_event(code=None, overflow=False, line_code=30, start_ns=60.0, done_ns=65.0):
+    return startup.PhaseEvent(start_ns * NS, done_ns * NS, code, overflow, line_code)
+
+
+@pytest.mark.parametrize("code, error", [(30, 0), (31, 1), (29, 1)])
+def test_strobed_event_within_one_code_passes(code, error):
+    passed, found, _ = startup.phase_verdict(phase_event(code), 30, 140 * NS, EIGHTH_S)
+    assert passed and found == error
+
+
+@pytest.mark.parametrize("code, error", [(32, 2), (28, 2), (15, 15), (60, 30)])
+def test_strobed_event_off_by_two_or_more_fails(code, error):
+    passed, found, reason = startup.phase_verdict(phase_event(code), 30, 140 * NS, EIGHTH_S)
+    assert not passed and found == error
+    assert "codes from the settled code" in reason
+
+
+def test_strobed_overflow_fails():
+    passed, _, _ = startup.phase_verdict(phase_event(30, overflow=True), 30, 140 * NS, EIGHTH_S)
+    assert not passed
+
+
+def test_unstrobed_event_answered_by_ready_passes():
+    passed, error, reason = startup.phase_verdict(phase_event(None, line_code=27), 30,
+                                                  140 * NS, EIGHTH_S)
+    assert passed and error == 3
+    assert "first rise of ready" in reason
+
+
+def test_unstrobed_event_after_ready_fails():
+    # Ready up before the event's DONE, so the timer takes the event as sent
+    passed, _, _ = startup.phase_verdict(phase_event(None, start_ns=100.0, done_ns=105.0), 30,
+                                         95 * NS, EIGHTH_S)
+    assert not passed
+    passed, _, _ = startup.phase_verdict(phase_event(None), 30, 64 * NS, EIGHTH_S)
+    assert not passed
+
+
+def test_unstrobed_event_in_the_two_clocks_before_the_eighth_fails():
+    start = startup.EIGHTH_EDGE_NS - 15.0
+    passed, _, reason = startup.phase_verdict(
+        phase_event(None, start_ns=start, done_ns=start + 5.0), 30, 140 * NS, EIGHTH_S)
+    assert not passed and "may not send" in reason
+
+
+def test_unstrobed_event_without_ready_fails():
+    passed, _, _ = startup.phase_verdict(phase_event(None), 30, None, EIGHTH_S)
+    assert not passed
+
+
+@pytest.mark.parametrize("event, settled", [
+    (phase_event(30, start_ns=float("nan")), 30),
+    (phase_event(30, start_ns=66.0, done_ns=65.0), 30),
+    (phase_event(64), 30),
+    (phase_event(True), 30),
+    (phase_event(None, line_code=-1), 30),
+    (phase_event(30), 64),
+    (phase_event(30), 30.0),
+])
+def test_garbled_verdict_input_fails(event, settled):
+    with pytest.raises(ValueError):
+        startup.phase_verdict(event, settled, 140 * NS, EIGHTH_S)
+
+
+# =============================================================================
+# Release run reading
+# =============================================================================
+
+def write_release_run(path, case, release_ns, pg_ns, dones_ns, strobes, ready_ns, line_codes,
+                      rearm_ns=(25.0,)):
+    time, valid, bits, flag = outputs(strobes, end_ns=case.stop_ns)
+    levels = {"EN": [(startup.ENABLE_NS, None)], "PG": [(pg_ns, None)],
+              "START": case.starts, "STOP": case.stops,
+              "DONE": [(done, done + 10.0) for done in dones_ns],
+              "ARM_START": [(rise, rise + 5.0) for rise in rearm_ns], "SEEN": [],
+              "READY": [(ready_ns, None)]}
+    columns = {}
+    for name, spans in levels.items():
+        wave = np.zeros_like(time)
+        for rise, fall in spans:
+            wave[(time >= rise * NS) & ((fall is None) | (time < (fall or 0) * NS))] = VDD
+        columns[name] = wave
+    columns["xafe.LRSTB"] = np.where(time < release_ns * NS, VDD, 0.0)
+    columns["VALID"] = valid
+    columns["OVERFLOW"] = flag
+    for index in range(6):
+        columns[f"CODE{index}"] = bits[index]
+
+    # Line frozen at each DONE, reset 20 ns later
+    for index in range(64):
+        wave = np.zeros_like(time)
+        for done, code in zip(dones_ns, line_codes):
+            if index < code:
+                wave[(time >= (done - 0.5) * NS) & (time < (done + 20.0) * NS)] = VDD
+        columns[f"T{index}"] = wave
+    names = ["time"] + [f"v({name})" for name in startup.RELEASE_SAVED]
+    table = np.column_stack([time] + [columns[name] for name in startup.RELEASE_SAVED])
+    with open(path, "w") as output:
+        output.write(" ".join(names) + "\n")
+        np.savetxt(output, table, fmt="%.9e")
+
+
+def release_run(tmp_path, first_code, line_code=None):
+    """After-release event and its settled event, the first strobed or not."""
+    case = startup.release_case("after_release", 58.3)
+    first_done = case.stops[0][0] + 5.0
+    settled_done = case.stops[1][0] + 5.0
+    strobes = [(settled_done + 22.0, 40, False)]
+    if first_code is not None:
+        strobes.insert(0, (first_done + 22.0, first_code, False))
+    write_release_run(tmp_path / "after_release.txt", case, 58.0, 62.0,
+                      [first_done, settled_done], strobes, 100.0,
+                      [line_code if line_code is not None else first_code or 0, 40])
+    reading, rises, dones, codes = startup.read_release(tmp_path / "after_release.txt", case,
+                                                        HALF)
+    return startup.judge_release(case, reading, rises, dones, codes), codes
+
+
+def test_release_run_strobed_close_passes(tmp_path):
+    (passed, error, reason), codes = release_run(tmp_path, 39)
+    assert passed and error == 1 and reason.startswith("strobed")
+    assert codes == [39, 40]
+
+
+@pytest.mark.parametrize("code, error", [(37, 3), (43, 3)])
+def test_release_run_strobed_far_fails(tmp_path, code, error):
+    (passed, found, _), _ = release_run(tmp_path, code)
+    assert not passed and found == error
+
+
+def test_release_run_unstrobed_passes(tmp_path):
+    (passed, error, reason), codes = release_run(tmp_path, None, line_code=35)
+    assert passed and error == 5 and "ready" in reason
+    assert codes == [35, 40]
+
+
+def test_garbled_release_run_fails():
+    case = startup.release_case("after_release", 58.3)
+    with pytest.raises(ValueError):
+        startup.read_release(CASES / "startup_garbled.txt", case, HALF)
