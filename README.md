@@ -128,5 +128,7 @@ and flags of each conversion. `.ci/run` installs what it uses and then runs
 `make test`, the test command: the pytest tests, `signoff run` on every
 configuration in signoff/ (the macro in pirvel.toml and the drawn line alone
 in pv_line.toml), and a print of signoff/pending. `make crossings` runs the
-blocks' shortest benches at the corner crossings outside CI, and `make plot`
+blocks' shortest benches at the corner crossings outside CI, `make release-phase`
+runs the start-up events just after the input buffers' release and just
+before PG at the five corners, also outside CI, and `make plot`
 redraws doc/pv_line_layout.png.
