@@ -27,7 +27,6 @@ release-phase: all
 	    echo "---- release at $$corner"; \
 	    signoff sim sweeps/release.toml release --corner $$corner --samples 0 \
 	        --out $(BUILD)/release/$$corner > $(BUILD)/release/$$corner.log 2>&1 || status=1; \
-	    grep -E "^(after_release|before_pg|cpu_total_s|release_phase_failures)" \
-	        $(BUILD)/release/$$corner.log || status=1; \
-	    grep -q "^release_phase_failures = 0$$" $(BUILD)/release/$$corner.log || status=1; \
+	    grep -E "^release $$corner:" $(BUILD)/release/$$corner.log || status=1; \
+	    grep -q "release_phase_failures=0$$" $(BUILD)/release/$$corner.log || status=1; \
 	done; exit $$status
