@@ -41,6 +41,7 @@ PAIR_NODES      = LAST_PAIR + 2
 OFFSET_STAGE    = 2
 OFFSET_RUNS     = 6
 OFFSET_SPAN     = 3.0      # search half-width in Vernier steps
+UNMEASURED_BUFFER_PS = 1.0
 SETTLE_PS       = 300.0    # latch regeneration after the decision
 RAMP_STEP_PS    = 0.25
 RAMP_BELOW      = 4.0      # ramp start below zero, in Vernier steps
@@ -437,6 +438,8 @@ def nominal(corner: str, folder: Path, ledger: Ledger) -> None:
 
 
 def sample(corner: str, seed: int, folder: Path, ledger: Ledger) -> None:
+    # The model takes only positive buffer delays, so a sample's unmeasured
+    # buffers get one equal placeholder, which moves every code edge alike.
     # No stage-pair run precedes a sample, so the lead covers 21 ps a stage.
     lead_ps = 1500.0
     limit_ns = START_NS + (lead_ps + 200.0 * measure.LINE_STAGES) / 1000
@@ -447,8 +450,8 @@ def sample(corner: str, seed: int, folder: Path, ledger: Ledger) -> None:
     parameters = measure.Parameters(
         corner          = corner,
         source          = "extracted",
-        buffer_start_ps = 0.0,
-        buffer_stop_ps  = 0.0,
+        buffer_start_ps = UNMEASURED_BUFFER_PS,
+        buffer_stop_ps  = UNMEASURED_BUFFER_PS,
         offset_ps       = 0.0,
         start_ps        = tuple(start_ps),
         stop_ps         = tuple(stop_ps),

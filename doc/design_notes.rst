@@ -463,6 +463,32 @@ bench also takes a 100 ps step ceiling, which gave 3.153 pJ against 3.150 pJ
 at 20 ps. The start-up pilot now stops once PG is up, which gave the same PG
 time (49.364 ns at typical) in 45 s in place of 80 s.
 
+1.35 Start-up events at the buffers' release and before PG
+----------------------------------------------------------
+
+The release set of the start-up bench (``make release-phase``, outside CI,
+49.6 CPU minutes on the extracted line) places a 480 ps event with START 0.3 ns
+after LRSTB falls and one with START 0.3 ns before PG rises, each followed by a
+settled 480 ps event. The release leads PG by 0.42 ns (fast_cold) to 1.23 ns
+(slow_cold). Every strobed event read within 1 LSB of its settled code except
+at fast_cold, where the event 0.21 ns after the release was strobed valid at
+code 58 against 60. The cause is thought to be the line still settling just
+after the release, and it was not verified. The item stays open under
+startup_release_phase.
+
+1.36 Offset of the model from the pair runs
+-------------------------------------------
+
+Taking the model's offset as the difference of the start and stop crossings at
+stage 2 in the bisection's boundary run put the model's intercept at +0.52
+codes instead of about -0.4, because with STOP that close the early footers
+are already partly cut and the start edge reaches stage 2 about 9.5 ps late.
+The model bench now takes the offset as the difference that the model itself
+gives when it propagates the pair delays to the boundary STOP delay, and still
+prints the crossed value (7.4 ps at typical). The short decks also start out
+of reset from the operating point, which halved their analysis time and moved
+the crossings by 0.014 ps at typical.
+
 2 Line bench time step
 ======================
 

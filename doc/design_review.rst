@@ -294,7 +294,9 @@ fault that the reading showed, with what was done about it.
      - minor
      - VVDD is at 99 % or more by LRSTB. Events just after LRSTB and just
        before PG are to be added to the startup bench.
-     - Pending (open item startup_release_phase).
+     - ``make release-phase``, outside CI (design notes 1.35). Open: one
+       event at fast_cold was strobed valid 2 codes low (item
+       startup_release_phase).
    * - 32
      - en falling while DONE is still in the synchroniser can load and strobe
        a code after the ordered reset began.
