@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from pirvel.measure import IN_RANGE, Conversion, transfer_error
+from pirvel.measure import _checked_number as _number
+from pirvel.measure import _checked_vector as _vector
 
 # =============================================================================
 # Constants
@@ -33,34 +35,6 @@ VECTOR_KEYS   = ("start_ps", "stop_ps")
 # =============================================================================
 # Input checks
 # =============================================================================
-
-def _vector(values, name: str, size: int | None = None) -> np.ndarray:
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not numeric") from error
-    if array.ndim != 1 or array.size == 0:
-        raise ValueError(f"{name} must be a non-empty list")
-    if size is not None and array.size != size:
-        raise ValueError(f"{name} holds {array.size} values, expected {size}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds a value that is not finite")
-    return array
-
-
-def _number(value, name: str) -> float:
-    if value is None or isinstance(value, bool):
-        raise ValueError(f"{name} is missing")
-    try:
-        number = float(value)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not numeric: {value!r}") from error
-    if not math.isfinite(number):
-        raise ValueError(f"{name} is not finite")
-    return number
-
 
 # =============================================================================
 # Loaded stage delays
