@@ -40,6 +40,9 @@ LAST_PAIR       = 9
 PAIR_NODES      = LAST_PAIR + 2
 OFFSET_STAGE    = 2
 OFFSET_RUNS     = 6
+# The model_offset row is judged at typical alone, and an offset moves every
+# code edge alike, so the model's LSB at the other corners does not need it.
+OFFSET_CORNERS  = ("typical",)
 OFFSET_SPAN     = 3.0      # search half-width in Vernier steps
 UNMEASURED_BUFFER_PS = 1.0
 SETTLE_PS       = 300.0    # latch regeneration after the decision
@@ -381,10 +384,11 @@ def nominal(corner: str, folder: Path, ledger: Ledger) -> None:
     limit_ns = START_NS + (lead_ps + 1.5 * measure.LINE_STAGES * pair["stop_stage_ps"]) / 1000
 
     # The whole line runs beside the offset search.
+    searched = corner in OFFSET_CORNERS
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         reference = pool.submit(whole_run, f"Pirvel model bench reference line run at {corner}",
                                 "reference", lead_ps, limit_ns, folder, ledger, "reference run")
-        search = offset_search(corner, pair, folder, ledger)
+        search = offset_search(corner, pair, folder, ledger) if searched else None
         _, _, _, line = reference.result()
 
     # The model propagates undisturbed stage delays, so its offset is ta - tb
@@ -393,8 +397,11 @@ def nominal(corner: str, folder: Path, ledger: Ledger) -> None:
     # because the early footers are already partly cut.
     start_ps = [pair["dummy_start_ps"]] + [pair["start_stage_ps"]] * (measure.LINE_STAGES - 1)
     stop_ps = [pair["dummy_stop_ps"]] + [pair["stop_stage_ps"]] * (measure.LINE_STAGES - 1)
-    offset_ps = measure.model_offset_ps(search.boundary_ps(), OFFSET_STAGE, pair["buffer_start_ps"],
-                                        pair["buffer_stop_ps"], start_ps, stop_ps)
+    offset_ps = 0.0
+    if searched:
+        offset_ps = measure.model_offset_ps(search.boundary_ps(), OFFSET_STAGE,
+                                            pair["buffer_start_ps"], pair["buffer_stop_ps"],
+                                            start_ps, stop_ps)
     release_ns, guard_ns = startup_times(corner)
     parameters = measure.Parameters(
         corner          = corner,
@@ -410,7 +417,9 @@ def nominal(corner: str, folder: Path, ledger: Ledger) -> None:
     notes = {
         "start_ps": f"stage 0 from SA, the rest the mean of pairs {FIRST_PAIR} to {LAST_PAIR}",
         "stop_ps":  f"stage 0 from SB, the rest the mean of pairs {FIRST_PAIR} to {LAST_PAIR}",
-        "offset_ps": f"ta - tb as propagated here, where start stage {OFFSET_STAGE} just passes",
+        "offset_ps": (f"ta - tb as propagated here, where start stage {OFFSET_STAGE} just passes"
+                      if searched else
+                      "not searched at this corner, it moves every code edge alike"),
         "release_ns": STARTUP_NOTE,
         "guard_ns": STARTUP_NOTE,
     }
@@ -428,13 +437,17 @@ def nominal(corner: str, folder: Path, ledger: Ledger) -> None:
     print(f"start_stage_ps = {pair['start_stage_ps']:.3f}")
     print(f"stop_stage_ps = {pair['stop_stage_ps']:.3f}")
     print(f"pair_step_ps = {step:.4f}")
-    print(f"boundary_ps = {search.boundary_ps():.3f}")
-    print(f"offset_ps = {parameters.offset_ps:.3f}")
-    print(f"crossed_offset_ps = {search.measured_offset_ps():.3f}")
+    if searched:
+        print(f"boundary_ps = {search.boundary_ps():.3f}")
+        print(f"offset_ps = {parameters.offset_ps:.3f}")
+        print(f"crossed_offset_ps = {search.measured_offset_ps():.3f}")
     print(f"lsb_ps = {model.lsb_ps:.4f}")
     print(f"reference_lsb_ps = {line.lsb_ps:.4f}")
     print(f"lsb_error_pct = {error:.3f}")
-    print(f"offset_code = {model.offset_code:.4f}")
+    if searched:
+        print(f"offset_code = {model.offset_code:.4f}")
+    else:
+        print(f"no offset search at {corner}: the model_offset row is judged at typical")
 
 
 def sample(corner: str, seed: int, folder: Path, ledger: Ledger) -> None:

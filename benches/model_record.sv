@@ -102,6 +102,15 @@ module model_record;
       stop = 1'b0;
       #(ARM_PS) arm_start = 1'b0;
       #(RESET_PS) arm_stop = 1'b0;
+
+      // The stop line's falling edge takes 66 stop stages to clear DONE, about
+      // 8 ns at slow_cold, so the next arming waits for DONE low as the
+      // control does; a DONE still high would otherwise pass for the next one.
+      fork
+        wait (done === 1'b0);
+        begin #(DONE_LIMIT) $fatal(1, "done never fell after %.4f ps", interval); end
+      join_any
+      disable fork;
       #(RESET_PS);
     end
     if (!$feof(source)) $fatal(1, "unparsed line in %s", interval_file);

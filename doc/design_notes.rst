@@ -489,6 +489,21 @@ prints the crossed value (7.4 ps at typical). The short decks also start out
 of reset from the operating point, which halved their analysis time and moved
 the crossings by 0.014 ps at typical.
 
+1.37 Model record re-armed with DONE still high
+----------------------------------------------
+
+The model bench failed at slow_cold and slow_hot with "not a clean thermometer
+with DONE high" from about code 4 up, at typical and the fast corners it
+passed. Its interval record (benches/model_record.sv) dropped ARM_STOP 6 ns
+after the capture and armed the next one 5 ns later, but the stop line's
+falling edge takes 66 stop stages to clear DONE, 8.1 ns at slow_cold (123 ps a
+stage). The wait for DONE then returned at once on the previous capture's DONE,
+and the code was read 2 ns later, just as that DONE fell. The record now waits
+for DONE low before the next arming, as the control does. A
+``signoff sim`` of the model bench then met model_lsb at all five corners
+(0.19 % at slow_cold and 0.07 % at slow_hot, schematic leaves with the
+extracted line).
+
 2 Line bench time step
 ======================
 

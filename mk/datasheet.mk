@@ -5,7 +5,7 @@
 VENV                  := $(BUILD)/venv
 DATASHEET_VALUES      ?= $(BUILD)/signoff/pirvel/spec/values.csv
 DATASHEET_LINE_VALUES ?= $(BUILD)/signoff/pv_line/spec/values.csv
-DATASHEET_RECORD      ?= $(BUILD)/model/density.csv
+DATASHEET_RECORD      ?= $(BUILD)/model/record.csv
 DATASHEET_RUN         ?=
 
 .PHONY: datasheet
