@@ -43,7 +43,11 @@ IDLE_STEP_NS    = 1.0
 # Each run pays for its own power-up, but on the extracted line a capture
 # costs about 150 s of CPU time, so four would bring a run near 15 minutes.
 CAPTURES_PER_RUN = {"convert": 3, "transfer": 3}
-PARALLEL_RUNS    = min(3, len(os.sched_getaffinity(0)))
+# sign-off runs a bench a core (eight at a time on eight cores), so a bench
+# that starts more runs of its own only shares those cores, and each run then
+# costs more CPU time (design notes 3). The transfer bench alone runs in
+# parallel: its eight runs in a row would pass the bench's 30 minutes.
+PARALLEL_RUNS    = {"convert": 1, "transfer": min(4, len(os.sched_getaffinity(0)))}
 CPU_LIMIT_S      = 15 * 60
 
 # =============================================================================
@@ -346,7 +350,7 @@ def main() -> int:
         jobs.append((name, deck(title, events, half), events))
 
     began = time.monotonic()
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS[arguments.bench]) as pool:
         results = list(pool.map(lambda job: run_deck(job[0], job[1], job[2], folder), jobs))
 
     # Run status and CPU time

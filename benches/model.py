@@ -14,7 +14,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -51,7 +50,6 @@ RAMP_BELOW      = 4.0      # ramp start below zero, in Vernier steps
 RAMP_ABOVE      = 70.0     # ramp end, in Vernier steps
 RECORD_COUNT    = 100_000
 RECORD_SEED     = 20_613
-PARALLEL_RUNS   = min(2, len(os.sched_getaffinity(0)))
 
 # Start-up timing typed from the start-up bench's pilot runs of the final CI
 # run (PD falling at 15.35 ns, LRSTB falling and PG rising), with LRST taken
@@ -383,13 +381,11 @@ def nominal(corner: str, folder: Path, ledger: Ledger) -> None:
     lead_ps = 1.25 * measure.LINE_STAGES * step + 100.0
     limit_ns = START_NS + (lead_ps + 1.5 * measure.LINE_STAGES * pair["stop_stage_ps"]) / 1000
 
-    # The whole line runs beside the offset search.
+    # The runs go one after another, since sign-off runs a bench a core.
     searched = corner in OFFSET_CORNERS
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        reference = pool.submit(whole_run, f"Pirvel model bench reference line run at {corner}",
-                                "reference", lead_ps, limit_ns, folder, ledger, "reference run")
-        search = offset_search(corner, pair, folder, ledger) if searched else None
-        _, _, _, line = reference.result()
+    _, _, _, line = whole_run(f"Pirvel model bench reference line run at {corner}",
+                              "reference", lead_ps, limit_ns, folder, ledger, "reference run")
+    search = offset_search(corner, pair, folder, ledger) if searched else None
 
     # The model propagates undisturbed stage delays, so its offset is ta - tb
     # as it would propagate them to the boundary. The crossings of the

@@ -56,6 +56,18 @@ module model_record;
     if ($isunknown(bits)) thermometer = 1'b0;
   endfunction
 
+  // DONE at a level, or a fatal error once DONE_LIMIT has passed
+  task automatic await_done(input logic level);
+    fork
+      wait (done === level);
+      begin
+        #(DONE_LIMIT);
+        $fatal(1, "done never went to %b for %.4f ps", level, interval);
+      end
+    join_any
+    disable fork;
+  endtask
+
   initial begin
     if (!$value$plusargs("intervals=%s", interval_file)) $fatal(1, "no +intervals=FILE");
     if (!$value$plusargs("codes=%s", code_file)) $fatal(1, "no +codes=FILE");
@@ -86,11 +98,7 @@ module model_record;
         stop = 1'b1;
         #(-interval) start = 1'b1;
       end
-      fork
-        wait (done === 1'b1);
-        begin #(DONE_LIMIT) $fatal(1, "done never rose for %.4f ps", interval); end
-      join_any
-      disable fork;
+      await_done(1'b1);
       #(READ_PS);
 
       code = $countones(thermo[62:0]);
@@ -106,11 +114,7 @@ module model_record;
       // The stop line's falling edge takes 66 stop stages to clear DONE, about
       // 8 ns at slow_cold, so the next arming waits for DONE low as the
       // control does; a DONE still high would otherwise pass for the next one.
-      fork
-        wait (done === 1'b0);
-        begin #(DONE_LIMIT) $fatal(1, "done never fell after %.4f ps", interval); end
-      join_any
-      disable fork;
+      await_done(1'b0);
       #(RESET_PS);
     end
     if (!$feof(source)) $fatal(1, "unparsed line in %s", interval_file);

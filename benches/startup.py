@@ -62,10 +62,12 @@ RELEASE_LEAD_NS = 0.3
 LINE_READ_NS   = 3.0       # frozen line read after DONE, before the capture edge
 EIGHTH_EDGE_NS = FIRST_EDGE_NS + (ARM_EDGE + convert.READY_EDGE - 2) * CLOCK_NS
 SETTLED_AFTER_NS = EIGHTH_EDGE_NS + convert.EVENT_DELAY_NS
-PHASE_PARALLEL = 2
+PHASE_PARALLEL = 1
 
 CPU_LIMIT_S    = 15 * 60
-PARALLEL_RUNS  = min(3, len(os.sched_getaffinity(0)))
+# sign-off runs a bench a core, so the runs of a corner go one after another
+# (design notes 3).
+PARALLEL_RUNS  = 1
 
 SAVED = ["EN", "START", "STOP", "ARM_START", "PG", "DONE", "SEEN", "VALID", "OVERFLOW"] \
     + [f"CODE{bit}" for bit in range(CODE_BITS)] + ["xafe.LRSTB"]

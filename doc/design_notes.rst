@@ -504,6 +504,46 @@ for DONE low before the next arming, as the control does. A
 (0.19 % at slow_cold and 0.07 % at slow_hot, schematic leaves with the
 extracted line).
 
+1.38 Verilator for the model's records
+--------------------------------------
+
+The code-density record of a mismatch sample (100,000 intervals) took 47 to
+58 s of CPU time in Icarus in the CI run of commit f32c41c. The same record
+(benches/model_record.sv with the model, sample 6's parameters and intervals)
+was built once with ``verilator --binary --timing``: it gave the same codes,
+line for line, but took 182 s to run after a 29 s build, because each
+delayed assignment becomes a coroutine. Verilator 5.046 also stopped with a
+null pointer at a fork inside an automatic task that Icarus runs. The records
+stay in Icarus.
+
+1.39 Transfer bench past its 30 minutes in CI
+---------------------------------------------
+
+The CI run of commit f32c41c (``.ci/run`` in a fresh clone with an empty HOME,
+8 cores) failed: the transfer bench had not finished after its 30 minutes, and
+the whole run took 15,401 s of CPU time (256.7 minutes) in 36.5 minutes.
+Sign-off ran eight benches at a time, but the convert, transfer and start-up
+benches started two or three ngspice runs each, so about 22 runs shared the 8
+cores (load average 21). Each run then took more CPU time than with fewer
+beside it: a convert run took 386 to 518 s against 337 s on average in the CI
+run of commit 79f4ed9, and the model bench took 115 s at fast_hot against
+84 s run alone with ``signoff sim``. The transfer bench's last two runs started
+after 27 minutes. The convert, start-up and model
+benches now run their ngspice runs one after another, and only the transfer
+bench keeps four at a time.
+
+In the same run a convert run was profiled segment by segment at typical,
+alone: the power-up to 60 ns took 67 s, each conversion window 10 to 50 s and
+each stretch of capture, line reset and idle clocks at trtol 7 about 65 s,
+376 s in all. Raising reltol to 1e-3 in the loose stretches saved nothing
+(404 s with other runs beside it), and at 1e-3 the power-up stopped with a
+time step too small at 28 ns. Running 60 to 95 ns loose saved 12 s. The
+start-up bench's straddling run (248 ns, tight from start to end) was run
+loose from one clock before its held START to the settled event's window
+with ``signoff sim`` at typical, slow_cold and fast_cold, three benches at a
+time: it took 412, 403 and 472 s against 454, 444 and 476 s in the CI run, so
+it saved little, and the run stays tight throughout.
+
 2 Line bench time step
 ======================
 

@@ -72,7 +72,8 @@ covers it.
      - 100 pF of MOS decap behind the header, droop 1.5 % or less for a
        250 ps conversion.
      - The line bench prints the droop (line.droop_pct) and the LSB of the
-       first and last quarters. Row model_lsb is pending.
+       first and last quarters. Row model_lsb at every corner (model bench,
+       its reference a whole run of the extracted line).
    * - 7
      - A .noise run with a whole stage at its switching point amplified the
        first inverter's noise through the second and gave a false 0.9 LSB.
@@ -221,7 +222,7 @@ covers it.
      - ready rises on the eighth clock only while both DONE and both SEEN
        flip-flops are low, otherwise on the clock after the re-arm.
      - The ready case of the logic bench and its monitor on every rise of
-       ready (row logic_bench). The datasheet's timing section is pending.
+       ready (row logic_bench). The datasheet's Section 3.1 gives the rule.
    * - 25
      - An intercept of +1.0 code put the first step at -6 ps, so STOP 5 ps
        before START read 1.
@@ -287,7 +288,7 @@ fault that the reading showed, with what was done about it.
      - blocks a timer
      - Timer rule: the first rise of ready answers any event sent before it.
      - The startup case of the logic bench, event before PG (row
-       logic_bench). The datasheet's timing section is pending.
+       logic_bench). The datasheet's Section 3.1 gives the timer's rule.
    * - 31
      - A START between LRSTB falling and PG rising is converted and, because
        DONE lags, validated.

@@ -455,6 +455,16 @@ def _png(figure, run: str) -> bytes:
     return buffer.getvalue()
 
 
+def _finish(pyplot, figure, axes, title: str, run: str) -> bytes:
+    """Title naming the run, grid and legend, then the PNG of a one-panel plot."""
+    axes.set_title(f"{title}, {run}", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="lower right")
+    data = _png(figure, run)
+    pyplot.close(figure)
+    return data
+
+
 def plot_lsb(corners: tuple[str, ...], series: list[tuple[str, dict[str, float]]],
              row: Row, run: str) -> bytes:
     pyplot = _pyplot()
@@ -478,12 +488,7 @@ def plot_lsb(corners: tuple[str, ...], series: list[tuple[str, dict[str, float]]
     axes.set_xlim(-0.5, len(corners) - 0.5)
     axes.set_ylabel(f"LSB ({row.unit})")
     axes.set_ylim(0, row.maximum * 1.25)
-    axes.set_title(f"LSB over the corners, {run}", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="lower right")
-    data = _png(figure, run)
-    pyplot.close(figure)
-    return data
+    return _finish(pyplot, figure, axes, "LSB over the corners", run)
 
 
 def plot_transfer(record: Record, run: str) -> bytes:
@@ -505,12 +510,7 @@ def plot_transfer(record: Record, run: str) -> bytes:
               color="tab:gray", label="end-point line")
     axes.set_xlabel("input from the start of the record (LSB)")
     axes.set_ylabel("code")
-    axes.set_title(f"Transfer curve of the model, {run}", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="lower right")
-    data = _png(figure, run)
-    pyplot.close(figure)
-    return data
+    return _finish(pyplot, figure, axes, "Transfer curve of the model", run)
 
 
 def plot_linearity(record: Record, run: str) -> bytes:

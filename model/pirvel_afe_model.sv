@@ -51,37 +51,40 @@ module pirvel_afe_model #(
         return character >= "0" && character <= "9";
     endfunction
 
+    // Position after an optional sign at position
+    function automatic int after_sign(input string text, input int position);
+        if (position < text.len() && (text[position] == "+" || text[position] == "-"))
+            return position + 1;
+        return position;
+    endfunction
+
+    // Position after the run of digits at position
+    function automatic int after_digits(input string text, input int position);
+        while (position < text.len() && is_digit(text[position]))
+            position++;
+        return position;
+    endfunction
+
     // Decimal number with optional sign, fraction and exponent, nothing else
     function automatic bit is_number(input string text);
         int position;
+        int mark;
         int digits;
-        position = 0;
-        digits   = 0;
-        if (position < text.len() && (text[position] == "+" || text[position] == "-"))
-            position++;
-        while (position < text.len() && is_digit(text[position])) begin
-            position++;
-            digits++;
-        end
+        position = after_sign(text, 0);
+        mark     = position;
+        position = after_digits(text, position);
+        digits   = position - mark;
         if (position < text.len() && text[position] == ".") begin
-            position++;
-            while (position < text.len() && is_digit(text[position])) begin
-                position++;
-                digits++;
-            end
+            mark     = position + 1;
+            position = after_digits(text, mark);
+            digits   = digits + position - mark;
         end
         if (digits == 0)
             return 1'b0;
         if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
-            position++;
-            digits = 0;
-            if (position < text.len() && (text[position] == "+" || text[position] == "-"))
-                position++;
-            while (position < text.len() && is_digit(text[position])) begin
-                position++;
-                digits++;
-            end
-            if (digits == 0)
+            mark     = after_sign(text, position + 1);
+            position = after_digits(text, mark);
+            if (position == mark)
                 return 1'b0;
         end
         return position == text.len();

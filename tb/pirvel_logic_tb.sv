@@ -255,21 +255,13 @@ module pirvel_logic_tb;
         enable_ps      = $realtime;
     endtask
 
-    task wait_ready(input int limit, output bit seen_rise);
-        seen_rise = 1'b0;
-        for (int i = 0; i < limit && !seen_rise; i++) begin
+    // ready at a level, read 2 ps after each clock edge, within limit edges
+    task wait_ready(input logic level, input int limit, output bit seen);
+        seen = 1'b0;
+        for (int i = 0; i < limit && !seen; i++) begin
             @(posedge clk);
             #2;
-            seen_rise = (ready === 1'b1);
-        end
-    endtask
-
-    task wait_ready_low(input int limit, output bit seen_fall);
-        seen_fall = 1'b0;
-        for (int i = 0; i < limit && !seen_fall; i++) begin
-            @(posedge clk);
-            #2;
-            seen_fall = (ready === 1'b0);
+            seen = (ready === level);
         end
     endtask
 
@@ -298,14 +290,14 @@ module pirvel_logic_tb;
         int captures_before;
         int want_code;
         bit want_overflow;
-        wait_ready(20, ok);
+        wait_ready(1'b1, 20, ok);
         check(ok, "ready before the event");
         #1000;
         bubble          = flips;
         strobes_before  = strobes;
         captures_before = captures;
         send_event(interval_ps);
-        wait_ready_low(12, ok);
+        wait_ready(1'b0, 12, ok);
         check(ok, $sformatf("ready fell after a %0.1f ps event", interval_ps));
         clocks(1);
         bubble = '0;
@@ -321,7 +313,7 @@ module pirvel_logic_tb;
               $sformatf("code %0d for %0.1f ps, expected %0d", last_code, interval_ps, want_code));
         check(last_overflow == want_overflow,
               $sformatf("overflow %0b for %0.1f ps", last_overflow, interval_ps));
-        wait_ready(12, ok);
+        wait_ready(1'b1, 12, ok);
         check(ok, "ready rose again after the capture");
         check(arm_start === 1'b1 && arm_stop === 1'b1, "both ARMs high with ready");
         check(captures == captures_before + 1,
@@ -375,7 +367,7 @@ module pirvel_logic_tb;
         #2;
         check(edges_since_en == 8, "placed at the eighth clock");
         check(ready === 1'b0, "ready low at the eighth clock with a capture in flight");
-        wait_ready(12, ok);
+        wait_ready(1'b1, 12, ok);
         check(ok, "ready rose at the re-arm");
         check(strobes == strobes_before + 1, "one strobe for the in-flight event");
         expect_code(480.0);
@@ -391,7 +383,7 @@ module pirvel_logic_tb;
         intervals = '{100.0, 250.0, 400.0, 37.0, 480.0, 13.0, 250.0};
         power_down_reset();
         enable();
-        wait_ready(20, ok);
+        wait_ready(1'b1, 20, ok);
         foreach (intervals[i])
             convert(intervals[i], '0);
         clocks(10);
@@ -436,7 +428,7 @@ module pirvel_logic_tb;
 
         // Clocks from the strobe to ARM_START rising, on an ordinary capture
         convert(250.0, '0);
-        wait_ready(20, ok);
+        wait_ready(1'b1, 20, ok);
         #1000;
         send_event(250.0);
         @(posedge valid);
@@ -444,7 +436,7 @@ module pirvel_logic_tb;
         @(posedge arm_start);
         rearm_ps = $realtime;
         rearm_clocks = int'((rearm_ps - capture_ps) / PERIOD_PS);
-        wait_ready(12, ok);
+        wait_ready(1'b1, 12, ok);
 
         // START 100 ps ahead of the re-arm, STOP 300 ps after it
         #1000;
@@ -465,9 +457,9 @@ module pirvel_logic_tb;
         stop  = 1'b0;
 
         // The timer waits for ready to fall and rise
-        wait_ready_low(15, ok);
+        wait_ready(1'b0, 15, ok);
         check(ok, "ready fell after the racing event");
-        wait_ready(15, ok);
+        wait_ready(1'b1, 15, ok);
         check(ok, "ready rose after the racing event");
         check(strobes == strobes_before, "no strobe for the event that raced the arm");
         convert(400.0, '0);
@@ -485,7 +477,7 @@ module pirvel_logic_tb;
         real pd_rise_ps;
         power_down_reset();
         enable();
-        wait_ready(20, ok);
+        wait_ready(1'b1, 20, ok);
         #1000;
         strobes_before = strobes;
         fork
@@ -542,7 +534,7 @@ module pirvel_logic_tb;
         strobes_before = strobes;
         #10000;
         send_event(250.0);
-        wait_ready(20, ok);
+        wait_ready(1'b1, 20, ok);
         check(ok, "ready rose after an event before PG");
         check(edges_since_en == 8, "first rise of ready on the eighth clock");
         check(strobes == strobes_before, "no strobe for an event before PG");
@@ -566,7 +558,7 @@ module pirvel_logic_tb;
         #2000;
         start = 1'b0;
         stop  = 1'b0;
-        wait_ready(25, ok);
+        wait_ready(1'b1, 25, ok);
         check(ok, "ready rose after the straddling event");
         check(strobes == strobes_before, "no strobe for the straddling event");
         convert(250.0, '0);
@@ -580,7 +572,7 @@ module pirvel_logic_tb;
         stop = 1'b1;
         #2000;
         stop = 1'b0;
-        wait_ready(25, ok);
+        wait_ready(1'b1, 25, ok);
         check(ok, "ready rose after a lone STOP");
         check(strobes == strobes_before, "no strobe for a lone STOP");
         convert(250.0, '0);
