@@ -44,9 +44,9 @@ IDLE_STEP_NS    = 1.0
 # costs about 150 s of CPU time, so four would bring a run near 15 minutes.
 CAPTURES_PER_RUN = {"convert": 3, "transfer": 3}
 # sign-off runs a bench a core (eight at a time on eight cores), so a bench
-# that starts more runs of its own only shares those cores, and each run then
-# costs more CPU time (design notes 3). The transfer bench alone runs in
-# parallel: its eight runs in a row would pass the bench's 30 minutes.
+# that starts more runs of its own only shares those cores (design notes
+# 1.39). The transfer bench alone runs in parallel: its eight runs in a row
+# would pass the bench's 30 minutes.
 PARALLEL_RUNS    = {"convert": 1, "transfer": min(4, len(os.sched_getaffinity(0)))}
 CPU_LIMIT_S      = 15 * 60
 

@@ -66,7 +66,7 @@ PHASE_PARALLEL = 1
 
 CPU_LIMIT_S    = 15 * 60
 # sign-off runs a bench a core, so the runs of a corner go one after another
-# (design notes 3).
+# (design notes 1.39).
 PARALLEL_RUNS  = 1
 
 SAVED = ["EN", "START", "STOP", "ARM_START", "PG", "DONE", "SEEN", "VALID", "OVERFLOW"] \

@@ -528,13 +528,22 @@ cores (load average 21). Each run then took more CPU time than with fewer
 beside it: a convert run took 386 to 518 s against 337 s on average in the CI
 run of commit 79f4ed9, and the model bench took 115 s at fast_hot against
 84 s run alone with ``signoff sim``. The transfer bench's last two runs started
-after 27 minutes. The convert, start-up and model
-benches now run their ngspice runs one after another, and only the transfer
-bench keeps four at a time.
+after 27 minutes. The convert, start-up and model benches now run their
+ngspice runs one after another, and only the transfer bench keeps four at a
+time; the model bench also searches its offset at typical alone, where the
+model_offset row is judged, which saves six runs at each other corner. In the
+CI run of commit e58c2a3 the transfer bench then finished in 20 minutes and
+the run was green, but the CPU time did not fall: 275.2 minutes, with each
+run taking about what it took before (a convert run 373 to 512 s). The time
+of a run therefore depends on the machine's load as a whole rather than on
+the number of runs beside it, and the whole run took 42.8 minutes in place of
+36.5.
 
-In the same run a convert run was profiled segment by segment at typical,
-alone: the power-up to 60 ns took 67 s, each conversion window 10 to 50 s and
-each stretch of capture, line reset and idle clocks at trtol 7 about 65 s,
+A transfer run of the CI run of commit f32c41c (its deck, three captures) was
+profiled segment by segment at typical, run again with one variant of it
+beside it: the power-up to 60 ns took 67 s (in the variant split there), each
+conversion window 10 to 50 s
+and each stretch of capture, line reset and idle clocks at trtol 7 about 65 s,
 376 s in all. Raising reltol to 1e-3 in the loose stretches saved nothing
 (404 s with other runs beside it), and at 1e-3 the power-up stopped with a
 time step too small at 28 ns. Running 60 to 95 ns loose saved 12 s. The
@@ -582,16 +591,16 @@ table gives the first cut's result.
 3 CPU time of the benches
 =========================
 
-The times below come from the final CI run (`.ci/run` of commit 79f4ed9 in a
-fresh clone with an empty HOME, 8 cores). The whole run took 11,843 s of user
-and 32 s of system time, 197.9 CPU minutes in all (``/usr/bin/time`` around
-``.ci/run``), and 29.0 minutes of elapsed time. The command benches (convert,
-transfer, startup) record the CPU time (user plus system) of each ngspice run
-themselves. For the decks the table gives ngspice's analysis time, which leaves
-out netlist parsing and model loading; up to about 18 processes shared the
-cores, and it was not established whether ngspice counts that figure as CPU or
-elapsed time, so the rows do not add up to the measured total exactly (they
-sum to about 203 minutes). No single ngspice run took more than 377 s.
+The times below come from the final CI run (`.ci/run` of commit e58c2a3 in a
+fresh clone with an empty HOME, 8 cores). The whole run took 16,445 s of user
+and 69 s of system time, 275.2 CPU minutes in all (``/usr/bin/time`` around
+``.ci/run``), and 42.8 minutes of elapsed time, so it is over the 200-minute
+budget (item cpu_budget of signoff/pending). The command benches (convert,
+transfer, startup, model) record the CPU time (user plus system) of each
+ngspice, Icarus or iverilog run themselves. For the decks the table gives
+ngspice's analysis time, which leaves out netlist parsing and model loading.
+The rows sum to about 16,250 s; the rest is the builds, the layout checks and
+the tests. No single ngspice run took more than 512 s.
 
 .. list-table::
    :header-rows: 1
@@ -603,73 +612,99 @@ sum to about 203 minutes). No single ngspice run took more than 377 s.
      - Kind
    * - convert
      - five corners, two runs each
-     - 3,370
-     - 377 (fast_cold)
+     - 4,489
+     - 512 (fast_cold)
      - CPU
    * - transfer
-     - typical, eight runs
-     - 2,449
-     - 349
+     - typical, eight runs, four at a time
+     - 3,352
+     - 498
      - CPU
    * - startup
      - five corners, pilot and three runs each
-     - 3,471
-     - about 360 (straddling run)
+     - 4,227
+     - 462 (fast_cold straddling run)
+     - CPU
+   * - model
+     - five corners and eight samples at typical
+     - 2,016
+     - 245 (typical, with the offset search)
+     - CPU
+   * - narrow isolation footer fault, model rerun
+     - typical
+     - 227
+     - 227
      - CPU
    * - line
      - five corners
-     - 1,018
-     - 235 (fast_cold)
+     - 492
+     - 117 (fast_cold)
      - analysis
    * - line of the line alone (pv_line.toml)
      - five corners
-     - 337
-     - 78 (slow_hot)
+     - 489
+     - 112
      - analysis
    * - zero
      - five corners
-     - 648
-     - 151 (slow_cold)
+     - 264
+     - 59
      - analysis
    * - late-footer fault, zero rerun
      - five corners
-     - 351
-     - about 100
+     - 229
+     - 49
      - analysis
    * - energy
      - typical
-     - 309
-     - 309
+     - 104
+     - 104
      - analysis
    * - buffers
      - 40 samples at typical
-     - 100
+     - 73
      - about 3
      - analysis
    * - pair
      - 40 samples at typical
-     - 56
-     - about 2
+     - 78
+     - about 3
      - analysis
    * - jitter
      - typical and slow_hot, line and noise runs
-     - 55
-     - 28
+     - 70
+     - 35
      - analysis
    * - powerdown
      - fast_hot
-     - 8
-     - 8
+     - 9
+     - 9
      - analysis
-   * - DRC, LVS, extraction and the layout fault
-     - once
-     - about 15
+   * - flow
+     - one run
+     - not printed by the bench
      -
-     - elapsed in the sign-off log
+     - about 2.2 CPU minutes alone (signoff sim)
+   * - logic and the logic fault
+     - one run each
+     - not printed by the bench
+     -
+     - seconds
 
-The margin to the 200-minute budget is about 1 %. On a 2-core machine the
-same CPU time gives about 100 minutes of elapsed time if the runs keep both
-cores busy, which leaves little margin to the two hours of CI.
+The three benches of the whole macro with its control (convert, transfer,
+startup) take 12,068 s, 73 % of the run, and each of their runs costs about
+60 s for the power-up and 100 to 150 s for each capture with its re-arm
+(note 1.39). The same runs took about a fifth less in the CI run of commit
+79f4ed9 (convert 3,370 s, transfer 2,449 s, startup 3,471 s, 197.9 CPU minutes
+in all without the model, logic and flow benches); a transfer run made again
+on this machine in this session, with one other run beside it, took 376 s
+against 306 s on average there,
+so the machine's own speed moved between the two runs. The recorded attempts
+at the budget are the power-up from the operating point in the line, zero and
+energy benches (note 1.34), the offset search at typical only and the runs one
+after another (notes 1.37 and 1.39), and the loose stretches tried in note
+1.39. On a 2-core machine the same CPU time gives about 140 minutes of elapsed
+time, over the two hours of CI.
 
 4 Corner crossings
 ==================

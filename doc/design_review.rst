@@ -195,10 +195,12 @@ covers it.
    * - 21
      - CI took 318 CPU minutes, with up to 18 ngspice processes on 8 cores.
      - blocks the 30-minute aim
-     - The fault moved to a short bench, the command benches start at most
-       min(3, cores) runs at once, and the line resets and idle clocks of
-       convert and transfer run at a looser truncation tolerance.
-     - The CPU table of the design notes (Section 3), from the final CI run.
+     - The fault moved to a short bench, the command benches run one ngspice
+       run at a time (the transfer bench four), and the line resets and idle
+       clocks of convert and transfer run at a looser truncation tolerance.
+     - The CPU table of the design notes (Section 3), from the final CI run
+       of commit e58c2a3: 42.8 minutes on 8 cores. Open: the 30-minute aim is
+       missed (item cpu_budget).
    * - 22
      - A start-seen flag sampled at the capture took a START that fired
        during a lone STOP's flight, and an event just after the release read
@@ -235,7 +237,10 @@ covers it.
      - blocks the CPU budget
      - Two start-up phases a corner, the fault on a short bench, and looser
        tolerances outside the conversion windows.
-     - The CPU table of the design notes (Section 3), from the final CI run.
+     - The CPU table of the design notes (Section 3), from the final CI run
+       of commit e58c2a3, which includes the model's reference runs and every
+       fault's reruns. Open: 275.2 CPU minutes, over the budget (item
+       cpu_budget).
 
 2 Review of the start-up and validity change
 =============================================

@@ -9,6 +9,7 @@ import argparse
 import csv
 import io
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -20,7 +21,7 @@ MACRO_CONFIG  = ROOT / "signoff" / "pirvel.toml"
 LINE_CONFIG   = ROOT / "signoff" / "pv_line.toml"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-RECORD_HEADER = ["code", "hits", "dnl", "inl"]
+RECORD_HEADER = ["code", "hits", "dnl_lsb", "inl_lsb"]   # as pirvel.model.density_table writes it
 TYPICAL       = "typical"
 CODES         = 64
 FIRST_CODE    = 1
@@ -214,7 +215,11 @@ def read_values(path: Path, corners: tuple[str, ...]) -> dict[tuple[str, str], V
             raise DatasheetError(f"{path}:{number}: {len(fields)} columns, expected {len(VALUES_HEADER)}")
         row, where, text, unit, netlist = (field.strip() for field in fields)
 
-        corner = where.split(",")[0].strip()
+        # A row judged on every mismatch sample gives one figure a sample,
+        # at "typical sample 3"; the others give one at a corner.
+        place = where.split(",")[0].strip()
+        sample = re.fullmatch(r"(\S+) sample ([1-9][0-9]*)", place)
+        corner = sample.group(1) if sample else place
         if not row:
             raise DatasheetError(f"{path}:{number}: no row name")
         if corner not in corners:
@@ -227,11 +232,16 @@ def read_values(path: Path, corners: tuple[str, ...]) -> dict[tuple[str, str], V
             raise DatasheetError(f"{path}:{number}: value '{text}' is not a number") from None
         if not math.isfinite(value):
             raise DatasheetError(f"{path}:{number}: value '{text}' is not finite")
-        if (row, corner) in values:
-            raise DatasheetError(f"{path}:{number}: second figure of {row} at {corner}")
+        if (row, place if sample else corner) in values:
+            raise DatasheetError(f"{path}:{number}: second figure of {row} at {place}")
 
-        values[(row, corner)] = Value(value, unit)
+        values[(row, place if sample else corner)] = Value(value, unit)
     return values
+
+
+def corner_of(place: str) -> str:
+    """The corner of a figure's place, "typical" for "typical sample 3"."""
+    return place.split(" sample ")[0]
 
 
 # =============================================================================
@@ -268,31 +278,41 @@ def check_known(rows: list[Row], values: dict[tuple[str, str], Value], path: Pat
 
 def characterise(row: Row, values: dict[tuple[str, str], Value]) -> Entry:
     """Minimum, typical and maximum of one row over its corners, and its verdict."""
-    stray = [corner for (name, corner) in values if name == row.name and corner not in row.corners]
+    stray = [place for (name, place) in values
+             if name == row.name and corner_of(place) not in row.corners]
     if stray:
         raise DatasheetError(f"row {row.label}: figure at {stray[0]}, where the row is not judged")
 
+    # Per-sample figures of a corner go in as their mean, and their extremes
+    # as the row's Min and Max.
     found = {}
+    every = []
     for corner in row.corners:
-        value = values.get((row.name, corner))
-        if value is None:
-            continue
-        if value.unit != row.unit:
-            raise DatasheetError(f"row {row.label}: unit '{value.unit}' at {corner}, expected '{row.unit}'")
-        found[corner] = value.value
+        figures = [(place, value) for (name, place), value in values.items()
+                   if name == row.name and corner_of(place) == corner]
+        for place, value in figures:
+            if value.unit != row.unit:
+                raise DatasheetError(f"row {row.label}: unit '{value.unit}' at {place}, "
+                                     f"expected '{row.unit}'")
+        if figures:
+            numbers = [value.value for _, value in figures]
+            found[corner] = sum(numbers) / len(numbers)
+            every += numbers
     missing = tuple(corner for corner in row.corners if corner not in found)
 
     if not found:
         return Entry(row, None, None, None, missing, False)
 
-    low = min(found.values())
-    high = max(found.values())
+    low = min(every)
+    high = max(every)
     met = ((row.minimum is None or low >= row.minimum)
            and (row.maximum is None or high <= row.maximum))
 
     # A single figure goes under Typ at typical and under its bound elsewhere,
     # since a row judged at one other corner gives its worst case.
     typical = found.get(TYPICAL)
+    if len(found) == 1 and len(every) > 1:
+        return Entry(row, low, typical, high, missing, met and not missing)
     if len(found) == 1:
         if typical is not None:
             return Entry(row, None, typical, None, missing, met and not missing)
@@ -375,6 +395,7 @@ def read_record(path: Path) -> Record:
         raise DatasheetError(f"{path}: header is not {','.join(RECORD_HEADER)}")
 
     rows = {}
+    overflow = None
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(RECORD_HEADER):
             raise DatasheetError(f"{path}:{number}: {len(fields)} columns, expected {len(RECORD_HEADER)}")
@@ -384,10 +405,17 @@ def read_record(path: Path) -> Record:
             hits = int(hits_text)
         except ValueError:
             raise DatasheetError(f"{path}:{number}: code or hits is not an integer") from None
-        if not 0 <= code < CODES or hits < 0:
+        if not 0 <= code <= CODES or hits < 0:
             raise DatasheetError(f"{path}:{number}: code {code} or hits {hits} out of range")
-        if code in rows:
+        if code in rows or (code == CODES and overflow is not None):
             raise DatasheetError(f"{path}:{number}: second row of code {code}")
+
+        # Code 64 is the overflow flag's row, with no DNL or INL
+        if code == CODES:
+            if dnl_text or inl_text:
+                raise DatasheetError(f"{path}:{number}: the overflow row has a DNL or INL")
+            overflow = hits
+            continue
 
         # The end codes are open, so their DNL and INL may be left empty
         linearity = []
@@ -623,7 +651,7 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Datasheet table and plots from a CI run")
     parser.add_argument("--values", type=Path, required=True, help="values.csv of pirvel.toml")
     parser.add_argument("--line-values", type=Path, required=True, help="values.csv of pv_line.toml")
-    parser.add_argument("--record", type=Path, help="code-density record of the model (code,hits,dnl,inl)")
+    parser.add_argument("--record", type=Path, help="code-density record of the model (code,hits,dnl_lsb,inl_lsb)")
     parser.add_argument("--run", required=True, help='run that made the figures, e.g. "CI run of commit 79f4ed9"')
     parser.add_argument("--out", type=Path, default=DOC)
     parser.add_argument("--root", type=Path, default=ROOT, help=argparse.SUPPRESS)

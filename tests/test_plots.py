@@ -133,6 +133,9 @@ def test_garbled_columns_fail(macro):
     ("lsb,typical,nan,ps,schematic", "not finite"),
     ("lsb,tipical,12.0,ps,schematic", "unknown corner"),
     ("lsb,typical,12.0,ps,", "no netlist"),
+    ("model_inl,typical sample x,0.5,LSB,schematic", "unknown corner"),
+    ("model_inl,tipical sample 1,0.5,LSB,schematic", "unknown corner"),
+    ("model_inl,typical sample 0,0.5,LSB,schematic", "unknown corner"),
 ])
 def test_garbled_value_fails(macro, tmp_path, line, message):
     _, corners = macro
@@ -160,6 +163,30 @@ def test_duplicate_wrong_unit_and_header_fail(macro, tmp_path):
 
     path.write_text("row,where,value,unit,netlist\n")
     with pytest.raises(plots.DatasheetError, match="no figures"):
+        plots.read_values(path, corners)
+
+
+def test_per_sample_figures_give_their_extremes_and_mean(macro, tmp_path):
+    rows, corners = macro
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "model_inl,typical sample 1,0.5,LSB,schematic\n"
+                    "model_inl,typical sample 2,1.5,LSB,schematic\n"
+                    "model_inl,typical sample 3,0.7,LSB,schematic\n")
+    entry = plots.characterise(row_named(rows, "model_inl"), plots.read_values(path, corners))
+    assert (entry.minimum, entry.maximum) == (0.5, 1.5)
+    assert entry.typical == pytest.approx(0.9)
+    assert not entry.met
+    assert entry.status == "not met (stretch)"
+
+
+def test_second_figure_of_a_sample_fails(macro, tmp_path):
+    _, corners = macro
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "model_inl,typical sample 1,0.5,LSB,schematic\n"
+                    "model_inl,typical sample 1,0.6,LSB,schematic\n")
+    with pytest.raises(plots.DatasheetError, match="second figure"):
         plots.read_values(path, corners)
 
 
@@ -215,6 +242,22 @@ def test_known_record():
     assert edges[-1] == pytest.approx(0.5 + 62)
 
 
+def test_record_as_the_model_bench_writes_it(tmp_path):
+    # A ramp of 64 equal code widths with a known 12 ps LSB, through the
+    # writer that the model bench uses
+    sys.path.insert(0, str(ROOT))
+    from pirvel import model
+
+    codes = [int(value) for value in (__import__("numpy").arange(0.0, 64 * 12.0, 0.05) // 12.0)]
+    figures = model.code_density(codes, 0.0, 64 * 12.0)
+    path = tmp_path / "record.csv"
+    path.write_text(model.density_table(figures))
+
+    record = plots.read_record(path)
+    assert max(abs(value) for value in plots.density_dnl(record.hits)) < 0.01
+    assert max(abs(record.inl[code]) for code in range(1, 63)) < 0.01
+
+
 def test_garbled_record_fails():
     with pytest.raises(plots.DatasheetError, match="dnl '0.0O00' is not a number"):
         plots.read_record(CASES / "density_garbled.csv")
@@ -238,6 +281,8 @@ def edited_record(tmp_path, code, line):
     (33, "33,-5,0.0,0.62", "out of range"),
     (33, "32,1000,0.0,0.62", "second row of code 32"),
     (33, "33,1000,,0.62", "not a number"),
+    (33, "65,1000,,", "out of range"),
+    (33, "64,1000,0.1,", "overflow row has a DNL"),
 ])
 def test_inconsistent_record_fails(tmp_path, code, line, message):
     with pytest.raises(plots.DatasheetError, match=message):

@@ -38,7 +38,7 @@ d_cosim with Icarus (spice/pv_ctrl.spice).
 
 ## 2 Results
 
-Every figure below comes from the final CI run, `.ci/run` of commit 79f4ed9 in
+Every figure below comes from the final CI run, `.ci/run` of commit e58c2a3 in
 a fresh clone with an empty HOME on 2026-12-23 (`signoff run` of
 signoff/pirvel.toml and signoff/pv_line.toml, whose logs are in build/signoff).
 Every bench that holds the line simulates the line's extracted netlist (C only,
@@ -46,36 +46,42 @@ from Magic) with the other blocks as xschem schematics with junction areas.
 signoff's own table labels these rows "schematic", because the other blocks
 are schematics, although the line in them is the extracted one. The pair,
 buffers and jitter noise runs hold leaves only and are schematic figures. The
-rows are listed in the following table at their worst corner, with the margin
-left to the limit.
+model rows come from the real-number model in Icarus, its delays taken from
+runs of the extracted line. The rows are listed in the following table at
+their worst corner, with the margin left to the limit.
 
 | Row | Limit | Worst figure | Corner | Margin | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| lsb | 8 to 20 ps | 20.38 ps (8.09 ps at fast_cold) | slow_cold | -1.9 % | line | extracted line | open, see signoff/pending |
-| dnl | 0.5 LSB | 0.095 LSB | slow_cold | 0.405 LSB | line | extracted line | met |
+| lsb | 8 to 20 ps | 20.68 ps (8.20 ps at fast_cold) | slow_cold | -3.4 % | line | extracted line | open, see signoff/pending |
+| dnl | 0.5 LSB | 0.083 LSB | fast_hot | 0.417 LSB | line | extracted line | met |
 | stage_sigma | 2.4 ps | 2.30 ps (sigma of 40 samples) | typical | 4 % | pair | schematic | met |
 | jitter | 0.3 LSB | 0.295 LSB (estimate from .noise) | slow_hot | 1.6 % | jitter | leaf noise over the extracted line's step | met |
-| energy | 8 pJ | 3.26 pJ | typical | 59 % | energy | extracted line | met |
-| energy_low (stretch) | 4 pJ | 3.26 pJ | typical | 18 % | energy | extracted line | met |
+| energy | 8 pJ | 3.15 pJ | typical | 61 % | energy | extracted line | met |
+| energy_low (stretch) | 4 pJ | 3.15 pJ | typical | 21 % | energy | extracted line | met |
 | powerdown | 200 nA | 123.9 nA | fast_hot | 38 % | powerdown | extracted line | met |
 | startup | 60 ns | 50.17 ns | slow_cold | 9.8 ns | startup | extracted line | met |
 | transfer | 1 LSB | 0.51 LSB | typical | 0.49 LSB | transfer | extracted line | met |
 | convert | 1 LSB | 0.52 LSB | fast_hot | 0.48 LSB | convert | extracted line | met |
+| model_lsb | 4 % | 1.08 % (0.05 % at slow_hot) | fast_hot | 2.9 points | model | model against the extracted line | met |
+| model_inl (stretch) | 1 LSB | 1.79 LSB (4 of 8 samples over 1 LSB, best 0.67) | typical, sample 6 | -79 % | model | model, mismatch runs of the extracted line | not met, stretch |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | one run | | logic | model and control in Icarus | met |
+| flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, +0.359 ns, +0.127 ns | slow and fast Liberty | 0.127 ns | flow | routed control | met |
 | underflow (project) | code 0 | 0 | every corner | | zero | extracted line | met |
 | offset (project) | -1.0 to 0.0 codes | +0.84 codes (-1.20 at slow_cold) | fast_hot | -0.84 codes | convert | extracted line | open, see signoff/pending |
+| model_offset (project) | -1.0 to 0.0 codes | -0.38 codes | typical | 0.38 codes | model | model against the extracted line | met |
 | buffer_skew (project) | 1.5 ps | 0.98 ps (sigma of 40 samples) | typical | 35 % | buffers | schematic | met |
 | lsb of the line alone | 8 to 20 ps | 20.80 ps (20.26 ps at slow_hot, 8.35 ps at fast_cold) | slow_cold | -4.0 % | line (pv_line.toml) | extracted line | open, see signoff/pending |
-| model_lsb, model_inl | 4 %, 1 LSB | not built | | | | | open |
-| logic_bench, logic_reset | 0, 0 | 0, 0 (`signoff sim` of the logic bench, not the CI run) | typical | | logic | model | met |
-| flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | not built | | | | | open |
 
 The drawn line is clean in DRC (the kit's KLayout deck) and matches its
-schematic in LVS, with 2,537 um2 of area at a pair pitch of 4.06 um. Both
-planted faults were caught: the late-footer fault reads code 46 in place of 0
-in the underflow row, and the layout fault fails LVS. The whole CI run took
-197.9 CPU minutes (user plus system) and 29 minutes on 8 cores. At typical
-the whole macro with its control converts 250 ps to code 20, with a best-fit
-step of 12.05 ps and an intercept of -0.44 codes.
+schematic in LVS, with 2,537 um2 of area at a pair pitch of 4.06 um. The four
+planted faults were caught in the same run: the late-footer fault reads code
+25 to 46 in place of 0 in the underflow row, the narrow isolation footer moves
+the model's offset to +0.76 codes, the logic fault fails 37 checks of the
+logic bench, and the layout fault fails LVS. The whole CI run took 16,513 s of
+CPU time (user plus system, 275.2 minutes, over the 200-minute budget; see
+signoff/pending) and 42.8 minutes on 8 cores. At typical the whole macro with
+its control converts 250 ps to code 20, with a best-fit step of 12.05 ps and
+an intercept of -0.44 codes.
 
 ## 3 Ports
 
@@ -136,4 +142,14 @@ redraws doc/pv_line_layout.png. `make logic` runs the control's bench around
 the model, `make flow` runs the stock OpenROAD flow of the control (its work
 folder, route report and pictures stay in build/flow), and `make datasheet`
 regenerates the datasheet's tables and plots from the CI run's values and the
-model's code-density record, installing matplotlib into build/venv.
+model's code-density record, installing matplotlib into build/venv. The
+datasheet of commit e58c2a3 was made with
+
+```
+make datasheet DATASHEET_RUN="CI run of commit e58c2a3" \
+    DATASHEET_RECORD=build/signoff/pirvel/spec/model/typical_sample_6/record.csv
+```
+
+`make model-record MODEL_PARAMS=FILE` writes a longer code-density record of
+the model (1,000,000 intervals) from a parameter file that the model bench
+left in its run folder, to build/model/record.csv.
