@@ -600,7 +600,11 @@ transfer, startup, model) record the CPU time (user plus system) of each
 ngspice, Icarus or iverilog run themselves. For the decks the table gives
 ngspice's analysis time, which leaves out netlist parsing and model loading.
 The rows sum to about 16,250 s; the rest is the builds, the layout checks and
-the tests. No single ngspice run took more than 512 s.
+the tests. No single ngspice run took more than 512 s. A further ``.ci/run``
+of commit 3226736 (the same benches, with only the docs, the datasheet script
+and comments changed) gave the same figures, row by row, and took 17,923 s of
+CPU time (298.7 minutes) and 47.3 minutes, so the run's CPU time moved by 9 %
+between two runs of the same benches on this machine.
 
 .. list-table::
    :header-rows: 1

@@ -79,7 +79,9 @@ planted faults were caught in the same run: the late-footer fault reads code
 the model's offset to +0.76 codes, the logic fault fails 37 checks of the
 logic bench, and the layout fault fails LVS. The whole CI run took 16,513 s of
 CPU time (user plus system, 275.2 minutes, over the 200-minute budget; see
-signoff/pending) and 42.8 minutes on 8 cores. At typical the whole macro with
+signoff/pending) and 42.8 minutes on 8 cores; a second run of the same
+benches (commit 3226736) gave the same figures in 298.7 CPU minutes and 47.3
+minutes. At typical the whole macro with
 its control converts 250 ps to code 20, with a best-fit step of 12.05 ps and
 an intercept of -0.44 codes.
 
