@@ -215,11 +215,8 @@ def read_values(path: Path, corners: tuple[str, ...]) -> dict[tuple[str, str], V
             raise DatasheetError(f"{path}:{number}: {len(fields)} columns, expected {len(VALUES_HEADER)}")
         row, where, text, unit, netlist = (field.strip() for field in fields)
 
-        # A row judged on every mismatch sample gives one figure a sample,
-        # at "typical sample 3"; the others give one at a corner.
         place = where.split(",")[0].strip()
-        sample = re.fullmatch(r"(\S+) sample ([1-9][0-9]*)", place)
-        corner = sample.group(1) if sample else place
+        corner = corner_of(place)
         if not row:
             raise DatasheetError(f"{path}:{number}: no row name")
         if corner not in corners:
@@ -232,16 +229,19 @@ def read_values(path: Path, corners: tuple[str, ...]) -> dict[tuple[str, str], V
             raise DatasheetError(f"{path}:{number}: value '{text}' is not a number") from None
         if not math.isfinite(value):
             raise DatasheetError(f"{path}:{number}: value '{text}' is not finite")
-        if (row, place if sample else corner) in values:
+        if (row, place) in values:
             raise DatasheetError(f"{path}:{number}: second figure of {row} at {place}")
 
-        values[(row, place if sample else corner)] = Value(value, unit)
+        values[(row, place)] = Value(value, unit)
     return values
 
 
 def corner_of(place: str) -> str:
-    """The corner of a figure's place, "typical" for "typical sample 3"."""
-    return place.split(" sample ")[0]
+    """The corner of a figure's place: a row judged on every mismatch sample
+    gives one figure a sample, at "typical sample 3", and the others one at a
+    corner. A place of neither form is returned whole, to fail as unknown."""
+    sample = re.fullmatch(r"(\S+) sample [1-9][0-9]*", place)
+    return sample.group(1) if sample else place
 
 
 # =============================================================================

@@ -6,10 +6,15 @@ import importlib.util
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from pirvel import model  # noqa: E402
 
 # doc/ is not a package, so the script is loaded from its path
 _spec = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
@@ -243,15 +248,15 @@ def test_known_record():
 
 
 def test_record_as_the_model_bench_writes_it(tmp_path):
-    # A ramp of 64 equal code widths with a known 12 ps LSB, through the
+    # A ramp with a known 12 ps LSB into overflow (code 64), through the
     # writer that the model bench uses
-    sys.path.insert(0, str(ROOT))
-    from pirvel import model
-
-    codes = [int(value) for value in (__import__("numpy").arange(0.0, 64 * 12.0, 0.05) // 12.0)]
-    figures = model.code_density(codes, 0.0, 64 * 12.0)
+    intervals = np.arange(0.0, 65 * 12.0, 0.05)
+    codes = np.minimum(intervals // 12.0, 64).astype(int)
+    figures = model.code_density(codes, 0.0, 65 * 12.0)
+    assert figures.lsb_ps == pytest.approx(12.0, rel=1e-3)
     path = tmp_path / "record.csv"
     path.write_text(model.density_table(figures))
+    assert path.read_text().splitlines()[-1].startswith("64,")
 
     record = plots.read_record(path)
     assert max(abs(value) for value in plots.density_dnl(record.hits)) < 0.01
