@@ -553,6 +553,18 @@ with ``signoff sim`` at typical, slow_cold and fast_cold, three benches at a
 time: it took 412, 403 and 472 s against 454, 444 and 476 s in the CI run, so
 it saved little, and the run stays tight throughout.
 
+1.40 Datasheet script against the model bench's record
+------------------------------------------------------
+
+The first ``make datasheet`` from a CI run's record stopped twice. The script
+read a header of code, hits, dnl, inl and codes 0 to 63, while the model bench
+writes code, hits, dnl_lsb, inl_lsb and a row for code 64 (overflow); its
+tests had used a record typed to the script's own form, and it also stopped
+on the model_inl row's per-sample figures ("typical sample 3"). The script now
+reads the bench's header and overflow row, takes per-sample figures as their
+mean with the extremes as Min and Max, and a test passes a ramp of known LSB
+through the bench's own writer (pirvel.model.density_table) into the script.
+
 2 Line bench time step
 ======================
 
