@@ -40,12 +40,13 @@ EVENT_WIDTH_NS  = 2.0
 EDGE_PS         = 30.0
 IDLE_STEP_NS    = 1.0
 
-# Each run pays for its own power-up, but on the extracted line a capture
-# costs about 150 s of CPU time, so four would bring a run near 15 minutes.
-CAPTURES_PER_RUN = {"convert": 3, "transfer": 3}
+# Each run pays for its own power-up, about 60 s of CPU time on the extracted
+# line, and each capture with its re-arm about 100 s, so the convert bench
+# makes its six captures in one run and the transfer bench its 22 in four.
+CAPTURES_PER_RUN = {"convert": 6, "transfer": 6}
 # sign-off runs a bench a core (eight at a time on eight cores), so a bench
 # that starts more runs of its own only shares those cores (design notes
-# 1.39). The transfer bench alone runs in parallel: its eight runs in a row
+# 1.39). The transfer bench alone runs in parallel: its four runs in a row
 # would pass the bench's 30 minutes.
 PARALLEL_RUNS    = {"convert": 1, "transfer": min(4, len(os.sched_getaffinity(0)))}
 CPU_LIMIT_S      = 15 * 60
@@ -60,8 +61,9 @@ WINDOW_BASE_NS   = 1.0     # input buffers, first stages and latch regeneration
 WINDOW_RATIO     = 9.0     # freeze time over interval, about 8 at every corner
 RUN_WINDOW_NS    = 5.0     # comb length cap, 500 ps freezes within 4.5 ns
 SWITCH_LEAD_NS   = 1.0     # tolerances tighten this long before the comb
-TIGHT_TRTOL      = 3
-LOOSE_TRTOL      = 7
+TIGHT_TRTOL      = 3       # while the lines convert
+POWERUP_TRTOL    = 5       # header ramp and power-good release, 7 fails at fast_cold
+LOOSE_TRTOL      = 50      # captures, line resets and idle clocks
 
 CODE_BITS = 6
 STAGES    = 64
@@ -142,28 +144,44 @@ def step_comb(events: list[Event]) -> str:
     return pwl(points)
 
 
-def tolerance_steps(events: list[Event], stop_ns: float) -> list[str]:
-    """Control lines that run tran in segments, tight only while the lines convert."""
-    # ngspice takes trtol from xtrtol again at every resume, so the conversions
-    # keep the tight value and the power-up, clocks and line resets run loose.
-    # The power-up stays tight: its power-good release stops with a time step
-    # too small at 7.
-    lines = [f"set xtrtol={TIGHT_TRTOL}"]
-    boundaries = []
-    for index, (switch, end) in enumerate(windows(events)):
-        if index > 0:
-            boundaries.append((switch, TIGHT_TRTOL))
-        boundaries.append((end, LOOSE_TRTOL))
-    first = True
-    for when, trtol in boundaries:
-        lines.append(f"stop when time > {when:.6g}n")
-        if first:
-            lines.append(f"tran {STEP_PS:g}p {stop_ns:.6g}n 0 {IDLE_STEP_NS:g}n")
-            first = False
+def tolerance_segments(windows: list[tuple[float, float]], powered_ns: float,
+                       stop_ns: float) -> list[tuple[float, int]]:
+    """Segments as (end, trtol): tight in the windows, then power-up, then loose."""
+    for start, end in windows:
+        if not 0.0 <= start < end <= stop_ns:
+            raise ValueError(f"window {start:g} to {end:g} ns lies outside 0 to {stop_ns:g} ns")
+    if not 0.0 <= powered_ns <= stop_ns:
+        raise ValueError(f"power-up end {powered_ns:g} ns lies outside 0 to {stop_ns:g} ns")
+    edges = sorted({0.0, powered_ns, stop_ns, *[when for window in windows for when in window]})
+    segments: list[tuple[float, int]] = []
+    for begin, end in zip(edges, edges[1:]):
+        middle = 0.5 * (begin + end)
+        if any(start <= middle < stop for start, stop in windows):
+            trtol = TIGHT_TRTOL
+        elif middle < powered_ns:
+            trtol = POWERUP_TRTOL
         else:
-            lines.append("resume")
-        lines += ["delete all", f"set xtrtol={trtol}"]
-    lines.append("resume")
+            trtol = LOOSE_TRTOL
+        if segments and segments[-1][1] == trtol:
+            segments[-1] = (end, trtol)
+        else:
+            segments.append((end, trtol))
+    return segments
+
+
+def tolerance_steps(segments: list[tuple[float, int]], stop_ns: float) -> list[str]:
+    """Control lines that run tran in segments, each with its own trtol."""
+    # ngspice takes trtol from xtrtol again at every resume, so each segment
+    # keeps its own value.
+    lines = []
+    for index, (end, trtol) in enumerate(segments):
+        lines.append(f"set xtrtol={trtol}")
+        if index < len(segments) - 1:
+            lines.append(f"stop when time > {end:.6g}n")
+        lines.append(f"tran {STEP_PS:g}p {stop_ns:.6g}n 0 {IDLE_STEP_NS:g}n" if index == 0
+                     else "resume")
+        if index < len(segments) - 1:
+            lines.append("delete all")
     return lines
 
 
@@ -185,6 +203,9 @@ def kit_cells(netlist: Path) -> str:
 def macro_lines(title: str, events: list[Event], start_pwl: str, stop_pwl: str,
                 enable_ns: float = ENABLE_NS, initial: tuple[str, ...] = ()) -> list[str]:
     """Deck lines up to the control section: supplies, drivers, macro, control, step comb."""
+    if abs(FIRST_EDGE_NS - CLOCK_NS / 2) > 1e-9:
+        raise ValueError("the clock oscillator first rises half a period in, "
+                         f"not at {FIRST_EDGE_NS} ns")
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     thermo = " ".join(f"T{index}" for index in range(STAGES))
@@ -206,8 +227,13 @@ def macro_lines(title: str, events: list[Event], start_pwl: str, stop_pwl: str,
         "",
         *initial,
         "* Drivers",
-        f"Vclk    clk_s  0      pulse(0 {{vdd}} {FIRST_EDGE_NS - 0.05}n {EDGE_PS}p {EDGE_PS}p "
-        f"{CLOCK_NS / 2 - EDGE_PS / 1000}n {CLOCK_NS}n)",
+        "* An XSPICE oscillator makes the clock. Its corners are XSPICE breakpoints,",
+        "* which the step lands on without the tenfold cut that follows the corners",
+        "* of a pulse source, nine clocks a capture.",
+        "Vclkc   clkc   0      0",
+        "Aclock  clkc   clk_s  clock",
+        f".model clock square(cntl_array=[0 1] freq_array=[{1e9 / CLOCK_NS:.6g} {1e9 / CLOCK_NS:.6g}]",
+        f"+ out_low=0 out_high={{vdd}} duty_cycle=0.5 rise_time={EDGE_PS:g}p fall_time={EDGE_PS:g}p)",
         f"Vrst    rst_s  0      pwl({step_pwl(RESET_NS)})",
         f"Ven     en_s   0      pwl({step_pwl(enable_ns)})",
         f"Vstart  start_s 0     pwl({start_pwl})",
@@ -241,7 +267,8 @@ def deck(title: str, events: list[Event], half: float) -> str:
         ".control",
         f"save v(READY) v(VALID) v(OVERFLOW) {' '.join(f'v(CODE{bit})' for bit in range(CODE_BITS))}",
     ]
-    lines += tolerance_steps(events, stop_ns)
+    spans = windows(events)
+    lines += tolerance_steps(tolerance_segments(spans, spans[0][0], stop_ns), stop_ns)
     # Levels are taken over 1 ns windows, because find at a time point next to
     # a bridge event can fail.
     for number, event in enumerate(events, start=1):

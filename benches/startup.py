@@ -49,6 +49,7 @@ ENABLE_NS      = FIRST_EDGE_NS + (ARM_EDGE - 2) * CLOCK_NS + 0.2
 ARM_NS         = FIRST_EDGE_NS + (ARM_EDGE - 1) * CLOCK_NS
 
 INTERVAL_PS    = 480.0     # high code, where a supply error is largest
+POWERED_NS     = 5.0       # power-up tolerance until this long after PG
 PHASES_NS      = (0.2, 2.0)        # first START after PG
 STRADDLE_NS    = (-0.8, 0.5)       # START against the release, STOP against PG
 SECOND_START_NS = CLOCK_NS # the next START a timer can send
@@ -109,6 +110,7 @@ class Case:
     stop_ns:  float
     timed:    list[float]                  # STARTs of the events that convert
     firing:   list[int]                    # events whose STOP must give a DONE
+    pg_ns:    float                        # PG of the pilot, end of the tight power-up
 
 
 def pilot_deck(title: str, half: float) -> str:
@@ -151,18 +153,19 @@ def pilot_deck(title: str, half: float) -> str:
 
 def run_deck_text(case: Case, title: str, names: list[str] = SAVED) -> str:
     # Only events that convert need the fine step, the rest cost time points.
-    events = [convert.Event(0.0, convert.IN_RANGE, rise, rise) for rise in case.timed]
+    events = [convert.Event(INTERVAL_PS, convert.IN_RANGE, rise, rise) for rise in case.timed]
+    segments = convert.tolerance_segments(convert.windows(events), case.pg_ns + POWERED_NS,
+                                          case.stop_ns)
     saved = " ".join(f"v({name})" for name in names)
     initial = ("* The switched supply starts discharged, the slowest start it can see.",
                ".ic v(xafe.vvdd)=0", "")
     return "\n".join(convert.macro_lines(title, events, pulses(case.starts), pulses(case.stops),
                                          ENABLE_NS, initial) + [
-        "* XSPICE devices make ngspice drop trtol from 7 to 1 for the whole circuit.",
-        "* At 7 the cold start stops with a time step too small, so 3 is used.",
+        "* XSPICE devices make ngspice drop trtol from 7 to 1 for the whole circuit,",
+        "* so xtrtol sets it, segment by segment.",
         ".control",
-        "set xtrtol=3",
         f"save {saved}",
-        f"tran {STEP_PS:g}p {case.stop_ns:.6g}n 0 {IDLE_STEP_NS:g}n",
+        *convert.tolerance_steps(segments, case.stop_ns),
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {case.name}.txt {saved}",
@@ -177,7 +180,7 @@ def phase_case(index: int, phase_ns: float, pg_ns: float) -> Case:
     start = pg_ns + phase_ns
     stop = start + INTERVAL_PS / 1000
     return Case(f"phase_{index}", [(start, start + EVENT_WIDTH_NS)],
-                [(stop, stop + EVENT_WIDTH_NS)], capture_edge(stop) + 3.0, [start], [0])
+                [(stop, stop + EVENT_WIDTH_NS)], capture_edge(stop) + 3.0, [start], [0], pg_ns)
 
 
 def straddle_case(release_ns: float, pg_ns: float) -> Case:
@@ -211,10 +214,10 @@ def straddle_case(release_ns: float, pg_ns: float) -> Case:
              (held_stop, held_stop + EVENT_WIDTH_NS),
              (last_stop, last_stop + EVENT_WIDTH_NS)]
     return Case("straddle", starts, stops, capture_edge(last_stop) + 3.0, [last_start],
-                [0, 2, 3])
+                [0, 2, 3], pg_ns)
 
 
-def release_case(name: str, start_ns: float) -> Case:
+def release_case(name: str, start_ns: float, pg_ns: float) -> Case:
     """An event at a given START, then a settled event once ready is up."""
     stop = start_ns + INTERVAL_PS / 1000
     rearm = capture_edge(stop) + REARM_CLOCKS * CLOCK_NS
@@ -223,12 +226,12 @@ def release_case(name: str, start_ns: float) -> Case:
     return Case(name, [(start_ns, start_ns + EVENT_WIDTH_NS),
                        (settled_start, settled_start + EVENT_WIDTH_NS)],
                 [(stop, stop + EVENT_WIDTH_NS), (settled_stop, settled_stop + EVENT_WIDTH_NS)],
-                capture_edge(settled_stop) + 3.0, [start_ns, settled_start], [0, 1])
+                capture_edge(settled_stop) + 3.0, [start_ns, settled_start], [0, 1], pg_ns)
 
 
 def release_cases(release_ns: float, pg_ns: float) -> list[Case]:
-    return [release_case("after_release", release_ns + RELEASE_LEAD_NS),
-            release_case("before_pg", pg_ns - RELEASE_LEAD_NS)]
+    return [release_case("after_release", release_ns + RELEASE_LEAD_NS, pg_ns),
+            release_case("before_pg", pg_ns - RELEASE_LEAD_NS, pg_ns)]
 
 
 # =============================================================================

@@ -565,6 +565,47 @@ reads the bench's header and overflow row, takes per-sample figures as their
 mean with the extremes as Min and Max, and a test passes a ramp of known LSB
 through the bench's own writer (pirvel.model.density_table) into the script.
 
+1.41 Time steps of the whole-macro benches
+------------------------------------------
+
+A convert run of six captures at typical was profiled with ``rusage`` at each
+segment and a dump of its time points. Matrix load (the PSP devices) took 89 %
+of the analysis, about 40 ms a time point, so the CPU time follows the number
+of points. The conversion windows took about 45 % of them, the three edge waves
+of each capture (the rest of the stop line, then both line resets) most of the
+rest, the power-up about 1,000, and each clock edge about 25, because the
+corners of the clock's pulse source are breakpoints after which ngspice cuts
+the step to a tenth of the gap. The following changes were made, each checked
+with ``signoff sim`` at one corner against the CI run of commit e58c2a3.
+
+* The bench clock is an XSPICE square oscillator into the same kit buffer. Its
+  corners are XSPICE breakpoints, which the step lands on without the tenfold
+  cut. A digital clock source straight into d_cosim saved more (7,385 against
+  9,075 points for a run of three captures), but the Icarus shim then reported
+  time reversals when a rejected step backed up behind a clock event, so it is
+  not used.
+* The convert bench makes its six captures in one run and the transfer bench
+  its 22 in four, so each corner pays for one power-up.
+* The captures, line resets and idle clocks run at xtrtol 50 in place of 7.
+  The six-capture deck at typical gave the same codes at 7, 20 and 50 with
+  17,243, 13,071 and 10,721 time points.
+* The power-up runs at xtrtol 5 in place of 3. At 7 it stops with a time step
+  too small at 24 ns at fast_cold (it ran at the other four corners).
+* The start-up bench runs tight only through the power-up (to 5 ns after the
+  pilot's PG) and the settled and phase events' windows, and its events' windows
+  now follow their 480 ps interval, where they had been 1 ns long inside a run
+  at xtrtol 3 throughout.
+
+Three changes to the conversion windows were tried on one 250 ps capture at
+typical and compared, stage by stage, with a reference run (5 ps step ceiling,
+xtrtol 1) on the lead of the stop edge over the start edge at stages 10 to 20.
+The 20 ps comb at xtrtol 3 agreed within 0.37 ps. An oscillator in place of
+the comb gave a true 20 ps ceiling but more points and 1.5 ps, no comb at all
+3 to 5 ps, and xtrtol 5 or 7 in the window 0.46 or 0.80 ps for 5 to 7 % fewer
+points, so the window keeps its comb and xtrtol 3. reltol 1e-3 for the whole
+deck (xtrtol 1 tight) gave 0.94 ps, and with xtrtol 7 in the loose stretches it
+stopped with a time step too small in a line reset, so reltol stays 1e-4.
+
 2 Line bench time step
 ======================
 

@@ -26,9 +26,9 @@ covers it.
        loads added 2,100 devices.
      - blocks convert, transfer
      - Runs are costed as devices times simulated time. The step grows while
-       nothing switches, outputs are loaded by kit inverters, convert and
-       transfer run at most three captures per ngspice run, and powerdown
-       starts from a transient.
+       nothing switches, outputs are loaded by kit inverters, the clock's
+       corners cut no step (design notes 1.41), convert and transfer make up
+       to six captures per ngspice run, and powerdown starts from a transient.
      - CPU time of every bench at its slowest corner, and the line bench
        against a 1 ps step, in the design notes (Sections 2 and 3).
    * - 2
@@ -196,8 +196,9 @@ covers it.
      - CI took 318 CPU minutes, with up to 18 ngspice processes on 8 cores.
      - blocks the 30-minute aim
      - The fault moved to a short bench, the command benches run one ngspice
-       run at a time (the transfer bench four), and the line resets and idle
-       clocks of convert and transfer run at a looser truncation tolerance.
+       run at a time (the transfer bench four), and everything outside the
+       conversion windows and the power-up runs at a looser truncation
+       tolerance (design notes 1.41).
      - The CPU table of the design notes (Section 3), from the final CI run
        of commit e58c2a3: 42.8 minutes on 8 cores. Open: the 30-minute aim is
        missed (item cpu_budget).
@@ -235,8 +236,9 @@ covers it.
      - On the first cut's costs, 52 captures and a ten-phase start-up sweep
        exceeded 200 CPU minutes.
      - blocks the CPU budget
-     - Two start-up phases a corner, the fault on a short bench, and looser
-       tolerances outside the conversion windows.
+     - Two start-up phases a corner, the fault on a short bench, one
+       power-up per convert corner, a clock whose corners cut no step, and
+       looser tolerances outside the conversion windows (design notes 1.41).
      - The CPU table of the design notes (Section 3), from the final CI run
        of commit e58c2a3, which includes the model's reference runs and every
        fault's reruns. Open: 275.2 CPU minutes, over the budget (item

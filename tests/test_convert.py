@@ -110,11 +110,35 @@ def test_windows_follow_the_interval():
 
 def test_tolerance_steps_alternate():
     events = convert.schedule([(100.0, IN_RANGE), (400.0, IN_RANGE)])
-    lines = convert.tolerance_steps(events, 200.0)
-    settings = [line for line in lines if line.startswith("set xtrtol=")]
-    tight, loose = f"set xtrtol={convert.TIGHT_TRTOL}", f"set xtrtol={convert.LOOSE_TRTOL}"
-    assert settings == [tight, loose, tight, loose]
+    spans = convert.windows(events)
+    segments = convert.tolerance_segments(spans, spans[0][0], 400.0)
+    lines = convert.tolerance_steps(segments, 400.0)
+    settings = [int(line.split("=")[1]) for line in lines if line.startswith("set xtrtol=")]
+    assert settings == [convert.POWERUP_TRTOL, convert.TIGHT_TRTOL, convert.LOOSE_TRTOL,
+                        convert.TIGHT_TRTOL, convert.LOOSE_TRTOL]
     assert sum(line.startswith("tran ") for line in lines) == 1
-    assert lines.count("resume") == 3
+    assert lines.count("resume") == 4
     stops = [float(line.split("> ")[1].rstrip("n")) for line in lines if line.startswith("stop when")]
-    assert stops == sorted(stops)
+    assert stops == [spans[0][0], spans[0][1], spans[1][0], spans[1][1]]
+
+
+def test_segments_merge_overlapping_windows_and_the_power_up():
+    segments = convert.tolerance_segments([(40.0, 60.0), (55.0, 70.0), (95.0, 98.0)], 50.0, 200.0)
+    tight, powered, loose = convert.TIGHT_TRTOL, convert.POWERUP_TRTOL, convert.LOOSE_TRTOL
+    assert segments == [(40.0, powered), (70.0, tight), (95.0, loose), (98.0, tight),
+                        (200.0, loose)]
+
+
+def test_segments_do_not_depend_on_window_order():
+    early, late = (10.0, 12.0), (30.0, 40.0)
+    assert convert.tolerance_segments([late, early], 5.0, 50.0) == \
+        convert.tolerance_segments([early, late], 5.0, 50.0) == \
+        [(5.0, convert.POWERUP_TRTOL), (10.0, convert.LOOSE_TRTOL), (12.0, convert.TIGHT_TRTOL),
+         (30.0, convert.LOOSE_TRTOL), (40.0, convert.TIGHT_TRTOL), (50.0, convert.LOOSE_TRTOL)]
+
+
+@pytest.mark.parametrize("windows, powered", [([(5.0, 5.0)], 1.0), ([(7.0, 3.0)], 1.0),
+                                              ([(90.0, 120.0)], 1.0), ([(5.0, 6.0)], 150.0)])
+def test_segments_reject_garbled_input(windows, powered):
+    with pytest.raises(ValueError):
+        convert.tolerance_segments(windows, powered, 100.0)

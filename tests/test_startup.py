@@ -336,7 +336,7 @@ def write_release_run(path, case, release_ns, pg_ns, dones_ns, strobes, ready_ns
 
 def release_run(tmp_path, first_code, line_code=None):
     """After-release event and its settled event, the first strobed or not."""
-    case = startup.release_case("after_release", 58.3)
+    case = startup.release_case("after_release", 58.3, 59.0)
     first_done = case.stops[0][0] + 5.0
     settled_done = case.stops[1][0] + 5.0
     strobes = [(settled_done + 22.0, 40, False)]
@@ -369,6 +369,46 @@ def test_release_run_unstrobed_passes(tmp_path):
 
 
 def test_garbled_release_run_fails():
-    case = startup.release_case("after_release", 58.3)
+    case = startup.release_case("after_release", 58.3, 59.0)
     with pytest.raises(ValueError):
         startup.read_release(CASES / "startup_garbled.txt", case, HALF)
+
+
+# =============================================================================
+# Tolerance segments
+# =============================================================================
+
+def segments(text):
+    lines = text.splitlines()
+    settings = [int(line.split("=")[1]) for line in lines if line.startswith("set xtrtol=")]
+    stops = [float(line.split("> ")[1].rstrip("n")) for line in lines if line.startswith("stop when")]
+    return settings, stops
+
+
+@pytest.fixture
+def bench_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def test_phase_deck_is_tight_only_while_it_converts(bench_files):
+    case = startup.phase_case(1, 0.2, 60.0)
+    settings, stops = segments(startup.run_deck_text(case, "phase"))
+    end = 60.2 + startup.convert.window_ns(
+        startup.convert.Event(startup.INTERVAL_PS, startup.convert.IN_RANGE, 60.2, 60.2))
+    assert settings == [startup.convert.POWERUP_TRTOL, startup.convert.TIGHT_TRTOL,
+                        startup.convert.LOOSE_TRTOL]
+    assert stops == [pytest.approx(case.timed[0] - convert_lead()), pytest.approx(end)]
+
+
+def test_straddle_deck_is_tight_only_for_its_settled_event(bench_files):
+    case = startup.straddle_case(58.0, 59.0)
+    settings, stops = segments(startup.run_deck_text(case, "straddle"))
+    tight, loose = startup.convert.TIGHT_TRTOL, startup.convert.LOOSE_TRTOL
+    assert settings == [startup.convert.POWERUP_TRTOL, loose, tight, loose]
+    assert stops[0] == pytest.approx(59.0 + startup.POWERED_NS)
+    assert stops[1] < case.timed[0] < stops[2] < case.stop_ns
+
+
+def convert_lead():
+    return startup.convert.WINDOW_LEAD_NS + startup.convert.SWITCH_LEAD_NS
