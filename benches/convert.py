@@ -145,7 +145,8 @@ def step_comb(events: list[Event]) -> str:
 
 
 def tolerance_segments(windows: list[tuple[float, float]], powered_ns: float,
-                       stop_ns: float) -> list[tuple[float, int]]:
+                       stop_ns: float, powerup_trtol: int = POWERUP_TRTOL,
+                       loose_trtol: int = LOOSE_TRTOL) -> list[tuple[float, int]]:
     """Segments as (end, trtol): tight in the windows, then power-up, then loose."""
     for start, end in windows:
         if not 0.0 <= start < end <= stop_ns:
@@ -159,9 +160,9 @@ def tolerance_segments(windows: list[tuple[float, float]], powered_ns: float,
         if any(start <= middle < stop for start, stop in windows):
             trtol = TIGHT_TRTOL
         elif middle < powered_ns:
-            trtol = POWERUP_TRTOL
+            trtol = powerup_trtol
         else:
-            trtol = LOOSE_TRTOL
+            trtol = loose_trtol
         if segments and segments[-1][1] == trtol:
             segments[-1] = (end, trtol)
         else:

@@ -50,6 +50,12 @@ ARM_NS         = FIRST_EDGE_NS + (ARM_EDGE - 1) * CLOCK_NS
 
 INTERVAL_PS    = 480.0     # high code, where a supply error is largest
 POWERED_NS     = 5.0       # power-up tolerance until this long after PG
+
+# The cold start from a discharged VVDD stops with a time step too small at
+# slow_cold with xtrtol 5 in its power-up, and the straddling run at slow_hot at
+# 50 in its last line reset, so this bench keeps tighter values than convert.
+POWERUP_TRTOL  = 3
+LOOSE_TRTOL    = 20
 PHASES_NS      = (0.2, 2.0)        # first START after PG
 STRADDLE_NS    = (-0.8, 0.5)       # START against the release, STOP against PG
 SECOND_START_NS = CLOCK_NS # the next START a timer can send
@@ -110,7 +116,7 @@ class Case:
     stop_ns:  float
     timed:    list[float]                  # STARTs of the events that convert
     firing:   list[int]                    # events whose STOP must give a DONE
-    pg_ns:    float                        # PG of the pilot, end of the tight power-up
+    pg_ns:    float                        # PG of the pilot, for the power-up segment
 
 
 def pilot_deck(title: str, half: float) -> str:
@@ -155,7 +161,7 @@ def run_deck_text(case: Case, title: str, names: list[str] = SAVED) -> str:
     # Only events that convert need the fine step, the rest cost time points.
     events = [convert.Event(INTERVAL_PS, convert.IN_RANGE, rise, rise) for rise in case.timed]
     segments = convert.tolerance_segments(convert.windows(events), case.pg_ns + POWERED_NS,
-                                          case.stop_ns)
+                                          case.stop_ns, POWERUP_TRTOL, LOOSE_TRTOL)
     saved = " ".join(f"v({name})" for name in names)
     initial = ("* The switched supply starts discharged, the slowest start it can see.",
                ".ic v(xafe.vvdd)=0", "")

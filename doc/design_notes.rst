@@ -586,15 +586,24 @@ with ``signoff sim`` at one corner against the CI run of commit e58c2a3.
   not used.
 * The convert bench makes its six captures in one run and the transfer bench
   its 22 in four, so each corner pays for one power-up.
-* The captures, line resets and idle clocks run at xtrtol 50 in place of 7.
-  The six-capture deck at typical gave the same codes at 7, 20 and 50 with
-  17,243, 13,071 and 10,721 time points.
-* The power-up runs at xtrtol 5 in place of 3. At 7 it stops with a time step
-  too small at 24 ns at fast_cold (it ran at the other four corners).
-* The start-up bench runs tight only through the power-up (to 5 ns after the
-  pilot's PG) and the settled and phase events' windows, and its events' windows
-  now follow their 480 ps interval, where they had been 1 ns long inside a run
-  at xtrtol 3 throughout.
+* The captures, line resets and idle clocks of convert and transfer run at
+  xtrtol 50 in place of 7. The six-capture deck at typical gave the same codes
+  at 7, 20 and 50 with 17,243, 13,071 and 10,721 time points.
+* Their power-up runs at xtrtol 5 in place of 3. At 7 a convert deck's
+  power-up stopped with a time step too small at 24 ns at fast_cold (it ran at
+  the other four corners).
+* The start-up bench runs at xtrtol 3 through the power-up (to 5 ns after the
+  pilot's PG) and its events' windows, which now follow their 480 ps interval,
+  and at 20 elsewhere. Before, it ran at 3 throughout with 1 ns windows.
+
+The CI run of commit d763284 took 173.1 CPU minutes and 25.9 minutes, but the
+start-up bench failed at two corners with a time step too small. Its phase runs
+at slow_cold stopped at 61.7 ns, just before the buffers' release, with xtrtol 5
+in the power-up from a discharged VVDD, and its straddling run at slow_hot
+stopped at 256.9 ns, in the last line reset, with the loose xtrtol at 50. The
+start-up bench now keeps 3 in its power-up and 20 in its loose stretches, as
+run at every corner with ``signoff sim``; convert and transfer, which passed at
+every corner at 5 and 50, keep those values.
 
 Three changes to the conversion windows were tried on one 250 ps capture at
 typical and compared, stage by stage, with a reference run (5 ps step ceiling,

@@ -396,19 +396,18 @@ def test_phase_deck_is_tight_only_while_it_converts(bench_files):
     settings, stops = segments(startup.run_deck_text(case, "phase"))
     end = 60.2 + startup.convert.window_ns(
         startup.convert.Event(startup.INTERVAL_PS, startup.convert.IN_RANGE, 60.2, 60.2))
-    assert settings == [startup.convert.POWERUP_TRTOL, startup.convert.TIGHT_TRTOL,
-                        startup.convert.LOOSE_TRTOL]
-    assert stops == [pytest.approx(case.timed[0] - convert_lead()), pytest.approx(end)]
+    # The power-up runs at the window's own tolerance, so the two are one segment.
+    assert startup.POWERUP_TRTOL == startup.convert.TIGHT_TRTOL
+    assert settings == [startup.convert.TIGHT_TRTOL, startup.LOOSE_TRTOL]
+    assert stops == [pytest.approx(end)]
 
 
 def test_straddle_deck_is_tight_only_for_its_settled_event(bench_files):
     case = startup.straddle_case(58.0, 59.0)
     settings, stops = segments(startup.run_deck_text(case, "straddle"))
-    tight, loose = startup.convert.TIGHT_TRTOL, startup.convert.LOOSE_TRTOL
-    assert settings == [startup.convert.POWERUP_TRTOL, loose, tight, loose]
+    tight, loose = startup.convert.TIGHT_TRTOL, startup.LOOSE_TRTOL
+    assert settings == [startup.POWERUP_TRTOL, loose, tight, loose]
     assert stops[0] == pytest.approx(59.0 + startup.POWERED_NS)
     assert stops[1] < case.timed[0] < stops[2] < case.stop_ns
 
 
-def convert_lead():
-    return startup.convert.WINDOW_LEAD_NS + startup.convert.SWITCH_LEAD_NS
