@@ -604,6 +604,8 @@ stopped at 256.9 ns, in the last line reset, with the loose xtrtol at 50. The
 start-up bench now keeps 3 in its power-up and 20 in its loose stretches, as
 run at every corner with ``signoff sim``; convert and transfer, which passed at
 every corner at 5 and 50, keep those values.
+The CI run of commit ef77e66 then passed in 189.4 CPU minutes and 28.2
+minutes, with every figure equal to that of the CI run of commit e58c2a3.
 
 Three changes to the conversion windows were tried on one 250 ps capture at
 typical and compared, stage by stage, with a reference run (5 ps step ceiling,
@@ -653,20 +655,16 @@ table gives the first cut's result.
 3 CPU time of the benches
 =========================
 
-The times below come from the final CI run (`.ci/run` of commit e58c2a3 in a
-fresh clone with an empty HOME, 8 cores). The whole run took 16,445 s of user
-and 69 s of system time, 275.2 CPU minutes in all (``/usr/bin/time`` around
-``.ci/run``), and 42.8 minutes of elapsed time, so it is over the 200-minute
-budget (item cpu_budget of signoff/pending). The command benches (convert,
-transfer, startup, model) record the CPU time (user plus system) of each
-ngspice, Icarus or iverilog run themselves. For the decks the table gives
-ngspice's analysis time, which leaves out netlist parsing and model loading.
-The rows sum to about 16,250 s; the rest is the builds, the layout checks and
-the tests. No single ngspice run took more than 512 s. A further ``.ci/run``
-of commit 3226736 (the same benches, with only the docs, the datasheet script
-and comments changed) gave the same figures, row by row, and took 17,923 s of
-CPU time (298.7 minutes) and 47.3 minutes, so the run's CPU time moved by 9 %
-between two runs of the same benches on this machine.
+The times below come from the final CI run (``.ci/run`` of commit ef77e66 in a
+fresh clone with an empty HOME, 8 cores). The whole run took 11,310 s of user
+and 53 s of system time, 189.4 CPU minutes in all (``/usr/bin/time`` around
+``.ci/run``), and 28.2 minutes of elapsed time, so it is within the
+200-minute budget. The command benches (convert, transfer, startup, model)
+record the CPU time (user plus system) of each ngspice, Icarus or iverilog run
+themselves. For the decks the table gives ngspice's analysis time, which
+leaves out netlist parsing and model loading. The rows sum to about 11,030 s;
+the rest is the flow, the builds, the layout checks and the tests. No single
+ngspice run took more than 535 s.
 
 .. list-table::
    :header-rows: 1
@@ -677,74 +675,74 @@ between two runs of the same benches on this machine.
      - Slowest run (s)
      - Kind
    * - convert
-     - five corners, two runs each
-     - 4,489
-     - 512 (fast_cold)
+     - five corners, one run of six captures each
+     - 2,453
+     - 535 (fast_cold)
      - CPU
    * - transfer
-     - typical, eight runs, four at a time
-     - 3,352
-     - 498
+     - typical, four runs of five or six captures, four at a time
+     - 1,870
+     - 507
      - CPU
    * - startup
      - five corners, pilot and three runs each
-     - 4,227
-     - 462 (fast_cold straddling run)
+     - 3,133
+     - 319 (fast_cold straddling run)
      - CPU
    * - model
      - five corners and eight samples at typical
-     - 2,016
-     - 245 (typical, with the offset search)
+     - 1,671
+     - 204 (typical, with the offset search)
      - CPU
    * - narrow isolation footer fault, model rerun
      - typical
-     - 227
-     - 227
+     - 220
+     - 220
      - CPU
    * - line
      - five corners
-     - 492
-     - 117 (fast_cold)
+     - 486
+     - 115 (fast_cold)
      - analysis
    * - line of the line alone (pv_line.toml)
      - five corners
-     - 489
-     - 112
+     - 437
+     - 103 (slow_hot)
      - analysis
    * - zero
      - five corners
-     - 264
-     - 59
+     - 219
+     - 48 (slow_hot)
      - analysis
    * - late-footer fault, zero rerun
      - five corners
-     - 229
-     - 49
+     - 238
+     - 53 (fast_cold)
      - analysis
    * - energy
      - typical
-     - 104
-     - 104
+     - 106
+     - 106
      - analysis
    * - buffers
      - 40 samples at typical
-     - 73
+     - 57
      - about 3
      - analysis
    * - pair
      - 40 samples at typical
-     - 78
-     - about 3
+     - 56
+     - about 2
      - analysis
    * - jitter
      - typical and slow_hot, line and noise runs
-     - 70
-     - 35
+     - 78
+     - 21 (slow_hot)
      - analysis
    * - powerdown
      - fast_hot
-     - 9
-     - 9
+     - 10
+     - 10
      - analysis
    * - flow
      - one run
@@ -758,19 +756,14 @@ between two runs of the same benches on this machine.
      - seconds
 
 The three benches of the whole macro with its control (convert, transfer,
-startup) take 12,068 s, 73 % of the run, and each of their runs costs about
-60 s for the power-up and 100 to 150 s for each capture with its re-arm
-(note 1.39). The same runs took about a fifth less in the CI run of commit
-79f4ed9 (convert 3,370 s, transfer 2,449 s, startup 3,471 s, 197.9 CPU minutes
-in all without the model, logic and flow benches); a transfer run made again
-on this machine in this session, with one other run beside it, took 376 s
-against 306 s on average there,
-so the machine's own speed moved between the two runs. The recorded attempts
-at the budget are the power-up from the operating point in the line, zero and
-energy benches (note 1.34), the offset search at typical only and the runs one
-after another (notes 1.37 and 1.39), and the loose stretches tried in note
-1.39. On a 2-core machine the same CPU time gives about 140 minutes of elapsed
-time, over the two hours of CI.
+startup) take 7,456 s, 66 % of the run. Before the changes of note 1.41 they
+took 12,068 s in the CI run of commit e58c2a3 (275.2 CPU minutes in all), and a
+second run of the same benches (commit 3226736) took 298.7 CPU minutes, so the
+run's CPU time can move by about 9 % between runs of the same benches on this
+machine. The CI run of commit d763284, with the start-up bench's tolerances of
+note 1.41 looser still, took 173.1 CPU minutes but failed at two start-up
+corners. On a 2-core machine 189.4 CPU minutes give at least 95 minutes of
+elapsed time. CI was not run on 2 cores.
 
 4 Corner crossings
 ==================

@@ -200,8 +200,7 @@ covers it.
        conversion windows and the power-up runs at a looser truncation
        tolerance (design notes 1.41).
      - The CPU table of the design notes (Section 3), from the final CI run
-       of commit e58c2a3: 42.8 minutes on 8 cores. Open: the 30-minute aim is
-       missed (item cpu_budget).
+       of commit ef77e66: 28.2 minutes on 8 cores.
    * - 22
      - A start-seen flag sampled at the capture took a START that fired
        during a lone STOP's flight, and an event just after the release read
@@ -240,9 +239,8 @@ covers it.
        power-up per convert corner, a clock whose corners cut no step, and
        looser tolerances outside the conversion windows (design notes 1.41).
      - The CPU table of the design notes (Section 3), from the final CI run
-       of commit e58c2a3, which includes the model's reference runs and every
-       fault's reruns. Open: 275.2 CPU minutes, over the budget (item
-       cpu_budget).
+       of commit ef77e66, which includes the model's reference runs and every
+       fault's reruns: 189.4 CPU minutes.
 
 2 Review of the start-up and validity change
 =============================================

@@ -38,8 +38,8 @@ d_cosim with Icarus (spice/pv_ctrl.spice).
 
 ## 2 Results
 
-Every figure below comes from the final CI run, `.ci/run` of commit e58c2a3 in
-a fresh clone with an empty HOME on 2026-12-23 (`signoff run` of
+Every figure below comes from the final CI run, `.ci/run` of commit ef77e66 in
+a fresh clone with an empty HOME on 2026-12-24 (`signoff run` of
 signoff/pirvel.toml and signoff/pv_line.toml, whose logs are in build/signoff).
 Every bench that holds the line simulates the line's extracted netlist (C only,
 from Magic) with the other blocks as xschem schematics with junction areas.
@@ -77,11 +77,11 @@ schematic in LVS, with 2,537 um2 of area at a pair pitch of 4.06 um. The four
 planted faults were caught in the same run: the late-footer fault reads code
 25 to 46 in place of 0 in the underflow row, the narrow isolation footer moves
 the model's offset to +0.76 codes, the logic fault fails 37 checks of the
-logic bench, and the layout fault fails LVS. The whole CI run took 16,513 s of
-CPU time (user plus system, 275.2 minutes, over the 200-minute budget; see
-signoff/pending) and 42.8 minutes on 8 cores; a second run of the same
-benches (commit 3226736) gave the same figures in 298.7 CPU minutes and 47.3
-minutes. At typical the whole macro with
+logic bench, and the layout fault fails LVS. The whole CI run took 11,363 s of
+CPU time (user plus system, 189.4 minutes, within the 200-minute budget) and
+28.2 minutes on 8 cores. Every figure equals that of the earlier CI run of
+commit e58c2a3, which took 275.2 CPU minutes before the whole-macro benches'
+time steps were changed (design notes 1.41). At typical the whole macro with
 its control converts 250 ps to code 20, with a best-fit step of 12.05 ps and
 an intercept of -0.44 codes.
 
@@ -145,10 +145,10 @@ the model, `make flow` runs the stock OpenROAD flow of the control (its work
 folder, route report and pictures stay in build/flow), and `make datasheet`
 regenerates the datasheet's tables and plots from the CI run's values and the
 model's code-density record, installing matplotlib into build/venv. The
-datasheet of commit e58c2a3 was made with
+datasheet of commit ef77e66 was made with
 
 ```
-make datasheet DATASHEET_RUN="CI run of commit e58c2a3" \
+make datasheet DATASHEET_RUN="CI run of commit ef77e66" \
     DATASHEET_RECORD=build/signoff/pirvel/spec/model/typical_sample_6/record.csv
 ```
 
