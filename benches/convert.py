@@ -28,7 +28,7 @@ from pirvel.measure import (Conversion, IN_RANGE, OVERFLOW, UNDERFLOW,  # noqa: 
 # =============================================================================
 
 CLOCK_NS        = 10.0     # 100 MHz bench clock
-FIRST_EDGE_NS   = 5.0      # first rising clock edge at the pins
+FIRST_EDGE_NS   = CLOCK_NS / 2  # the clock oscillator first rises half a period in
 RESET_NS        = 1.0      # rst_n released
 ENABLE_NS       = 4.0      # en rises, seen once the reset synchroniser lets go
 ARM_EDGE        = 3        # rst_n is synchronised over edges 1 and 2, so edge 3 arms
@@ -204,9 +204,6 @@ def kit_cells(netlist: Path) -> str:
 def macro_lines(title: str, events: list[Event], start_pwl: str, stop_pwl: str,
                 enable_ns: float = ENABLE_NS, initial: tuple[str, ...] = ()) -> list[str]:
     """Deck lines up to the control section: supplies, drivers, macro, control, step comb."""
-    if abs(FIRST_EDGE_NS - CLOCK_NS / 2) > 1e-9:
-        raise ValueError("the clock oscillator first rises half a period in, "
-                         f"not at {FIRST_EDGE_NS} ns")
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     thermo = " ".join(f"T{index}" for index in range(STAGES))
