@@ -8,13 +8,13 @@
 * -----------------------------------------------------------------------------
 * Timing
 * -----------------------------------------------------------------------------
-* START leads STOP by far more than 64 LSB at every corner, so the stop edge
-* never catches up and every stage crossing is measured in both lines. The
+* START leads STOP by 2.5 ns, so the stop edge never catches up for any step
+* below 37 ps and every stage crossing is measured in both lines. The
 * run starts from the powered operating point, because the header's ramp costs
 * about as much as the conversion, and the start-up bench covers the ramp.
 .param tarm   = 1n
 .param tstart = 4n
-.param tlead  = 1.5n
+.param tlead  = 2.5n
 .param tedge  = 30p
 .param tend   = 20n
 

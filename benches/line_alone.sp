@@ -8,13 +8,13 @@
 * Timing
 * -----------------------------------------------------------------------------
 * The line starts with VVDD up and LRST high, and needs no header ramp. START
-* leads STOP by far more than 64 LSB at every corner, so the stop edge never
-* catches up and every stage crossing is measured in both lines.
+* leads STOP by 2.5 ns, so the stop edge never catches up for any step below
+* 37 ps and every stage crossing is measured in both lines.
 .param trelease = 0.5n
 .param tstart   = 1.5n
-.param tlead    = 2n
+.param tlead    = 2.5n
 .param tedge    = 30p
-.param tend     = 12n
+.param tend     = 14n
 
 .csparam tidle  = {tstart-0.5n}
 .csparam tbegin = {tstart}

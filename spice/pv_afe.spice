@@ -17,8 +17,6 @@
 * they have settled, so no edge can enter before PG.
 Xheader  PD VDD VVDD LRST VSS pv_header
 Xguard   LRST LRSTB PG VDD VSS pv_guard
-* LRST runs the length of the line, about 200 um of wire until it is drawn.
-Cwlrst   LRST VSS 40f
 
 * -----------------------------------------------------------------------------
 * Matched input buffers
