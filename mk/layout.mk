@@ -12,13 +12,14 @@ layout: $(BUILD)/layout/pv_line.gds $(BUILD)/layout/pv_line.spice
 
 # Magic leaves an old GDS in place when the script stops, and reports Tcl
 # errors only in its log, so the target is removed first and the log searched.
-$(BUILD)/layout/pv_line.gds: layout/pv_line.tcl
+$(BUILD)/layout/pv_line.gds: layout/pv_line.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pv_line.tcl > $(BUILD)/layout/magic.log 2>&1 < /dev/null
 	@if grep -q -i -E "^error|error parsing|error while|invalid command" $(BUILD)/layout/magic.log; then \
 	    grep -i -E "error|invalid" $(BUILD)/layout/magic.log; exit 1; fi
 	@test -s $@
+	klayout -zz -r layout/extblock.py -rd gds=$@
 
 # Schematic of the drawn line for LVS: leaves and devices, no wire loads
 $(BUILD)/layout/pv_line.spice: $(LINE_LVS)

@@ -16,7 +16,7 @@ C {iopin.sym} -300 280 0 0 {name=p8 lab=VVDD}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=M1
 l=0.13u
-w=0.7u
+w=3.0u
 ng=1
 m=1
 as=0.238p ad=0.238p ps=2.08u pd=2.08u
@@ -28,10 +28,10 @@ C {lab_pin.sym} 120 -30 2 0 {name=l_M1_S sig_type=std_logic lab=VVDD}
 C {lab_pin.sym} 80 0 0 0 {name=l_M1_G sig_type=std_logic lab=A}
 C {lab_pin.sym} 120 30 2 0 {name=l_M1_D sig_type=std_logic lab=N1}
 C {lab_pin.sym} 120 0 2 0 {name=l_M1_B sig_type=std_logic lab=VVDD}
-T {W 0.70u: its gate load sets the step on the extracted line} 160 -10 0 0 0.2 0.2 {}
+T {W 3.0u: same first inverter as the stop stage} 160 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2
 l=0.13u
-w=0.8u
+w=2.0u
 ng=1
 m=1
 as=0.168p ad=0.272p ps=0.42u pd=2.28u
@@ -43,10 +43,10 @@ C {lab_pin.sym} 520 -30 2 0 {name=l_M2_D sig_type=std_logic lab=N1}
 C {lab_pin.sym} 480 0 0 0 {name=l_M2_G sig_type=std_logic lab=A}
 C {lab_pin.sym} 520 30 2 0 {name=l_M2_S sig_type=std_logic lab=X}
 C {lab_pin.sym} 520 0 2 0 {name=l_M2_B sig_type=std_logic lab=VSS}
-T {W 0.8u: 0.1 um2 of gate for the 2.4 ps sigma} 560 -10 0 0 0.2 0.2 {}
+T {W 2.0u: gate area for mismatch and jitter} 560 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M3
 l=0.13u
-w=0.8u
+w=2.0u
 ng=1
 m=1
 as=0.272p ad=0.168p ps=2.28u pd=0.42u
@@ -61,7 +61,7 @@ C {lab_pin.sym} 920 0 2 0 {name=l_M3_B sig_type=std_logic lab=VSS}
 T {footer: cut by the stop edge through F} 960 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M4
 l=0.13u
-w=0.9u
+w=2.25u
 ng=1
 m=1
 as=0.306p ad=0.306p ps=2.48u pd=2.48u
@@ -71,12 +71,12 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 }
 C {lab_pin.sym} 1320 -30 2 0 {name=l_M4_S sig_type=std_logic lab=VVDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l_M4_G sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1320 30 2 0 {name=l_M4_D sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1320 30 2 0 {name=l_M4_D sig_type=std_logic lab=YI}
 C {lab_pin.sym} 1320 0 2 0 {name=l_M4_B sig_type=std_logic lab=VVDD}
 T {same second inverter as the stop stage} 1360 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M5
 l=0.13u
-w=0.6u
+w=1.5u
 ng=1
 m=1
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -84,7 +84,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 120 170 2 0 {name=l_M5_D sig_type=std_logic lab=Y}
+C {lab_pin.sym} 120 170 2 0 {name=l_M5_D sig_type=std_logic lab=YI}
 C {lab_pin.sym} 80 200 0 0 {name=l_M5_G sig_type=std_logic lab=N1}
 C {lab_pin.sym} 120 230 2 0 {name=l_M5_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 200 2 0 {name=l_M5_B sig_type=std_logic lab=VSS}
@@ -115,7 +115,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 920 170 2 0 {name=l_M7_S sig_type=std_logic lab=P}
-C {lab_pin.sym} 880 200 0 0 {name=l_M7_G sig_type=std_logic lab=Y}
+C {lab_pin.sym} 880 200 0 0 {name=l_M7_G sig_type=std_logic lab=YI}
 C {lab_pin.sym} 920 230 2 0 {name=l_M7_D sig_type=std_logic lab=N1}
 C {lab_pin.sym} 920 200 2 0 {name=l_M7_B sig_type=std_logic lab=VVDD}
 T {feedback: holds a stage that the start never reached} 960 190 0 0 0.2 0.2 {}
@@ -130,7 +130,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 1320 170 2 0 {name=l_M8_D sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1280 200 0 0 {name=l_M8_G sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1280 200 0 0 {name=l_M8_G sig_type=std_logic lab=YI}
 C {lab_pin.sym} 1320 230 2 0 {name=l_M8_S sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1320 200 2 0 {name=l_M8_B sig_type=std_logic lab=VSS}
 T {feedback: holds a passed stage low} 1360 190 0 0 0.2 0.2 {}
@@ -209,3 +209,15 @@ C {lab_pin.sym} 80 600 0 0 {name=l_M13_G sig_type=std_logic lab=LRST}
 C {lab_pin.sym} 120 630 2 0 {name=l_M13_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 600 2 0 {name=l_M13_B sig_type=std_logic lab=VSS}
 T {holds T low in power-down and reset} 160 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 600 0 0 {name=R1
+w=0.5u
+l=4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 500 570 2 0 {name=l_R1_P sig_type=std_logic lab=YI}
+C {lab_pin.sym} 500 630 2 0 {name=l_R1_M sig_type=std_logic lab=Y}
+T {step resistor: Y lags YI, the stop stage has none} 560 590 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ C {iopin.sym} -300 160 0 0 {name=p5 lab=VVDD}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=M1
 l=0.13u
-w=1.2u
+w=3.0u
 ng=1
 m=1
 as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -25,10 +25,10 @@ C {lab_pin.sym} 120 -30 2 0 {name=l_M1_S sig_type=std_logic lab=VVDD}
 C {lab_pin.sym} 80 0 0 0 {name=l_M1_G sig_type=std_logic lab=A}
 C {lab_pin.sym} 120 30 2 0 {name=l_M1_D sig_type=std_logic lab=N1}
 C {lab_pin.sym} 120 0 2 0 {name=l_M1_B sig_type=std_logic lab=VVDD}
-T {W 1.2u: rise matched to the start line's freeze PMOS} 160 -10 0 0 0.2 0.2 {}
+T {W 3.0u: same first inverter as the start stage} 160 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2
 l=0.13u
-w=0.8u
+w=2.0u
 ng=1
 m=1
 as=0.168p ad=0.272p ps=0.42u pd=2.28u
@@ -40,10 +40,10 @@ C {lab_pin.sym} 520 -30 2 0 {name=l_M2_D sig_type=std_logic lab=N1}
 C {lab_pin.sym} 480 0 0 0 {name=l_M2_G sig_type=std_logic lab=A}
 C {lab_pin.sym} 520 30 2 0 {name=l_M2_S sig_type=std_logic lab=X}
 C {lab_pin.sym} 520 0 2 0 {name=l_M2_B sig_type=std_logic lab=VSS}
-T {W 0.8u: 0.1 um2 of gate for the 2.4 ps sigma} 560 -10 0 0 0.2 0.2 {}
+T {W 2.0u: gate area for mismatch and jitter} 560 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M3
 l=0.13u
-w=0.8u
+w=2.0u
 ng=1
 m=1
 as=0.272p ad=0.168p ps=2.28u pd=0.42u
@@ -58,7 +58,7 @@ C {lab_pin.sym} 920 0 2 0 {name=l_M3_B sig_type=std_logic lab=VSS}
 T {footer held on: same stack as the start line} 960 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M4
 l=0.13u
-w=0.9u
+w=2.25u
 ng=1
 m=1
 as=0.306p ad=0.306p ps=2.48u pd=2.48u
@@ -70,10 +70,10 @@ C {lab_pin.sym} 1320 -30 2 0 {name=l_M4_S sig_type=std_logic lab=VVDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l_M4_G sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1320 30 2 0 {name=l_M4_D sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1320 0 2 0 {name=l_M4_B sig_type=std_logic lab=VVDD}
-T {W 0.9u: drives the next stage and one isolation inverter} 1360 -10 0 0 0.2 0.2 {}
+T {W 2.25u: drives the next stage and one isolation inverter} 1360 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M5
 l=0.13u
-w=0.6u
+w=1.5u
 ng=1
 m=1
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -85,10 +85,10 @@ C {lab_pin.sym} 120 170 2 0 {name=l_M5_D sig_type=std_logic lab=Y}
 C {lab_pin.sym} 80 200 0 0 {name=l_M5_G sig_type=std_logic lab=N1}
 C {lab_pin.sym} 120 230 2 0 {name=l_M5_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 200 2 0 {name=l_M5_B sig_type=std_logic lab=VSS}
-T {W 0.6u: reset edge only} 160 190 0 0 0.2 0.2 {}
+T {W 1.5u: reset edge only} 160 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=M6
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -103,7 +103,7 @@ C {lab_pin.sym} 520 200 2 0 {name=l_M6_B sig_type=std_logic lab=VVDD}
 T {isolation pull-up: reset edge} 560 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M7
 l=0.13u
-w=0.26u
+w=0.52u
 ng=1
 m=1
 as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
@@ -148,7 +148,7 @@ C {lab_pin.sym} 120 400 2 0 {name=l_M9_B sig_type=std_logic lab=VSS}
 T {minimum-size partner} 160 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=M10
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -160,4 +160,4 @@ C {lab_pin.sym} 520 370 2 0 {name=l_M10_D sig_type=std_logic lab=FX}
 C {lab_pin.sym} 480 400 0 0 {name=l_M10_G sig_type=std_logic lab=VVDD}
 C {lab_pin.sym} 520 430 2 0 {name=l_M10_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 400 2 0 {name=l_M10_B sig_type=std_logic lab=VSS}
-T {isolation footer held on, stacked like the freeze inverter: W 0.6u sets the offset off the stop node} 560 390 0 0 0.2 0.2 {}
+T {isolation footer held on, stacked like the freeze inverter: W 1.2u sets the offset off the stop node} 560 390 0 0 0.2 0.2 {}
