@@ -174,10 +174,12 @@ proc gate_contact {col side level} {
 
 # Diffusion of one strip, from a list of {x1 x2 w_left w_right kind}. Each
 # region keeps its neighbouring gate's width for 0.23 um (Act.c). A contacted
-# region (kind c) is at least 0.30 um wide in its middle, set back 0.07 um
-# from a gate narrower than that (Gat.d). A long contacted region takes the
-# wider gate's width in its middle, so a wide device gets a full column of
-# source contacts. Every piece is kept in pieces($layer) for diff_height.
+# region is at least 0.30 um wide in its middle, set back 0.07 um from a gate
+# narrower than that (Gat.d). A source (kind c) takes the narrower gate's
+# width in its middle, or the wider one's if it is long, so that it holds a
+# column of contacts. A drain (kind d) keeps 0.30 um and one contact, which
+# keeps the switching nodes' junctions small and alike in both rows. Every
+# piece is kept in pieces($layer) for diff_height.
 proc strip {layer y_ref direction regions} {
     global pieces
     set pieces($layer) {}
@@ -188,13 +190,14 @@ proc strip {layer y_ref direction regions} {
         if {$right > 0} {lappend list [list [expr {max($x1, $x2 - 0.23)}] $x2 $right]}
         set widths {}
         foreach w [list $left $right] {if {$w > 0} {lappend widths $w}}
-        if {$kind eq "c"} {
+        if {$kind in {c d}} {
             set middle [tcl::mathfunc::min {*}$widths]
             if {$x2 - $x1 >= 0.46} {set middle [tcl::mathfunc::max {*}$widths]}
+            if {$kind eq "d"} {set middle 0.30}
             set middle [expr {max($middle, 0.30)}]
             set a [expr {($left > 0 && $left < $middle) ? $x1 + 0.07 : $x1}]
             set b [expr {($right > 0 && $right < $middle) ? $x2 - 0.07 : $x2}]
-            if {$x2 - $x1 >= 0.46} {
+            if {$kind eq "c" && $x2 - $x1 >= 0.46} {
                 set a [expr {$left > 0 ? $x1 + 0.23 : $x1}]
                 set b [expr {$right > 0 ? $x2 - 0.23 : $x2}]
             }
@@ -327,23 +330,23 @@ set w10 $width(stop.XM10)
 
 # Diffusion
 strip ndiff $n_bottom up [list \
-    [list 0.105 0.475 0 $w7 c] \
+    [list 0.105 0.475 0 $w7 d] \
     [list 0.605 1.045 $w7 $w10 u] \
     [list 1.175 1.585 $w10 $width(stop.XM3) c] \
     [list 1.715 1.895 $width(stop.XM3) $width(stop.XM2) u] \
-    [list 2.025 2.365 $width(stop.XM2) 0 c] \
-    [list 2.575 2.945 0 $w9 c] \
+    [list 2.025 2.365 $width(stop.XM2) 0 d] \
+    [list 2.575 2.945 0 $w9 d] \
     [list 3.075 3.485 $w9 $width(stop.XM5) c] \
-    [list 3.615 3.955 $width(stop.XM5) 0 c]]
+    [list 3.615 3.955 $width(stop.XM5) 0 d]]
 gates ndiff $n_bottom up [list g1 $w7 g2 $w10 g3 $width(stop.XM3) \
     g4 $width(stop.XM2) g6 $w9 g7 $width(stop.XM5)]
 strip pdiff $p_top down [list \
-    [list 0.105 0.475 0 $w6 c] \
+    [list 0.105 0.475 0 $w6 d] \
     [list 0.605 1.895 $w6 $width(stop.XM1) c] \
-    [list 2.025 2.365 $width(stop.XM1) 0 c] \
-    [list 2.575 2.945 0 $w8 c] \
+    [list 2.025 2.365 $width(stop.XM1) 0 d] \
+    [list 2.575 2.945 0 $w8 d] \
     [list 3.075 3.485 $w8 $width(stop.XM4) c] \
-    [list 3.615 3.955 $width(stop.XM4) 0 c]]
+    [list 3.615 3.955 $width(stop.XM4) 0 d]]
 gates pdiff $p_top down [list g1 $w6 g4 $width(stop.XM1) g6 $w8 g7 $width(stop.XM4)]
 
 # Gates
@@ -415,23 +418,23 @@ set w13 $width(start.XM13)
 # Diffusion
 strip ndiff $n_bottom up [list \
     [list 0.105 0.475 0 $w12 c] \
-    [list 0.605 1.045 $w12 $w13 c] \
+    [list 0.605 1.045 $w12 $w13 d] \
     [list 1.175 1.585 $w13 $width(start.XM3) c] \
     [list 1.715 1.895 $width(start.XM3) $width(start.XM2) u] \
-    [list 2.025 2.405 $width(start.XM2) $width(start.XM8) c] \
+    [list 2.025 2.405 $width(start.XM2) $width(start.XM8) d] \
     [list 2.535 2.945 $width(start.XM8) $width(start.XM9) u] \
     [list 3.075 3.485 $width(start.XM9) $width(start.XM5) c] \
-    [list 3.615 3.955 $width(start.XM5) 0 c]]
+    [list 3.615 3.955 $width(start.XM5) 0 d]]
 gates ndiff $n_bottom up [list g1 $w12 g2 $w13 g3 $width(start.XM3) \
     g4 $width(start.XM2) g5 $width(start.XM8) g6 $width(start.XM9) g7 $width(start.XM5)]
 strip pdiff $p_top down [list \
-    [list 0.135 0.475 0 $width(start.XM11) c] \
+    [list 0.135 0.475 0 $width(start.XM11) d] \
     [list 0.605 1.045 $width(start.XM11) $width(start.XM10) u] \
     [list 1.175 1.895 $width(start.XM10) $width(start.XM1) c] \
-    [list 2.025 2.405 $width(start.XM1) $width(start.XM7) c] \
+    [list 2.025 2.405 $width(start.XM1) $width(start.XM7) d] \
     [list 2.535 2.945 $width(start.XM7) $width(start.XM6) u] \
     [list 3.075 3.485 $width(start.XM6) $width(start.XM4) c] \
-    [list 3.615 3.955 $width(start.XM4) 0 c]]
+    [list 3.615 3.955 $width(start.XM4) 0 d]]
 gates pdiff $p_top down [list g1 $width(start.XM11) g2 $width(start.XM10) \
     g4 $width(start.XM1) g5 $width(start.XM7) g6 $width(start.XM6) g7 $width(start.XM4)]
 

@@ -19,7 +19,7 @@ l=0.13u
 w=3.0u
 ng=1
 m=1
-as=0.238p ad=0.238p ps=2.08u pd=2.08u
+as=0.7695p ad=0.3675p ps=3.72u pd=3.38u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -34,7 +34,7 @@ l=0.13u
 w=2.0u
 ng=1
 m=1
-as=0.168p ad=0.272p ps=0.42u pd=2.28u
+as=0.18p ad=0.2525p ps=2.18u pd=2.38u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -49,7 +49,7 @@ l=0.13u
 w=2.0u
 ng=1
 m=1
-as=0.272p ad=0.168p ps=2.28u pd=0.42u
+as=0.25175p ad=0.18p ps=2.41u pd=2.18u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -64,7 +64,7 @@ l=0.13u
 w=2.25u
 ng=1
 m=1
-as=0.306p ad=0.306p ps=2.48u pd=2.48u
+as=0.28575p ad=0.5505p ps=2.66u pd=5.18u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -79,7 +79,7 @@ l=0.13u
 w=1.5u
 ng=1
 m=1
-as=0.204p ad=0.204p ps=1.88u pd=1.88u
+as=0.1995p ad=0.378p ps=1.91u pd=3.68u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -94,7 +94,7 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.102p ad=0.063p ps=1.28u pd=0.42u
+as=0.28575p ad=0.0615p ps=2.66u pd=0.71u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -109,7 +109,7 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.063p ad=0.102p ps=0.42u pd=1.28u
+as=0.0615p ad=0.3675p ps=0.71u pd=3.38u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -124,7 +124,7 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.063p ad=0.102p ps=0.42u pd=1.28u
+as=0.0615p ad=0.2525p ps=0.71u pd=2.38u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -139,7 +139,7 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.102p ad=0.063p ps=1.28u pd=0.42u
+as=0.1995p ad=0.0615p ps=1.91u pd=0.71u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -154,7 +154,7 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.102p ad=0.063p ps=1.28u pd=0.42u
+as=0.7695p ad=0.066p ps=3.72u pd=0.74u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -169,7 +169,7 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.063p ad=0.102p ps=0.42u pd=1.28u
+as=0.066p ad=0.102p ps=0.74u pd=1.28u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -184,7 +184,7 @@ l=0.13u
 w=0.15u
 ng=1
 m=1
-as=0.051p ad=0.051p ps=0.98u pd=0.98u
+as=0.1005p ad=0.0555p ps=1.34u pd=0.74u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -199,7 +199,7 @@ l=0.13u
 w=0.15u
 ng=1
 m=1
-as=0.051p ad=0.051p ps=0.98u pd=0.98u
+as=0.25175p ad=0.0555p ps=2.41u pd=0.74u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

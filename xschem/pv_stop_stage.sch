@@ -16,7 +16,7 @@ l=0.13u
 w=3.0u
 ng=1
 m=1
-as=0.408p ad=0.408p ps=3.08u pd=3.08u
+as=1.659p ad=0.723p ps=4.29u pd=6.68u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -31,7 +31,7 @@ l=0.13u
 w=2.0u
 ng=1
 m=1
-as=0.168p ad=0.272p ps=0.42u pd=2.28u
+as=0.18p ad=0.493p ps=2.18u pd=4.68u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -46,7 +46,7 @@ l=0.13u
 w=2.0u
 ng=1
 m=1
-as=0.272p ad=0.168p ps=2.28u pd=0.42u
+as=0.338p ad=0.18p ps=2.41u pd=2.18u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -61,7 +61,7 @@ l=0.13u
 w=2.25u
 ng=1
 m=1
-as=0.306p ad=0.306p ps=2.48u pd=2.48u
+as=0.28575p ad=0.5505p ps=2.66u pd=5.18u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -76,7 +76,7 @@ l=0.13u
 w=1.5u
 ng=1
 m=1
-as=0.204p ad=0.204p ps=1.88u pd=1.88u
+as=0.196p ad=0.378p ps=1.91u pd=3.68u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -91,7 +91,7 @@ l=0.13u
 w=0.6u
 ng=1
 m=1
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+as=1.659p ad=0.18p ps=4.29u pd=1.94u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -106,7 +106,7 @@ l=0.13u
 w=0.52u
 ng=1
 m=1
-as=0.0884p ad=0.0884p ps=1.2u pd=1.2u
+as=0.1926p ad=0.1616p ps=1.64u pd=1.78u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -121,7 +121,7 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+as=0.28575p ad=0.111p ps=2.66u pd=1.34u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -136,7 +136,7 @@ l=0.13u
 w=0.2u
 ng=1
 m=1
-as=0.068p ad=0.068p ps=1.08u pd=1.08u
+as=0.196p ad=0.104p ps=1.91u pd=1.34u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -151,7 +151,7 @@ l=0.13u
 w=1.2u
 ng=1
 m=1
-as=0.204p ad=0.204p ps=1.88u pd=1.88u
+as=0.338p ad=0.1926p ps=2.41u pd=1.64u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
