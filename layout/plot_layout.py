@@ -12,6 +12,7 @@ LAYERS = [
     (31,  0, 0xb0b0b0),  # NWell
     (1,   0, 0x00a000),  # Activ
     (5,   0, 0xd02020),  # GatPoly
+    (128, 0, 0xff80c0),  # PolyRes
     (8,   0, 0x2050ff),  # Metal1
     (10,  0, 0xc0a000),  # Metal2
     (30,  0, 0x00c0c0),  # Metal3
@@ -19,7 +20,7 @@ LAYERS = [
 
 WIDTH_PX  = 1100
 HEIGHT_PX = 680
-WINDOW_UM = (-2.5, -0.5, 14.5, 10.0)
+MARGIN_UM = 0.5
 
 gds = globals().get("gds")
 png = globals().get("png")
@@ -42,6 +43,11 @@ for layer, datatype, colour in LAYERS:
     props.dither_pattern = 1 if layer in (31,) else 5
     view.insert_layer(view.end_layers(), props)
 
-view.zoom_box(pya.DBox(*WINDOW_UM))
+# Window over both rows from the left end, as wide as the image's aspect allows
+box = view.cellview(0).layout().top_cell().dbbox()
+height = box.height() + 2 * MARGIN_UM
+left = box.left - MARGIN_UM
+bottom = box.bottom - MARGIN_UM
+view.zoom_box(pya.DBox(left, bottom, left + height * WIDTH_PX / HEIGHT_PX, bottom + height))
 view.save_image(png, WIDTH_PX, HEIGHT_PX)
 print(f"plot_layout: wrote {png}")
