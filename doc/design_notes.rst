@@ -617,6 +617,32 @@ points, so the window keeps its comb and xtrtol 3. reltol 1e-3 for the whole
 deck (xtrtol 1 tight) gave 0.94 ps, and with xtrtol 7 in the loose stretches it
 stopped with a time step too small in a line reset, so reltol stays 1e-4.
 
+1.42 Drain junctions of the widened stages
+-----------------------------------------
+
+When the rows were first drawn from the width table, every contacted region
+took its device's full width so that it held a column of contacts. The stop
+stage's N1 then had 1.02 um2 of drain under XM1 and 0.68 um2 under XM2
+(``signoff extract`` of the line), against 0.74 and 0.51 um2 on the start
+stage's N1, whose regions lie between XM1 or XM2 and a narrow feedback device
+and kept 0.30 um. Only the sources now take the full width. Every drain (F,
+N1, EN, Y, YI and T) keeps 0.30 um beside its gates' own strips and one
+contact, as in the first drawing, and the stop stage's N1 has 0.72 and
+0.49 um2.
+
+1.43 Step of the line with the step resistor
+--------------------------------------------
+
+With XM1 to XM5 of both stages at the first widened sizes (start and stop
+alike, 3.0 um and 2.25 um PMOS, 2.0, 2.0 and 1.5 um NMOS) and the rppd at
+l = 4 um, about 2.1 kOhm, the line-alone bench at typical (``signoff sim
+signoff/pv_line.toml line --corner typical``) gave 90.33 ps start stages and
+63.15 ps stop stages, a step of 27.18 ps against the 20 ps limit, with a DNL
+of 0.025 LSB. The resistor delays the next stage's whole input load and is
+too long. Its length (res_length in layout/pv_line.tcl and l of R1 in
+pv_start_stage) must come down when the sizes are tuned. Lines drawn at 2 um
+and 8 um pass DRC and LVS.
+
 2 Line bench time step
 ======================
 
