@@ -11,8 +11,8 @@
 # to 1.4 um, with no other edit.
 array set width {
     start.XM1   3.00
-    start.XM2   2.00
-    start.XM3   2.00
+    start.XM2   2.40
+    start.XM3   2.40
     start.XM4   2.25
     start.XM5   1.50
     start.XM6   0.30
@@ -29,10 +29,10 @@ array set width {
     stop.XM4    2.25
     stop.XM5    1.50
     stop.XM6    0.60
-    stop.XM7    0.52
+    stop.XM7    1.20
     stop.XM8    0.30
     stop.XM9    0.20
-    stop.XM10   1.20
+    stop.XM10   1.40
 }
 set pmos {start.XM1 start.XM4 start.XM6 start.XM7 start.XM10 start.XM11
           stop.XM1 stop.XM4 stop.XM6 stop.XM8}
@@ -42,7 +42,7 @@ set pmos {start.XM1 start.XM4 start.XM6 start.XM7 start.XM10 start.XM11
 # -----------------------------------------------------------------------------
 # rppd between YI and Y of every start stage, drawn upright at the right end
 # of the pair, as in the leaf (w = 0.5 um, b = 0)
-set res_length 4.0
+set res_length 2.3
 set res_width  0.5
 
 # -----------------------------------------------------------------------------

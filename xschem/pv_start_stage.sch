@@ -31,7 +31,7 @@ C {lab_pin.sym} 120 0 2 0 {name=l_M1_B sig_type=std_logic lab=VVDD}
 T {W 3.0u: same first inverter as the stop stage} 160 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2
 l=0.13u
-w=2.0u
+w=2.4u
 ng=1
 m=1
 as=0.18p ad=0.2525p ps=2.18u pd=2.38u
@@ -46,7 +46,7 @@ C {lab_pin.sym} 520 0 2 0 {name=l_M2_B sig_type=std_logic lab=VSS}
 T {W 2.0u: gate area for mismatch and jitter} 560 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M3
 l=0.13u
-w=2.0u
+w=2.4u
 ng=1
 m=1
 as=0.25175p ad=0.18p ps=2.41u pd=2.18u
@@ -211,7 +211,7 @@ C {lab_pin.sym} 120 600 2 0 {name=l_M13_B sig_type=std_logic lab=VSS}
 T {holds T low in power-down and reset} 160 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 600 0 0 {name=R1
 w=0.5u
-l=4u
+l=2.3u
 model=rppd
 body=VSS
 spiceprefix=X

@@ -103,7 +103,7 @@ C {lab_pin.sym} 520 200 2 0 {name=l_M6_B sig_type=std_logic lab=VVDD}
 T {isolation pull-up: reset edge} 560 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M7
 l=0.13u
-w=0.52u
+w=1.2u
 ng=1
 m=1
 as=0.1926p ad=0.1616p ps=1.64u pd=1.78u
@@ -148,7 +148,7 @@ C {lab_pin.sym} 120 400 2 0 {name=l_M9_B sig_type=std_logic lab=VSS}
 T {minimum-size partner} 160 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=M10
 l=0.13u
-w=1.2u
+w=1.4u
 ng=1
 m=1
 as=0.338p ad=0.1926p ps=2.41u pd=1.64u
