@@ -17,7 +17,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import convert  # noqa: E402
-from jitter_post import conversion_jitter, line_step, print_figures  # noqa: E402
+from jitter_post import (  # noqa: E402
+    conversion_jitter,
+    line_step,
+    print_figures,
+    series_resistors,
+)
 from pirvel.measure import parse_printed, require  # noqa: E402
 
 STAGES = 64
@@ -27,12 +32,19 @@ STAGES = 64
 # Decks
 # =============================================================================
 
-def noise_deck(header: Path, netlist: Path) -> str:
+def resistor_holds(resistors) -> list[str]:
+    # The freeze fixture holds the second inverter's own output as well as Y.
+    cards = [f"Vholdr{index} xnoise1.{resistor.inner} 0 dc 0"
+             for index, resistor in enumerate(resistors)]
+    return ["* Holds behind the start stage's series resistors"] + cards if cards else []
+
+
+def noise_deck(header: Path, netlist: Path, resistors=()) -> str:
     # The noise fixtures and the slope chain are leaves with the drawn line's
     # wire loads, since a 1 ps step over the whole extracted line costs too much.
     body = (ROOT / "benches" / "jitter.sp").read_text()
     return "\n".join(["Pirvel jitter noise run", f".include {header}", f".include {netlist}",
-                      convert.kit_cells(netlist).rstrip(), body])
+                      convert.kit_cells(netlist).rstrip(), *resistor_holds(resistors), body])
 
 
 def line_deck(header: Path, netlist: Path) -> str:
@@ -96,11 +108,16 @@ def main() -> int:
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
+        resistors = series_resistors(netlist.read_text())
         line_text = run("line", line_deck(header, netlist), folder)
         lsb_ps = line_step(line_text)
-        noise_text = run("noise", noise_deck(header, netlist), folder)
+        summary = folder / "noise_summary.txt"
+        summary.unlink(missing_ok=True)
+        noise_text = run("noise", noise_deck(header, netlist, resistors), folder)
         chain_lsb = require(parse_printed(noise_text), ["jitter_lsb_ps"])["jitter_lsb_ps"]
-        result = conversion_jitter(noise_text, os.environ["SIGNOFF_TEMP"], lsb_ps=lsb_ps)
+        summary_text = summary.read_text() if summary.is_file() else ""
+        result = conversion_jitter(noise_text, os.environ["SIGNOFF_TEMP"], lsb_ps=lsb_ps,
+                                   resistors=resistors, summary=summary_text)
     except ValueError as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1

@@ -157,3 +157,101 @@ def test_line_step_replaces_the_chain_step(capsys):
     assert float(printed["rms_lsb"]) == pytest.approx(rms_ps / 25.0, abs=1e-4)
     assert float(printed["chain_lsb_ps"]) == pytest.approx(12.5)
     assert printed["crossings"] == "258"
+
+
+# =============================================================================
+# Series resistors of the start stage
+# =============================================================================
+
+START_LEAF = """.subckt pv_start_stage A Y F EN ENB T LRST VVDD VSS
+XM4 YI N1 VVDD VVDD sg13_lv_pmos w=0.9u l=0.13u
+XM5 YI N1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XR1 YI Y VSS rppd w=0.5u l=2u
+.ends
+.subckt pv_stop_stage A Y F EN VVDD VSS
+XR9 A Y VSS rppd w=0.5u l=2u
+.ends
+"""
+
+RESISTOR = jitter_post.SeriesResistor("xr1", "yi")
+
+
+def summary(**changes):
+    """Noise summary of the second start fixture: the resistor gives 0.5 mV in all."""
+    values = {
+        "onoise_total":                                              "2e-3",
+        "onoise_total_n.xnoise2.xr1.nr1":                            "3.16e-2",
+        "onoise_total_n.xnoise2.xr1.nr1_body thermal noise":         "3e-4",
+        "onoise_total_n.xnoise2.xr1.nr1_end 1 resistance thermal noise": "4e-4",
+        "onoise_total_n.xnoise2.xr1.nr1_body 1/f noise":             "0",
+        "inoise_total_n.xnoise2.xr1.nr1_body thermal noise":         "9e-2",
+        "onoise_total_n.xnoise1.xr1.nr1_body thermal noise":         "7e-4",
+        "onoise_total_n.xnoise2.xm4.nsg13_lv_pmos_idid":             "1e-3",
+    }
+    values.update(changes)
+    return "\n".join(f"{name} = {value}" for name, value in values.items()
+                     if value is not None) + "\n"
+
+
+def test_series_resistor_of_the_start_stage():
+    assert jitter_post.series_resistors(START_LEAF) == [RESISTOR]
+    today = START_LEAF.replace("XR1 YI Y VSS rppd w=0.5u l=2u\n", "")
+    assert jitter_post.series_resistors(today) == []
+
+
+@pytest.mark.parametrize("leaf, message", [
+    (START_LEAF.replace("XR1 YI Y", "XR1 YI N1"), "does not end at Y"),
+    (START_LEAF.replace("XR1 YI Y", "XR1 A Y"), "joins two ports"),
+    (START_LEAF.replace("pv_start_stage", "pv_other"), "no subcircuit"),
+    (START_LEAF.split(".ends")[0], "no .ends"),
+])
+def test_misplaced_resistor_fails(leaf, message):
+    with pytest.raises(ValueError, match=message):
+        jitter_post.series_resistors(leaf)
+
+
+def test_resistor_noise_adds_its_generators_in_power():
+    # 0.3 and 0.4 mV give 0.5 mV; the device total, the input-referred lines,
+    # the other fixture and the transistors are not the resistor's.
+    assert jitter_post.resistor_noise(summary(), [RESISTOR]) == pytest.approx(5e-4, rel=1e-12)
+    assert jitter_post.resistor_noise("", []) == 0.0
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"onoise_total_n.xnoise2.xr1.nr1_body thermal noise": None,
+      "onoise_total_n.xnoise2.xr1.nr1_end 1 resistance thermal noise": None,
+      "onoise_total_n.xnoise2.xr1.nr1_body 1/f noise": None}, "no noise summary"),
+    ({"onoise_total_n.xnoise2.xr1.nr1_body thermal noise": "abc"}, "not a number"),
+    ({"onoise_total_n.xnoise2.xr1.nr1_body thermal noise": "nan"}, "is nan"),
+    ({"onoise_total_n.xnoise2.xr1.nr1_body thermal noise": "-3e-4"}, "is -0.0003"),
+])
+def test_bad_resistor_summary_fails(changes, message):
+    with pytest.raises(ValueError, match=message):
+        jitter_post.resistor_noise(summary(**changes), [RESISTOR])
+
+
+def test_resistor_share_over_a_conversion(capsys):
+    # 0.5 mV over the second start slope of 1e10 V/s is 50 fs a crossing, and
+    # the 64 start stages give 0.4 ps; the whole figure does not move, because
+    # start_second's noise already holds the resistor.
+    plain = jitter_post.conversion_jitter(bench_log(), 25.0)
+    result = jitter_post.conversion_jitter(bench_log(), 25.0, resistors=[RESISTOR],
+                                           summary=summary())
+    assert result.resistor_noise_uv == pytest.approx(500.0, rel=1e-9)
+    assert result.resistor_sigma_fs == pytest.approx(50.0, rel=1e-9)
+    assert result.resistor_noise_ps == pytest.approx(0.4, rel=1e-9)
+    assert result.figures.rms_s == plain.figures.rms_s
+    assert plain.resistor_noise_ps == 0.0
+
+    jitter_post.print_figures(result, 12.5)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["resistor_noise_ps"]) == pytest.approx(0.4)
+    assert float(printed["resistor_sigma_fs"]) == pytest.approx(50.0)
+
+
+def test_resistor_above_its_fixture_fails():
+    with pytest.raises(ValueError, match="exceeds"):
+        jitter_post.conversion_jitter(bench_log(start_second_noise_v="4e-4"), 25.0,
+                                      resistors=[RESISTOR], summary=summary())
+    with pytest.raises(ValueError, match="no noise summary"):
+        jitter_post.conversion_jitter(bench_log(), 25.0, resistors=[RESISTOR], summary="")
