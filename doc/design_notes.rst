@@ -617,6 +617,92 @@ points, so the window keeps its comb and xtrtol 3. reltol 1e-3 for the whole
 deck (xtrtol 1 tight) gave 0.94 ps, and with xtrtol 7 in the loose stretches it
 stopped with a time step too small in a line reset, so reltol stays 1e-4.
 
+1.42 Pair bench on the first cut's wire estimates
+-------------------------------------------------
+
+The pair bench still carried the first cut's wire estimates (1 fF on A, B and
+F, 2 fF on T and SA, nothing on EN or N1), and the jitter bench's chain and
+fixtures carried means typed in from an older extraction (B 1.72 fF and F
+2.94 fF, where the drawn line now gives 1.92 fF and 3.27 fF). On today's
+leaves the old pair stepped 4.01 ps (83.4 ps start, 79.4 ps stop stages) at
+typical, against the line's 12.21 ps, so the stage_sigma row judged a circuit
+that is not the line. Both benches now take their loads from
+layout/node_loads.py (``make loads``), which sums every capacitor on each
+stage net of pairs 1 to 64 of the extracted line, coupling included, and
+writes the class means between marked lines of each bench. The generated
+loads are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net class
+     - Mean load (fF)
+   * - A (start line)
+     - 2.388
+   * - B (stop line)
+     - 1.924
+   * - F (footer)
+     - 3.272
+   * - EN
+     - 1.516
+   * - T
+     - 0.687
+   * - start stage N1
+     - 1.943
+   * - stop stage N1
+     - 1.306
+   * - start stage X, P, Q, R and stop stage X, FX
+     - 0.013 to 0.018
+
+Inner nets of a leaf are loaded by their flattened names (xstart3.n1), which
+ngspice resolves to the node inside that instance. A misspelt name makes a
+new floating node without a warning, so the generator checks every inner name
+against the leaf netlist. SA and SB are now driven by a buf_4, as the START and
+STOP pins ask. At typical the pair steps 11.67 ps (105.8 ps start, 94.2 ps
+stop) and the macro's line bench 12.21 ps (88.8 ps and 76.6 ps), 4.4 % apart
+(``signoff sim`` of the pair with ``--samples 0`` and of the line). A buf_1
+driver gives 11.54 ps. Both of the pair's stages are about 17 ps slower than
+the line's because the leaves' junction areas exceed the drawn diffusions
+(note 1.24), and the two excesses nearly cancel in the step.
+
+1.43 Stage sigma with the drawn loads
+-------------------------------------
+
+With the generated loads the 40 mismatch samples of the pair bench at typical
+gave a Vernier sigma of 2.79 ps against the 2.4 ps of the stage_sigma row
+(``signoff sim signoff/pirvel.toml pair --corner typical``), where the lightly
+loaded pair gave 2.30 ps in the CI run of commit ef77e66. The start stage's
+delay has a sigma of 2.03 ps (1.9 % of 105.8 ps) and the stop stage's 1.98 ps
+(2.1 % of 94.2 ps). The step's sigma is that of two nearly independent
+delays, each of which spreads in proportion to its length. The lightly loaded
+pair's stages took 83.4 ps and 79.4 ps, so the drawn loads scale the sigma by
+about 1.23, to the 2.8 ps found. The row stays open until the stage devices
+are widened, which is the next change to the leaves.
+
+1.44 Noise band cut the series resistor's noise
+-----------------------------------------------
+
+A copy of the start stage with a kit rppd (0.5 um by 2 um, 1.16 kOhm) from the
+second inverter's output to Y was run through the jitter bench by hand at
+typical. The second start fixture is read at Y, after the resistor, so its
+noise holds the resistor's, but the band ended at 100 GHz, near the pole of
+the resistor between the inverter's output and the load on Y. The resistor's
+generators then gave 282 uV at Y, and 441 uV with the band taken to 10 THz.
+A plain resistor of the same value, noisy and then noiseless, changed the
+fixture's noise by 418 uV, which confirms the figure. The band now runs to
+10 THz in every fixture, and the bench prints the resistor's share
+(resistor_noise_ps, 0.20 ps over the 64 start stages on that copy). Behind
+the resistor a hold on Y no longer holds the second inverter of the freeze
+fixture, so that inverter's own output is held as well. ngspice 45 prints an
+OSDI device's input-referred noise under the name of its output total, so the
+share is the sum in power of the resistor's generators.
+
+On today's leaves the wider band raised the jitter at slow_hot from 0.2963 to
+0.3004 LSB, against the 0.3 LSB of the jitter row, and the drawn loads had
+raised it from 0.295 LSB (CI run of commit ef77e66) to 0.2963 LSB. At typical
+the row gives 0.2817 LSB. The row misses by 0.0004 LSB at slow_hot and stays
+open until the stages are resized.
+
 2 Line bench time step
 ======================
 

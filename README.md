@@ -144,7 +144,9 @@ redraws doc/pv_line_layout.png. `make logic` runs the control's bench around
 the model, `make flow` runs the stock OpenROAD flow of the control (its work
 folder, route report and pictures stay in build/flow), and `make datasheet`
 regenerates the datasheet's tables and plots from the CI run's values and the
-model's code-density record, installing matplotlib into build/venv. The
+model's code-density record, installing matplotlib into build/venv. `make
+loads` extracts the drawn line and rewrites the generated wire loads of the
+pair and jitter benches (layout/node_loads.py), which are committed with it. The
 datasheet of commit ef77e66 was made with
 
 ```
