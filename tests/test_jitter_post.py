@@ -255,3 +255,12 @@ def test_resistor_above_its_fixture_fails():
                                       resistors=[RESISTOR], summary=summary())
     with pytest.raises(ValueError, match="no noise summary"):
         jitter_post.conversion_jitter(bench_log(), 25.0, resistors=[RESISTOR], summary="")
+
+
+def test_freeze_fixture_holds_the_inverter_behind_the_resistor():
+    spec = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "jitter.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    cards = bench.resistor_holds([RESISTOR])
+    assert "Vholdr0 xnoise1.yi 0 dc 0" in cards
+    assert bench.resistor_holds([]) == []
