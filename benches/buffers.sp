@@ -36,23 +36,14 @@ Cwsb    sb  vss 2f
 * -----------------------------------------------------------------------------
 * Loads
 * -----------------------------------------------------------------------------
-* The dummy pair, the first two active pairs and the start-seen cell, as in
-* the macro. SB clocks the seen cell's sample delay and SA feeds its sample
+* The start-seen cell, SA's balance load and pairs 0 to 6 of the extracted
+* line, as in the macro. SB clocks the seen cell's sample delay and SA feeds its sample
 * input, so the two buffers are not loaded quite alike.
+.include ../build/layout/pv_pair_slice.spice
+XMbalp  sbal sa   vvdd vvdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
+XMbaln  sbal sa   vss  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 Xseen   sa   sb   vss vss done seen vvdd vss pv_seen
-Xstart0 sa   a1   f0  en0  f0  t0  vss vvdd vss pv_start_stage
-Xstop0  sb   b1   f0  en0  vvdd vss pv_stop_stage
-Xstart1 a1   a2   f1  en1  f1  t1  vss vvdd vss pv_start_stage
-Xstop1  b1   b2   f1  en1  vvdd vss pv_stop_stage
-Xstart2 a2   a3   f2  en2  f2  t2  vss vvdd vss pv_start_stage
-Xstop2  b2   b3   f2  en2  vvdd vss pv_stop_stage
-Cwa1    a1   vss 1f
-Cwa2    a2   vss 1f
-Cwb1    b1   vss 1f
-Cwb2    b2   vss 1f
-Cwf0    f0   vss 1f
-Cwf1    f1   vss 1f
-Cwf2    f2   vss 1f
+Xslice  sa   sb   t0 t1 t2 t3 t4 t5 a7 b7 vss vvdd vss pv_pair_slice
 Xload1  tl1  t1  vdd vss sg13g2_inv_1
 Xload2  tl2  t2  vdd vss sg13g2_inv_1
 

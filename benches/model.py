@@ -108,6 +108,8 @@ def line_lines(title: str, stop_ps: float) -> list[str]:
         "Xbufstop  STOP  ARM LRSTB SB vvdd vss pv_inbuf",
         "Cwsa    SA     vss    2f",
         "Cwsb    SB     vss    2f",
+        "XMbalp  SBAL   SA     vvdd vvdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u",
+        "XMbaln  SBAL   SA     vss  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u",
         f"Xline SA SB {thermo} DONE LRST vvdd vss pv_line",
         *[f"Xload{index} tl{index} T{index} vdd vss sg13g2_inv_1"
           for index in range(measure.STAGES)],

@@ -117,8 +117,15 @@ def net_class(net: str) -> tuple[str, int] | None:
 
 
 def net_capacitance(text: str) -> dict[str, float]:
-    """Sum of every capacitor on each net of a flat netlist, every device net listed."""
+    """Sum of every capacitor on each net of a flat netlist, every device net listed.
+
+    A floating piece of metal, on no device terminal and held only by the
+    extraction's high-value tie, belongs to no stage and is left out; its
+    coupling still counts on the nets beside it.
+    """
     totals: dict[str, float] = defaultdict(float)
+    wired: set[str] = set()
+    tied: set[str] = set()
     found = 0
     for number, fields in cards(text):
         kind = fields[0][0].lower()
@@ -140,11 +147,17 @@ def net_capacitance(text: str) -> dict[str, float]:
             totals[second] += farads
             found += 1
         else:
-            for node in card_nodes(fields):
+            nodes = card_nodes(fields)
+            for node in nodes:
                 totals[node] += 0.0
+            if kind == "r" and fields[0].lower().startswith("rfloat"):
+                tied.update(nodes)
+            else:
+                wired.update(nodes)
     if not found:
         raise ValueError("the netlist holds no capacitor")
-    return dict(totals)
+    floating = tied - wired
+    return {net: farads for net, farads in totals.items() if net not in floating}
 
 
 def class_loads(totals: dict[str, float], first: int = FIRST_PAIR,

@@ -33,3 +33,14 @@ plot: doc/pv_line_layout.png
 
 doc/pv_line_layout.png: layout/plot_layout.py $(BUILD)/layout/pv_line.gds
 	klayout -zz -r layout/plot_layout.py -rd gds=$(BUILD)/layout/pv_line.gds -rd png=$@
+
+# -----------------------------------------------------------------------------
+# Stage pairs cut from the extracted line, for the pair bench
+# -----------------------------------------------------------------------------
+.PHONY: pair-slice
+all: pair-slice
+pair-slice: $(BUILD)/layout/pv_pair_slice.spice
+
+$(BUILD)/layout/pv_pair_slice.spice: $(BUILD)/layout/pv_line.gds $(BUILD)/layout/pv_line.spice layout/pair_slice.py layout/node_loads.py
+	signoff extract signoff/pv_line.toml pv_line --out $(BUILD)/extract
+	python3 layout/pair_slice.py --netlist $(BUILD)/extracted/pv_line.spice $@

@@ -2,7 +2,7 @@
 # loads.mk  Drawn line's wire loads in the leaf benches
 # =============================================================================
 
-LOAD_BENCHES := benches/pair.sp benches/jitter.sp
+LOAD_BENCHES := benches/jitter.sp
 
 .PHONY: loads
 # Rewrites the generated block of each bench, which is committed with it. The

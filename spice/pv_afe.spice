@@ -26,6 +26,11 @@ Xbufstart START ARM_START LRSTB SA VVDD VSS pv_inbuf
 Xbufstop  STOP  ARM_STOP  LRSTB SB VVDD VSS pv_inbuf
 Cwsa SA VSS 2f
 Cwsb SB VSS 2f
+* SB also drives the stop stage's isolation inverter and carries more drawn
+* wiring than SA, so SA gets a dummy inverter input of the same kind (0.2 ps
+* of skew left at typical in the buffers bench, 2.3 ps without it).
+XMbalp SBAL SA VVDD VVDD sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u
+XMbaln SBAL SA VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 
 * -----------------------------------------------------------------------------
 * Delay line

@@ -138,6 +138,18 @@ def test_bad_netlists_fail(text, message):
         classes(text)
 
 
+def test_floating_metal_is_left_out():
+    text = line_netlist(extra="Cz a1 net_1_2 1f\nRfloat0 net_1_2 0 1e15")
+    loads = classes(text)
+    assert loads["a"].mean_f == pytest.approx(2.0e-15, rel=1e-9)
+    assert "net_1_2" not in node_loads.net_capacitance(text)
+
+
+def test_tied_net_on_a_device_is_kept():
+    text = line_netlist(extra="Rfloat0 a1 0 1e15")
+    assert "a1" in node_loads.net_capacitance(text)
+
+
 def test_continued_card_is_joined():
     text = line_netlist() + "\nCz a1\n+ VSS 2f\n"
     assert classes(text)["a"].mean_f == pytest.approx(2.5e-15, rel=1e-9)

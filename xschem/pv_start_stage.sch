@@ -34,7 +34,7 @@ l=0.13u
 w=2.4u
 ng=1
 m=1
-as=0.18p ad=0.2525p ps=2.18u pd=2.38u
+as=0.216p ad=0.2985p ps=2.58u pd=2.78u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -49,7 +49,7 @@ l=0.13u
 w=2.4u
 ng=1
 m=1
-as=0.25175p ad=0.18p ps=2.41u pd=2.18u
+as=0.2978p ad=0.216p ps=2.81u pd=2.58u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -64,7 +64,7 @@ l=0.13u
 w=2.25u
 ng=1
 m=1
-as=0.28575p ad=0.5505p ps=2.66u pd=5.18u
+as=0.2858p ad=0.5505p ps=2.66u pd=5.18u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -94,7 +94,7 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.28575p ad=0.0615p ps=2.66u pd=0.71u
+as=0.2858p ad=0.0615p ps=2.66u pd=0.71u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -124,7 +124,7 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.0615p ad=0.2525p ps=0.71u pd=2.38u
+as=0.0615p ad=0.2985p ps=0.71u pd=2.78u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -199,7 +199,7 @@ l=0.13u
 w=0.15u
 ng=1
 m=1
-as=0.25175p ad=0.0555p ps=2.41u pd=0.74u
+as=0.2978p ad=0.0555p ps=2.81u pd=0.74u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

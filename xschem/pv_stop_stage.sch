@@ -46,7 +46,7 @@ l=0.13u
 w=2.0u
 ng=1
 m=1
-as=0.338p ad=0.18p ps=2.41u pd=2.18u
+as=0.356p ad=0.18p ps=2.41u pd=2.18u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -61,7 +61,7 @@ l=0.13u
 w=2.25u
 ng=1
 m=1
-as=0.28575p ad=0.5505p ps=2.66u pd=5.18u
+as=0.2858p ad=0.5505p ps=2.66u pd=5.18u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -106,7 +106,7 @@ l=0.13u
 w=1.2u
 ng=1
 m=1
-as=0.1926p ad=0.1616p ps=1.64u pd=1.78u
+as=0.287p ad=0.318p ps=1.84u pd=3.14u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -121,7 +121,7 @@ l=0.13u
 w=0.3u
 ng=1
 m=1
-as=0.28575p ad=0.111p ps=2.66u pd=1.34u
+as=0.2858p ad=0.111p ps=2.66u pd=1.34u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -151,7 +151,7 @@ l=0.13u
 w=1.4u
 ng=1
 m=1
-as=0.338p ad=0.1926p ps=2.41u pd=1.64u
+as=0.356p ad=0.287p ps=2.41u pd=1.84u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
