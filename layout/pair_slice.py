@@ -53,6 +53,9 @@ def cut(text: str, pairs: int = PAIRS) -> str:
     because the later pairs stay idle while the slice's edges pass.
     """
     parsed = cards(text)
+    if not any(fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1].lower() == "pv_line"
+               for _, fields in parsed):
+        raise ValueError("the netlist holds no pv_line subcircuit")
     tied, wired = set(), set()
     for _, fields in parsed:
         if fields[0].startswith(".") or fields[0].lower().startswith("c"):
