@@ -50,9 +50,13 @@ STEP_MAX_STEP_PS = 20.0
 FIRST_STAGE     = 2
 LAST_STAGE      = 9
 
-# Search range in steps, checked at run time and widened if it misses
-RANGE_LOW_LSB   = -0.5
-RANGE_HIGH_LSB  = 2.5
+# Search range in steps, checked at run time and widened if it misses. Four
+# halvings leave a bracket of 0.1 LSB, so its midpoint lies within 0.05 LSB
+# of the transition. The range holds the row's window of 0.5 to 1.5 LSB with
+# 0.3 LSB to spare on each side, and a transition outside it costs up to five
+# runs more.
+RANGE_LOW_LSB   = 0.2
+RANGE_HIGH_LSB  = 1.8
 RESOLUTION_LSB  = 0.05
 WIDENINGS       = 2
 

@@ -98,6 +98,8 @@ class TransitionSearch:
         if isinstance(widenings, bool) or not isinstance(widenings, int) or widenings < 0:
             raise ValueError(f"widening count must be a whole number, got {widenings!r}")
         self.width = self.high - self.low
+        # Halving leaves rounding in the last digit, which must not cost a run.
+        self._closest = 2 * self.resolution * (1 + 1e-9)
         self.widenings = widenings
         self.widened = 0
         self.results: list[tuple[float, int]] = []
@@ -124,7 +126,7 @@ class TransitionSearch:
     @property
     def done(self) -> bool:
         zero, one = self.zero, self.one
-        return zero is not None and one is not None and one[0] - zero <= 2 * self.resolution
+        return zero is not None and one is not None and one[0] - zero <= self._closest
 
     def next_delay(self) -> float:
         if self.done:
@@ -132,7 +134,7 @@ class TransitionSearch:
         if len(self.results) >= self.limit:
             raise ValueError(f"no transition within {self.limit} runs")
         lower, upper = self._bounds()
-        if upper - lower > 2 * self.resolution:
+        if upper - lower > self._closest:
             return 0.5 * (lower + upper)
         return self.low if self.zero is None else self.high
 

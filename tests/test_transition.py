@@ -46,13 +46,15 @@ def bisect(converter, lsb_ps, low=-0.5, high=2.5, resolution=0.05, widenings=2):
 # =============================================================================
 
 @pytest.mark.parametrize("lsb_ps", [8.2, 12.03, 20.7])
-def test_ideal_converter_gives_minus_half(lsb_ps):
-    search = bisect(ideal(lsb_ps), lsb_ps)
-    assert abs(search.transition_ps() - lsb_ps) <= 0.05 * lsb_ps
-    assert offset_code(search.transition_ps(), lsb_ps) == pytest.approx(-0.5, abs=0.05)
+@pytest.mark.parametrize("low, high, runs", [(-0.5, 2.5, 5), (0.2, 1.8, 4)])
+def test_ideal_converter_gives_minus_half(lsb_ps, low, high, runs):
+    # The transition falls on a midpoint, the worst case for the bracket's middle.
+    search = bisect(ideal(lsb_ps), lsb_ps, low, high)
+    assert abs(search.transition_ps() - lsb_ps) <= 0.05 * lsb_ps + 1e-9
+    assert offset_code(search.transition_ps(), lsb_ps) == pytest.approx(-0.5, abs=0.05 + 1e-9)
     low, high = search.bracket_ps()
-    assert high - low <= 0.1 * lsb_ps
-    assert len(search.results) == 5
+    assert high - low <= 0.1 * lsb_ps + 1e-9
+    assert len(search.results) == runs
 
 
 @pytest.mark.parametrize("skew_lsb, offset", [(0.3, -0.8), (-0.7, 0.2), (-1.0, 0.5)])
