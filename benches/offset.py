@@ -71,8 +71,9 @@ FAILED_RUN = re.compile(r"simulation\(s\) aborted|timestep too small|can not be 
 def deck(title: str, delay_ps: float, timed_nodes: int = 0) -> str:
     """pv_afe from the powered operating point, STOP delay_ps after START at the pins.
 
-    With timed_nodes the run times both lines up to that node and ends there,
-    otherwise it runs on to DONE and reads the code.
+    With timed_nodes the run times both lines up to that node and ends once
+    the stop edge has passed the next one, otherwise it runs on to DONE and
+    reads the code.
     """
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])

@@ -149,10 +149,11 @@ covers it.
      - The isolation inverter's pull-down is a stack like the freeze
        inverter's, sized so that the first code step lies near 1 LSB at every
        corner.
-     - Row offset of the project's configuration (convert.offset_code from
-       -1.0 to 0.0 codes) at every corner. It is open at slow_cold, where the
-       extracted line gave -1.59 codes against -0.20 at slow_hot (design notes,
-       Sections 1.18 and 1.27).
+     - Row offset of the project's configuration (offset.offset_code, the
+       bisected 0-to-1 transition in codes, from -1.0 to 0.0) at every corner.
+       The offset bench gave -0.25 (typical), -0.15 (fast_cold) and -0.95
+       codes (slow_cold), and slow_hot and fast_hot have not been run with it
+       (design notes, Sections 1.18, 1.27 and 1.42).
    * - 16
      - The late-footer fault left the dummy's footer alone, was caught only by
        the 15 ps point, and reran the transfer row.
