@@ -951,3 +951,6 @@ does at the locked slow corners, and the step spreads from 8.20 ps at fast_wcs
 to 20.68 ps at slow_cold. That is the open lsb row (Section 1.25 and
 signoff/pending), which now names slow_bcs too. Every other figure met its row,
 and no block stopped working at a crossing.
+
+The offset bench (note 1.42) was added to the sweep after these runs and has
+not been run at the crossings.
