@@ -136,7 +136,9 @@ XLSN nsn SEEN aon 0 sg13g2_inv_1
 * the state that the header's detector reaches at the end of its ramp.
 .nodeset v(xdut.xheader.GOOD)={vdd} v(xdut.xheader.GOODB)=0 v(xdut.xheader.G)=0
 + v(xdut.xheader.ENC)=0 v(xdut.xheader.ENCB)={vdd} v(xdut.LRST)=0 v(xdut.VVDD)={vdd}
-.option method=gear reltol=1e-4 trtol=1 klu
+* At slow_cold the powered operating point of the widened line finds no
+* solution, so every node gets a 1 TOhm shunt, about 1 nA in all.
+.option method=gear reltol=1e-4 trtol=1 klu rshunt=1e12
 .tran 20p {tend}
 
 .control
