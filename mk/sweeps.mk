@@ -3,7 +3,7 @@
 # =============================================================================
 
 CROSSING_CORNERS := slow_cold fast_low_hot slow_bcs fast_wcs
-CROSSING_BENCHES := pair buffers powerdown line offset
+CROSSING_BENCHES := pair buffers powerdown line offset jitter
 RELEASE_CORNERS  := typical slow_hot slow_cold fast_cold fast_hot
 
 .PHONY: crossings
