@@ -226,7 +226,7 @@ XLSN nsn SEEN aon 0 sg13g2_inv_1
 * the release guard into its released state.
 .nodeset v(xdut.xheader.GOOD)={vdd} v(xdut.xheader.GOODB)=0 v(xdut.xheader.G)=0
 + v(xdut.xheader.ENC)=0 v(xdut.xheader.ENCB)={vdd} v(xdut.LRST)=0 v(xdut.VVDD)={vdd}
-+ v(xdut.LRSTB)=0 v(xdut.PG)={vdd}
++ v(xdut.LRSTB)=0 v(PG)={vdd}
 .option method=gear reltol=1e-4 klu acct
 .save i(Vmain) v(xdut.VVDD) v(DONE)
 + v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(T7) v(T8) v(T9) v(T10) v(T11) v(T12) v(T13) v(T14) v(T15)

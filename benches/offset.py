@@ -136,7 +136,7 @@ def deck(title: str, delay_ps: float, timed_nodes: int = 0) -> str:
         "* latches unset.",
         ".nodeset v(xdut.xheader.GOOD)={vdd} v(xdut.xheader.GOODB)=0 v(xdut.xheader.G)=0",
         "+ v(xdut.xheader.ENC)=0 v(xdut.xheader.ENCB)={vdd} v(xdut.LRST)=0 v(xdut.VVDD)={vdd}",
-        "+ v(xdut.LRSTB)=0 v(xdut.PG)={vdd} v(xdut.SA)=0 v(xdut.SB)=0",
+        "+ v(xdut.LRSTB)=0 v(PG)={vdd} v(xdut.SA)=0 v(xdut.SB)=0",
         "",
         ".control",
         f"set xtrtol={TIGHT_TRTOL}",

@@ -208,7 +208,7 @@ XLSN nsn SEEN aon 0 sg13g2_inv_1
 * the release guard into its released state.
 .nodeset v(xdut.xheader.GOOD)={vdd} v(xdut.xheader.GOODB)=0 v(xdut.xheader.G)=0
 + v(xdut.xheader.ENC)=0 v(xdut.xheader.ENCB)={vdd} v(xdut.LRST)=0 v(xdut.VVDD)={vdd}
-+ v(xdut.LRSTB)=0 v(xdut.PG)={vdd}
++ v(xdut.LRSTB)=0 v(PG)={vdd}
 * At slow_cold the powered operating point of the widened line finds no
 * solution, so every node gets a 1 TOhm shunt, about 1 nA in all.
 .option method=gear reltol=1e-4 trtol=3 klu rshunt=1e12
