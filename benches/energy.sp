@@ -221,10 +221,10 @@ XLSN nsn SEEN aon 0 sg13g2_inv_1
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* The power-good latch is bistable, so the operating point is steered into
-* the state that the header's detector reaches at the end of its ramp, and
-* the release guard into its released state.
-.nodeset v(xdut.xheader.GOOD)={vdd} v(xdut.xheader.GOODB)=0 v(xdut.xheader.G)=0
+* The power-good latch is bistable, so the operating point is held in the
+* state that the header's detector reaches at the end of its ramp, with the
+* release guard released. A nodeset alone let it settle unreleased.
+.ic v(xdut.xheader.GOOD)={vdd} v(xdut.xheader.GOODB)=0 v(xdut.xheader.G)=0
 + v(xdut.xheader.ENC)=0 v(xdut.xheader.ENCB)={vdd} v(xdut.LRST)=0 v(xdut.VVDD)={vdd}
 + v(xdut.LRSTB)=0 v(PG)={vdd}
 .option method=gear reltol=1e-4 klu acct

@@ -132,10 +132,10 @@ XLSN nsn SEEN aon 0 sg13g2_inv_1
 * -----------------------------------------------------------------------------
 * A 20 ps ceiling with trtol=1 keeps every stage within 0.02 LSB of a 1 ps run.
 * KLU factors the extracted line about 2.5 times faster, within 0.15 ps a stage.
-* The power-good latch is bistable, so the operating point is steered into
-* the state that the header's detector reaches at the end of its ramp, and
-* the release guard into its released state.
-.nodeset v(xdut.xheader.GOOD)={vdd} v(xdut.xheader.GOODB)=0 v(xdut.xheader.G)=0
+* The power-good latch is bistable, so the operating point is held in the
+* state that the header's detector reaches at the end of its ramp, with the
+* release guard released. A nodeset alone let it settle unreleased.
+.ic v(xdut.xheader.GOOD)={vdd} v(xdut.xheader.GOODB)=0 v(xdut.xheader.G)=0
 + v(xdut.xheader.ENC)=0 v(xdut.xheader.ENCB)={vdd} v(xdut.LRST)=0 v(xdut.VVDD)={vdd}
 + v(xdut.LRSTB)=0 v(PG)={vdd}
 * At slow_cold the powered operating point of the widened line finds no

@@ -26,7 +26,8 @@ from pirvel.transition import (TransitionSearch, offset_code, run_code,  # noqa:
 # Bench settings
 # =============================================================================
 
-START_NS        = 0.3
+ARM_NS          = 0.1
+START_NS        = 0.8      # the armed buffers settle for 0.7 ns
 EDGE_PS         = 30.0
 LIMIT_NS        = 20.0     # DONE comes within 9 ns at slow_cold
 MAX_STEP_PS     = 100.0
@@ -101,10 +102,8 @@ def deck(title: str, delay_ps: float, timed_nodes: int = 0) -> str:
         "Vaon    aon    0      {vdd}",
         "",
         "* Drivers",
-        "* Both buffers are armed in the operating point, which leaves only the",
-        "* two edges to simulate.",
         "Vpd     pd_s    0     0",
-        "Varm    arm_s   0     {vdd}",
+        f"Varm    arm_s   0     pwl(0 0 {ARM_NS * 1000:.4f}p 0 {ARM_NS * 1000 + EDGE_PS:.4f}p {{vdd}})",
         f"Vstart  start_s 0     pwl(0 0 {start:.4f}p 0 {start + EDGE_PS:.4f}p {{vdd}})",
         f"Vstop   stop_s  0     pwl(0 0 {stop:.4f}p 0 {stop + EDGE_PS:.4f}p {{vdd}})",
         "Xbpd    PD        pd_s    aon 0 sg13g2_buf_1",
@@ -130,13 +129,12 @@ def deck(title: str, delay_ps: float, timed_nodes: int = 0) -> str:
         ".model tol_gain gain(gain=1)",
         "Rtol    tol_out 0     1k",
         "",
-        "* The power-good latch is bistable, so the operating point is steered into",
-        "* the state that the header's detector reaches at the end of its ramp, the",
-        "* release guard into its released state and the armed buffers' set",
-        "* latches unset.",
-        ".nodeset v(xdut.xheader.GOOD)={vdd} v(xdut.xheader.GOODB)=0 v(xdut.xheader.G)=0",
+        "* The power-good latch is bistable, so the operating point is held in the",
+        "* state that the header's detector reaches at the end of its ramp, with",
+        "* the release guard released.",
+        ".ic v(xdut.xheader.GOOD)={vdd} v(xdut.xheader.GOODB)=0 v(xdut.xheader.G)=0",
         "+ v(xdut.xheader.ENC)=0 v(xdut.xheader.ENCB)={vdd} v(xdut.LRST)=0 v(xdut.VVDD)={vdd}",
-        "+ v(xdut.LRSTB)=0 v(PG)={vdd} v(xdut.SA)=0 v(xdut.SB)=0",
+        "+ v(xdut.LRSTB)=0 v(PG)={vdd}",
         "",
         ".control",
         f"set xtrtol={TIGHT_TRTOL}",

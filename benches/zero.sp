@@ -203,10 +203,10 @@ XLSN nsn SEEN aon 0 sg13g2_inv_1
 * Run
 * -----------------------------------------------------------------------------
 * The figure is a code 0 against a code of several, so the step may be coarse.
-* The power-good latch is bistable, so the operating point is steered into
-* the state that the header's detector reaches at the end of its ramp, and
-* the release guard into its released state.
-.nodeset v(xdut.xheader.GOOD)={vdd} v(xdut.xheader.GOODB)=0 v(xdut.xheader.G)=0
+* The power-good latch is bistable, so the operating point is held in the
+* state that the header's detector reaches at the end of its ramp, with the
+* release guard released. A nodeset alone let it settle unreleased.
+.ic v(xdut.xheader.GOOD)={vdd} v(xdut.xheader.GOODB)=0 v(xdut.xheader.G)=0
 + v(xdut.xheader.ENC)=0 v(xdut.xheader.ENCB)={vdd} v(xdut.LRST)=0 v(xdut.VVDD)={vdd}
 + v(xdut.LRSTB)=0 v(PG)={vdd}
 * At slow_cold the powered operating point of the widened line finds no

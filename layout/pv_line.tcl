@@ -28,11 +28,11 @@ array set width {
     stop.XM3    2.00
     stop.XM4    2.25
     stop.XM5    1.50
-    stop.XM6    0.60
-    stop.XM7    1.20
+    stop.XM6    0.30
+    stop.XM7    0.90
     stop.XM8    0.30
     stop.XM9    0.20
-    stop.XM10   1.40
+    stop.XM10   1.20
 }
 set pmos {start.XM1 start.XM4 start.XM6 start.XM7 start.XM10 start.XM11
           stop.XM1 stop.XM4 stop.XM6 stop.XM8}

@@ -16,7 +16,7 @@ l=0.13u
 w=3.0u
 ng=1
 m=1
-as=1.659p ad=0.723p ps=4.29u pd=6.68u
+as=1.625p ad=0.723p ps=4.29u pd=6.68u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -46,7 +46,7 @@ l=0.13u
 w=2.0u
 ng=1
 m=1
-as=0.356p ad=0.18p ps=2.41u pd=2.18u
+as=0.338p ad=0.18p ps=2.41u pd=2.18u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -88,10 +88,10 @@ C {lab_pin.sym} 120 200 2 0 {name=l_M5_B sig_type=std_logic lab=VSS}
 T {W 1.5u: reset edge only} 160 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=M6
 l=0.13u
-w=0.6u
+w=0.3u
 ng=1
 m=1
-as=1.659p ad=0.18p ps=4.29u pd=1.94u
+as=1.625p ad=0.111p ps=4.29u pd=1.34u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -103,10 +103,10 @@ C {lab_pin.sym} 520 200 2 0 {name=l_M6_B sig_type=std_logic lab=VVDD}
 T {isolation pull-up: reset edge} 560 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M7
 l=0.13u
-w=1.2u
+w=0.9u
 ng=1
 m=1
-as=0.287p ad=0.318p ps=1.84u pd=3.14u
+as=0.2325p ad=0.249p ps=1.64u pd=2.54u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -148,10 +148,10 @@ C {lab_pin.sym} 120 400 2 0 {name=l_M9_B sig_type=std_logic lab=VSS}
 T {minimum-size partner} 160 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=M10
 l=0.13u
-w=1.4u
+w=1.2u
 ng=1
 m=1
-as=0.356p ad=0.287p ps=2.41u pd=1.84u
+as=0.338p ad=0.2325p ps=2.41u pd=1.64u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
