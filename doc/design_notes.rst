@@ -811,6 +811,165 @@ The following changes were tried on single runs at typical and dropped.
 No run was compared with a reference of a finer step ceiling, so the
 transition's own error from step control is not known (note 1.20).
 
+1.49 Knob table of the step
+---------------------------
+
+The step of the drawn line spread by 2.52 from fast_cold to slow_cold, so no
+width ratio of the two stacks kept it inside 8 to 20 ps (notes 1.25 and 1.27).
+Both lines' delays spread alike, and the step, a small difference of the two,
+spreads more. A kit rppd in series between each start stage and the next adds
+a delay that follows the resistor and the next stage's input load, which
+spread less over the corners than the transistors. The design was chosen from
+the table below, made with leaf chains (12 pairs of parametrised leaves with
+junction areas like the drawn ones and the first drawing's per-node wiring
+scaled by 1.3 for the taller rows, kit buf_4 drivers, stages 3 to 8 timed with
+START 1.5 ns ahead of STOP, plain ngspice outside the project). The sigma
+comes from 8 fixed seeds of 7 stages each at typical, and the charge is the
+supply charge of one run, a stand-in for the energy. Scale 2.5 is every main
+device of both stages at 2.5 times the first drawing's widths; slow_bcs is ss,
+1.08 V and 85 C with bcs resistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - fast_cold (ps)
+     - typical (ps)
+     - slow_cold (ps)
+     - slow_hot (ps)
+     - slow_bcs (ps)
+     - Spread
+     - Sigma (ps)
+     - Charge (pC)
+   * - first drawing, no resistor
+     - 7.21
+     - 10.67
+     - 17.97
+     - 17.70
+     -
+     - 2.49
+     - 2.69
+     - 0.379
+   * - scale 2.5, stacks matched, no resistor
+     - 3.93
+     - 5.83
+     - 9.39
+     - 9.42
+     - 9.42
+     - 2.39
+     -
+     -
+   * - scale 2.5, start stack 2.4 um, no resistor
+     - 0.74
+     - 1.20
+     - 1.82
+     - 1.95
+     -
+     - 2.46
+     -
+     -
+   * - scale 2.5, stacks matched, rppd 4 um
+     - 28.22
+     - 32.73
+     - 44.07
+     - 39.78
+     - 34.57
+     - 1.56
+     -
+     -
+   * - scale 2.5, start stack 2.4 um, rppd 1.5 um
+     - 10.53
+     - 11.90
+     - 15.77
+     - 13.99
+     - 12.18
+     - 1.50
+     -
+     -
+   * - scale 2.5, start stack 2.4 um, rppd 1.8 um
+     - 12.25
+     - 13.80
+     - 18.23
+     - 16.14
+     - 13.93
+     - 1.49
+     - 1.72
+     - 0.680
+   * - scale 2.0, start stack 1.92 um, rppd 1.8 um
+     - 11.89
+     - 14.02
+     - 19.13
+     - 17.45
+     - 15.60
+     - 1.61
+     - 1.88
+     - 0.594
+
+The resistor's own share of the step spreads by 1.43 from fast_cold to
+slow_cold in these chains, against 2.4 for the transistors' share, and a small
+transistor share of either sign keeps the total near 1.5. Jitter accumulates in
+picoseconds and is judged in LSB, so the smaller slow-corner step needs less
+jitter: scaling the jitter of the CI run of commit ef77e66 (5.96 ps at
+slow_hot) by the stage delay over the square root of the charge gave about
+3.7 ps at scale 2.5 and 4.2 ps at scale 2.0, or 0.24 and 0.26 LSB of the
+chains' slow_hot steps. Scale 2.5 with the start stack at 2.4 um was chosen,
+because it keeps sigma and jitter inside their rows with margin for an energy
+of about 1.8 times the first drawing's (3.15 pJ). The jitter bench later gave
+3.49 ps at slow_hot on the drawn line (Section 3).
+
+1.50 Step on the extracted line
+-------------------------------
+
+The widened line was drawn with the resistor at the chosen sizes and the
+isolation inverter at 0.6 um (PMOS) and 1.2 um over 1.4 um (NMOS). On the
+line-alone bench (``signoff sim signoff/pv_line.toml line``) a 2.0 um rppd
+gave 10.18 ps (fast_cold), 11.78 ps (typical), 15.86 ps (slow_cold) and
+14.29 ps (slow_hot), and a 2.3 um rppd 11.39, 13.17, 17.66 and 15.87 ps, with
+10.77 ps at fast_hot, a spread of 1.64 over the five corners. The 2.3 um
+resistor was kept, since a larger slow-corner step leaves more margin on the
+jitter row. The macro's line bench then gave 11.05 ps (fast_cold), 12.71 ps
+(typical), 16.97 ps (slow_cold), 15.32 ps (slow_hot) and 10.43 ps (fast_hot).
+
+1.51 Schematic leaves against the drawn line
+--------------------------------------------
+
+With the drawn wiring on every node (note 1.44) and the leaves' junctions read
+from the drawing, the pair bench still gave 98.1 ps and 83.9 ps stages at
+typical, where the same stimulus on the extracted line gave 79.2 ps and
+65.6 ps. The kit's MOS models take pre_layout=1 in a schematic, which adds
+gate overlap and fringe estimates that the extracted netlist (pre_layout=0)
+leaves out, and the extracted line without any wiring gave 58.3 ps and
+52.3 ps against 78.8 ps and 70.6 ps for the leaves without loads. Setting
+pre_layout=0 on the leaves brought the stages to 76.5 ps and 64.5 ps, but the
+step to 12.02 ps against 13.59 ps, because coupling between nets that switch
+together or in opposition is not a load to VSS. The pair and buffer benches
+therefore take pairs 0 to 6 cut from the extracted line itself (``make
+pair-slice``, layout/pair_slice.py), with coupling to later pairs taken to
+VSS. The pair then steps 12.97 ps at typical against 12.71 ps in the macro's
+line bench (2.0 %), and its 40 mismatch samples give a sigma of 1.70 ps. The
+jitter bench keeps the leaf chain with the generated loads, whose slower
+stages make its estimate pessimistic.
+
+1.52 Operating point of the widened line at slow_cold
+-----------------------------------------------------
+
+The line, zero and offset benches start from the powered operating point. With
+the widened line it failed at slow_cold (gmin and source stepping and the
+transient operating point all failed, the first singular node being the
+dummy stage's T output). A shunt of 1 TOhm on every node (``rshunt``) lets it
+converge, and adds about 1 nA over the whole macro. The line bench at
+slow_cold then gave 16.97 ps.
+
+1.53 Loads on SA and SB
+-----------------------
+
+SB drives the stop stage's isolation inverter besides its first inverter, and
+its drawn wiring is 2.9 fF against 1.4 fF on SA, so the buffer bench on the
+drawn pairs gave a nominal skew of 2.27 ps at typical (``signoff sim`` of the
+buffers bench with ``--samples 0``). A dummy inverter input on SA (0.8 um PMOS
+and 0.6 um NMOS, in pv_afe) brings it to 0.20 ps, and the 40-sample sigma of
+the buffer_skew row to 1.21 ps. The model bench's decks carry the same load.
+
 2 Line bench time step
 ======================
 

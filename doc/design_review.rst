@@ -325,3 +325,131 @@ fault that the reading showed, with what was done about it.
      - The buffer skew bench now carries pv_seen, and the systematic skew is
        inside the offset row.
      - Rows buffer_skew and offset.
+
+3 Review of the corners, the drawn line, the model and the control
+===================================================================
+
+The landed work was read as netlists, benches, logs and RTL, with short runs
+of reduced benches, leaf chains with the drawn wiring, single mutations of the
+control and the model's record, and the changed plan (a series rppd carrying
+most of the step, wider devices, validity latched in the macro) was read once
+more. The table below keeps each fault that those readings showed. Findings
+35, 39 to 41, 43, 44, 47 and 48 are not built yet and stand in signoff/pending
+under the keys named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 35
+     - A START that meets the input buffers' release fires up to 80 ps late
+       (fast_cold), and a synchronised PG is always high at the capture, so
+       the wrong code is strobed valid.
+     - wrong code flagged valid
+     - Not built yet: a settled flag latched by each buffer at its own firing
+       edge, the control validating on it, and the model raising PG a settle
+       time after the release.
+     - Open, item release_validity of signoff/pending.
+   * - 36
+     - The step spread 2.52 from fast_cold to slow_cold on the extracted line,
+       against the 2.5 that 8 to 20 ps allows.
+     - locked row missed
+     - Most of the step is carried by a 2.3 um kit rppd in series between
+       each start stage and the next, and every main device is 2.5 times
+       wider (design notes 1.49 and 1.50).
+     - Row lsb at every corner in both configurations on the extracted line,
+       with jitter and stage_sigma; the knob table in design notes 1.49.
+   * - 37
+     - The offset row's four-point fit errs by up to 0.7 codes on an ideal
+       converter.
+     - figure cannot resolve its limit
+     - The offset bench bisects the 0-to-1 transition on short runs at every
+       corner and reads it in codes (design notes 1.47 and 1.48).
+     - Row offset (offset.offset_code) at every corner.
+   * - 38
+     - The pair bench carried the first cut's wire estimates and stepped
+       3.25 ps against the line's 12.2 ps.
+     - locked row judged on another circuit
+     - The pair bench takes pairs 0 to 6 cut from the extracted line (design
+       notes 1.51). At typical it steps 12.97 ps against 12.71 ps in the
+       macro's line bench.
+     - Row stage_sigma on the pair bench; the steps in design notes 1.51.
+   * - 39
+     - The code is cleared when en falls right after a strobe, although the
+       README says it holds until the next capture.
+     - valid code lost at power-down
+     - Not built yet.
+     - Open, item code_at_power_down of signoff/pending.
+   * - 40
+     - Six single mutations of the control pass the logic bench.
+     - bench blind to control faults
+     - Not built yet.
+     - Open, item logic_mutations of signoff/pending.
+   * - 41
+     - The README and the datasheet word the pins and timer rules differently
+       from each other and from the RTL.
+     - integrator misled
+     - Not built yet.
+     - Open, item pin_wording of signoff/pending.
+   * - 42
+     - Cwlrst counted 40 fF that the extraction holds, SA and SB carried
+       unequal loads, and the line bench's 1.5 ns lead left 135 ps at
+       slow_cold.
+     - minor
+     - Cwlrst is removed, a dummy inverter input on SA balances SB (0.20 ps of
+       nominal skew at typical, design notes 1.53), and both line benches
+       lead by 2.5 ns, enough for a 37 ps step.
+     - The line, line-alone and buffers benches; row buffer_skew.
+   * - 43
+     - From a clone whose path holds capitals ngspice lowercases the
+       co-simulation path and every capture reads missing.
+     - whole-macro benches unusable for such a user
+     - Not built yet.
+     - Open, item cosim_path_case of signoff/pending.
+   * - 44
+     - The transfer bench at slow_cold stopped with a time step too small on
+       intervals other than its own.
+     - designer's intervals can stop the benches
+     - Not built yet.
+     - Open, item transfer_any_interval of signoff/pending.
+   * - 45
+     - The plan's sigma budget (0.1 um2 a switching NMOS) was disproved by
+       the drawn line, whose wiring holds about a third of each node.
+     - locked row at risk
+     - Devices sized from the drawn pair for sigma and jitter together, at
+       about 1.8 times the first drawing's charge.
+     - Rows stage_sigma (1.70 ps), jitter (0.218 LSB at slow_hot) and energy
+       (5.65 pJ) on the resized line.
+   * - 46
+     - With ss transistors and bcs resistors the step falls to 0.83 to 0.88
+       of the aligned one while jitter barely moves.
+     - locked row missed at a required crossing
+     - Jitter sized with margin at slow_hot, and the crossing kept in
+       ``make crossings``.
+     - ``make crossings`` with the line, jitter and offset benches at
+       slow_bcs and fast_wcs (design notes Section 4).
+   * - 47
+     - A re-arm edge that meets a START can fire a buffer late without bound
+       while PG reads high.
+     - wrong code flagged valid, rare
+     - Not built yet.
+     - Open, item release_validity of signoff/pending.
+   * - 48
+     - A guard in the control rejects nothing at a short power-down, because
+       the decap holds VVDD and PG never falls.
+     - wrong code flagged valid at re-enable
+     - Not built yet.
+     - Open, item release_validity of signoff/pending.
+   * - 49
+     - With the step moved into the resistor the freeze trips sooner, and the
+       leftover isolation error scales like the transistors.
+     - offset row at risk
+     - The isolation stack was resized with the resistor (design notes
+       1.54), and SA and SB are balanced.
+     - Row offset at every corner; the offset bench at the crossings in
+       ``make crossings``.

@@ -49,7 +49,9 @@ OTHER_SOURCES = {
     "flow":  "routed control",
 }
 MIXED_SOURCES = {
-    "jitter": "schematic noise, extracted step",
+    "jitter":  "schematic noise, extracted step",
+    "pair":    "pairs cut from the extracted line",
+    "buffers": "schematic buffers, pairs cut from the extracted line",
 }
 
 
