@@ -30,9 +30,11 @@ The six analog leaf cells are xschem schematics (xschem/): the two stages,
 the input buffer, the header, the release guard (pv_guard) and the DONE clamp
 with the start-seen flag (pv_seen). The line (spice/pv_line.spice, one dummy
 pair, 64 active pairs, one dummy pair) and the macro (spice/pv_afe.spice) are
-hand-written SPICE above them. The line is drawn by one Magic script
-(layout/pv_line.tcl) as 66 identical stage-pair cells at a 4.06 um pitch, and
-every macro bench simulates its extracted netlist. The control is
+hand-written SPICE above them. Most of the step comes from a kit rppd
+(0.5 um by 2.3 um) in series between each start stage and the next. The line
+is drawn by one Magic script (layout/pv_line.tcl) as 66 identical stage-pair
+cells at a 5.15 um pitch, and every macro bench simulates its extracted
+netlist. The pair and buffer benches take pairs 0 to 6 cut from that netlist. The control is
 synthesisable SystemVerilog (rtl/pirvel_ctrl.sv) and runs inside ngspice through
 d_cosim with Icarus (spice/pv_ctrl.spice).
 
@@ -146,7 +148,10 @@ folder, route report and pictures stay in build/flow), and `make datasheet`
 regenerates the datasheet's tables and plots from the CI run's values and the
 model's code-density record, installing matplotlib into build/venv. `make
 loads` extracts the drawn line and rewrites the generated wire loads of the
-pair and jitter benches (layout/node_loads.py), which are committed with it. The
+jitter bench's leaf chain (layout/node_loads.py), which are committed with
+it, and `make pair-slice`, part of `make all`, cuts pairs 0 to 6 out of the
+extracted line for the pair and buffer benches (layout/pair_slice.py, into
+build/layout). The
 datasheet of commit ef77e66 was made with
 
 ```
