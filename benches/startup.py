@@ -134,7 +134,7 @@ def pilot_deck(title: str, half: float) -> str:
         f".include {netlist}",
         convert.kit_cells(netlist).rstrip(),
         f".include {ROOT / 'spice' / 'pv_afe.spice'}",
-        ".option method=gear reltol=1e-4 klu",
+        ".option method=gear reltol=1e-4 klu rshunt=1e12",
         "Vdd     vdd    0      {vdd}",
         "Rsupply vdd    vsup   1",
         "Lsupply vsup   vddm   1n",
