@@ -958,7 +958,19 @@ the widened line it failed at slow_cold (gmin and source stepping and the
 transient operating point all failed, the first singular node being the
 dummy stage's T output). A shunt of 1 TOhm on every node (``rshunt``) lets it
 converge, and adds about 1 nA over the whole macro. The line bench at
-slow_cold then gave 16.97 ps.
+slow_cold then gave 16.97 ps. The convert bench's power-up at slow_cold then
+stopped with a time step too small at 61.4 ns, after a node of the stop
+buffer had gone singular, and its decks (shared by transfer and start-up)
+take the same shunt.
+
+With the shunt, the operating point of the offset bench at typical settled
+twice with the power-good latch unreleased (LRST at 1.14 V and PG low), once
+the isolation stack had been resized, although the nodesets named the
+released state. The powered benches now hold the header's latch, LRST, LRSTB,
+PG and VVDD at their released values with ``.ic``, which ngspice applies
+while it solves the operating point and then lets go, and the offset bench
+arms its buffers 0.7 ns before START in the transient, because an armed
+buffer's set latch is bistable in the operating point too.
 
 1.53 Loads on SA and SB
 -----------------------
@@ -969,6 +981,58 @@ drawn pairs gave a nominal skew of 2.27 ps at typical (``signoff sim`` of the
 buffers bench with ``--samples 0``). A dummy inverter input on SA (0.8 um PMOS
 and 0.6 um NMOS, in pv_afe) brings it to 0.20 ps, and the 40-sample sigma of
 the buffer_skew row to 1.21 ps. The model bench's decks carry the same load.
+
+1.54 Offset of the line with the step resistor
+----------------------------------------------
+
+With the step moved into the resistor, the isolation stack of the first
+widened drawing (0.6 um PMOS, 1.2 um input NMOS over a 1.4 um held-on NMOS)
+gave -0.65 codes at typical, -0.35 at fast_hot, -0.45 at fast_cold and -1.25
+at slow_cold in the offset bench (``signoff sim`` one corner at a time), so
+slow_cold missed. Leaf chains (12 pairs, the first transition bisected in
+plain ngspice) showed that the widths of the isolation stack move every
+corner alike: over six sizings from 0.8 to 2.0 um input and 0.5 to 1.4 um
+held-on device the offset moved by up to 1.4 codes while its spread from
+fast_hot to slow_cold stayed at 0.89 to 0.90 codes. The footer turns off
+once F falls below the NMOS threshold, which is a larger share of the supply
+at slow_cold (ss, -40 C, 1.08 V) than at fast_hot, so the cut comes relatively
+early there and the offset is lowest at slow_cold. A weaker isolation PMOS
+narrowed the spread slightly (0.84 codes at 0.3 um in the chains). The
+following sizings were run on the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Isolation stack (PMOS, input, held-on)
+     - typical
+     - fast_hot
+     - fast_cold
+     - slow_hot
+     - slow_cold
+   * - 0.6, 1.2, 1.4 um
+     - -0.65
+     - -0.35
+     - -0.45
+     -
+     - -1.25
+   * - 0.3, 0.8, 1.4 um
+     - -0.35
+     - -0.05
+     -
+     -
+     - stopped, not finished
+   * - 0.3, 0.9, 1.2 um (kept)
+     - -0.35
+     - -0.05
+     - -0.15
+     - -0.75
+     - -0.85
+
+The kept stack leaves the offset inside -1.0 to 0.0 codes at every corner,
+but with 0.05 codes of margin at fast_hot, the bench's own resolution. The
+spread over the corners is set by the footer's threshold against the supply,
+so a wider margin needs a footer cut that tracks the freeze inverter's trip
+over temperature and supply, not another width of the stack.
 
 2 Line bench time step
 ======================
