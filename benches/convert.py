@@ -62,7 +62,7 @@ WINDOW_RATIO     = 9.0     # freeze time over interval, about 8 at every corner
 RUN_WINDOW_NS    = 5.0     # comb length cap, 500 ps freezes within 4.5 ns
 SWITCH_LEAD_NS   = 1.0     # tolerances tighten this long before the comb
 TIGHT_TRTOL      = 3       # while the lines convert
-POWERUP_TRTOL    = 5       # header ramp and power-good release, 7 fails at fast_cold
+POWERUP_TRTOL    = 3       # header ramp and power-good release, 5 fails at slow_cold
 LOOSE_TRTOL      = 50      # captures, line resets and idle clocks
 
 CODE_BITS = 6

@@ -111,10 +111,10 @@ def test_windows_follow_the_interval():
 def test_tolerance_steps_alternate():
     events = convert.schedule([(100.0, IN_RANGE), (400.0, IN_RANGE)])
     spans = convert.windows(events)
-    segments = convert.tolerance_segments(spans, spans[0][0], 400.0)
+    segments = convert.tolerance_segments(spans, spans[0][0], 400.0, powerup_trtol=5)
     lines = convert.tolerance_steps(segments, 400.0)
     settings = [int(line.split("=")[1]) for line in lines if line.startswith("set xtrtol=")]
-    assert settings == [convert.POWERUP_TRTOL, convert.TIGHT_TRTOL, convert.LOOSE_TRTOL,
+    assert settings == [5, convert.TIGHT_TRTOL, convert.LOOSE_TRTOL,
                         convert.TIGHT_TRTOL, convert.LOOSE_TRTOL]
     assert sum(line.startswith("tran ") for line in lines) == 1
     assert lines.count("resume") == 4
@@ -123,10 +123,18 @@ def test_tolerance_steps_alternate():
 
 
 def test_segments_merge_overlapping_windows_and_the_power_up():
-    segments = convert.tolerance_segments([(40.0, 60.0), (55.0, 70.0), (95.0, 98.0)], 50.0, 200.0)
-    tight, powered, loose = convert.TIGHT_TRTOL, convert.POWERUP_TRTOL, convert.LOOSE_TRTOL
-    assert segments == [(40.0, powered), (70.0, tight), (95.0, loose), (98.0, tight),
+    segments = convert.tolerance_segments([(40.0, 60.0), (55.0, 70.0), (95.0, 98.0)], 50.0, 200.0,
+                                          powerup_trtol=5)
+    tight, loose = convert.TIGHT_TRTOL, convert.LOOSE_TRTOL
+    assert segments == [(40.0, 5), (70.0, tight), (95.0, loose), (98.0, tight),
                         (200.0, loose)]
+
+
+def test_power_up_at_the_tight_tolerance_joins_the_first_window():
+    tight, loose = convert.TIGHT_TRTOL, convert.LOOSE_TRTOL
+    segments = convert.tolerance_segments([(40.0, 60.0), (95.0, 98.0)], 50.0, 200.0,
+                                          powerup_trtol=tight)
+    assert segments == [(60.0, tight), (95.0, loose), (98.0, tight), (200.0, loose)]
 
 
 def test_segments_do_not_depend_on_window_order():
