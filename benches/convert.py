@@ -8,6 +8,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -32,6 +33,7 @@ FIRST_EDGE_NS   = CLOCK_NS / 2  # the clock oscillator first rises half a period
 RESET_NS        = 1.0      # rst_n released
 ENABLE_NS       = 4.0      # en rises, seen once the reset synchroniser lets go
 ARM_EDGE        = 3        # rst_n is synchronised over edges 1 and 2, so edge 3 arms
+ARM_NS          = FIRST_EDGE_NS + (ARM_EDGE - 1) * CLOCK_NS  # the arming edge, PD falls
 READY_EDGE      = 8        # ready first rises on this edge, counted from arming
 EVENT_DELAY_NS  = 2.0      # START after the clock edge that saw ready
 SPACING_CLOCKS  = 9        # one capture and re-arm, with one clock of margin
@@ -39,6 +41,12 @@ READ_DELAY_NS   = 45.0     # code read after the event, before the re-arm
 EVENT_WIDTH_NS  = 2.0
 EDGE_PS         = 30.0
 IDLE_STEP_NS    = 1.0
+# The power-up of convert and transfer runs with corners every 0.1 ns from
+# the arming edge: with the 1 ns idle ceiling a 0.3 ns step into the release
+# guard's switching at 61.4 ns stopped the slow_cold run with a time step too
+# small, at xtrtol 3 and 5, and a 0.1 ns ceiling carried it through (design
+# notes 1.55). Before the arming edge PD holds the macro off.
+POWERUP_STEP_NS = 0.1
 
 # Each run pays for its own power-up, about 60 s of CPU time on the extracted
 # line, and each capture with its re-arm about 100 s, so the convert bench
@@ -129,11 +137,17 @@ def windows(events: list[Event]) -> list[tuple[float, float]]:
             for event in events]
 
 
-def step_comb(events: list[Event]) -> str:
+def step_comb(events: list[Event], powerup_ns: float = 0.0) -> str:
     # Corners every 20 ps are breakpoints, so they hold the step while a
     # conversion runs and let it grow to the idle limit everywhere else. A
-    # corner at each tolerance switch makes the stop land on time.
+    # corner at each tolerance switch makes the stop land on time. With
+    # powerup_ns the power-up from the arming edge up to that time has a
+    # corner every POWERUP_STEP_NS.
     points = [(0.0, 0)]
+    first = math.ceil(ARM_NS / POWERUP_STEP_NS)
+    last = math.ceil(powerup_ns / POWERUP_STEP_NS - 0.5)
+    for index in range(first, last):
+        points.append((index * POWERUP_STEP_NS, index % 2))
     for event, (switch, end) in zip(events, windows(events)):
         points.append((switch, 0))
         first = event.start_ns - WINDOW_LEAD_NS
@@ -202,7 +216,8 @@ def kit_cells(netlist: Path) -> str:
 
 
 def macro_lines(title: str, events: list[Event], start_pwl: str, stop_pwl: str,
-                enable_ns: float = ENABLE_NS, initial: tuple[str, ...] = ()) -> list[str]:
+                enable_ns: float = ENABLE_NS, initial: tuple[str, ...] = (),
+                powerup_ns: float = 0.0) -> list[str]:
     """Deck lines up to the control section: supplies, drivers, macro, control, step comb."""
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -250,7 +265,7 @@ def macro_lines(title: str, events: list[Event], start_pwl: str, stop_pwl: str,
         "+ OVERFLOW VALID READY vdd vss pv_ctrl",
         "",
         "* Step control",
-        f"Vcomb   comb   0      pwl({step_comb(events)})",
+        f"Vcomb   comb   0      pwl({step_comb(events, powerup_ns)})",
         "Rcomb   comb   0      1meg",
         "",
     ]
@@ -261,13 +276,14 @@ def deck(title: str, events: list[Event], half: float) -> str:
     starts = [event.start_ns for event in events]
     stops = [event.start_ns + event.interval_ps / 1000 for event in events]
 
-    lines = macro_lines(title, events, pulse_pwl(starts), pulse_pwl(stops)) + [
+    spans = windows(events)
+    lines = macro_lines(title, events, pulse_pwl(starts), pulse_pwl(stops),
+                        powerup_ns=spans[0][0]) + [
         "* XSPICE devices make ngspice drop trtol from 7 to 1 for the whole circuit,",
         "* so xtrtol sets it, segment by segment.",
         ".control",
         f"save v(READY) v(VALID) v(OVERFLOW) {' '.join(f'v(CODE{bit})' for bit in range(CODE_BITS))}",
     ]
-    spans = windows(events)
     lines += tolerance_steps(tolerance_segments(spans, spans[0][0], stop_ns), stop_ns)
     # Levels are taken over 1 ns windows, because find at a time point next to
     # a bridge event can fail.

@@ -4,6 +4,7 @@
 
 import importlib.util
 import sys
+import numpy as np
 from pathlib import Path
 
 import pytest
@@ -150,3 +151,27 @@ def test_segments_do_not_depend_on_window_order():
 def test_segments_reject_garbled_input(windows, powered):
     with pytest.raises(ValueError):
         convert.tolerance_segments(windows, powered, 100.0)
+
+
+def _comb_times(text: str) -> list[float]:
+    fields = text.split()
+    return [float(fields[index].rstrip("n")) for index in range(0, len(fields), 2)]
+
+
+def test_power_up_comb_holds_the_step_until_the_first_window():
+    events = convert.schedule([(100.0, IN_RANGE), (400.0, IN_RANGE)])
+    switch = convert.windows(events)[0][0]
+    times = _comb_times(convert.step_comb(events, switch))
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    early = [when for when in times if convert.ARM_NS <= when < switch]
+    gaps = np.diff(early)
+    assert early[0] - convert.ARM_NS < convert.POWERUP_STEP_NS
+    assert switch - early[-1] <= convert.POWERUP_STEP_NS + 1e-9
+    assert np.all(gaps <= convert.POWERUP_STEP_NS + 1e-9)
+    assert [when for when in times if 0.0 < when < convert.ARM_NS] == []
+
+
+def test_comb_without_power_up_leaves_the_power_up_free():
+    events = convert.schedule([(100.0, IN_RANGE)])
+    times = _comb_times(convert.step_comb(events))
+    assert times[:2] == [0.0, convert.windows(events)[0][0]]
