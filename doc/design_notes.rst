@@ -1034,6 +1034,129 @@ spread over the corners is set by the footer's threshold against the supply,
 so a wider margin needs a footer cut that tracks the freeze inverter's trip
 over temperature and supply, not another width of the stack.
 
+The CI run of commit a718e49 gave the same five figures for the kept stack.
+
+1.55 Power-up of the convert bench at slow_cold
+-----------------------------------------------
+
+In the CI run of commit a718e49 the convert run at slow_cold stopped with a
+time step too small at 61.4 ns, in its power-up, after 104 s, with the power-up
+at xtrtol 3 and the 1 TOhm shunt of note 1.52; at xtrtol 5 it had stopped at
+the same time. A dump of the run up to the stop showed the release guard's
+RC node X falling through 0.52 to 0.35 V and its inverter's output XB rising
+through 0.47 V over the last three points, about 0.3 ns apart, just before
+LRSTB falls; no node of the buffers or the line moved. The same deck was run
+once up to 64 ns with one change each (plain ngspice, outside the project):
+without the shunt it stopped the same way, and it ran through at xtrtol 1, at
+xtrtol 7, with reltol 3e-5, with gmin at 1e-10, or with a 0.1 ns step
+ceiling. The stop depends on where the points fall as the step
+grows into the guard's switching, so the fix holds the step: the convert and
+transfer decks put a comb corner every 0.1 ns from the arming edge (25 ns) to
+the first conversion window, the same breakpoint mechanism as the 20 ps comb
+of the windows. The 0.1 ns comb carried the slow_cold run through (``signoff
+sim`` of convert at slow_cold, 0.14 LSB, 699 s of CPU time with the comb from
+0 ns), and cost 78 s at typical (753 s against 675 s) and 120 s at fast_cold
+(802 s against 683 s) in single runs on a machine with three other runs.
+gmin at 1e-10 was not taken, because it puts 100 pS across every junction of
+the macro.
+
+1.56 Step after the isolation stack's resize
+--------------------------------------------
+
+The macro's line bench gave 11.05 to 16.97 ps over the five corners with the
+isolation inverter at 0.6 um (PMOS) and 1.2 um (NMOS) (note 1.50). With the
+stack of note 1.54 (0.3 um and 0.9 um) the stop line's nodes carry about
+0.6 um less gate, so each stop stage is faster and the step larger: the CI
+run of commit a718e49 gave 11.41 ps (fast_hot) to 19.28 ps (slow_cold) and
+14.14 ps at typical in the macro, and 11.73 to 19.91 ps on the line alone,
+a spread of 1.69 and 1.70. The lsb row is met at every corner in both
+configurations, but with 0.09 ps (0.4 %) to spare on the line alone at
+slow_cold, and the typical step lies 18 % above the nominal 12 ps. A shorter
+resistor re-centres it (2.0 um gave 1.4 ps less at typical and 1.8 ps less at
+slow_cold on the line alone, note 1.50), but the offset in codes then spreads
+more, because its error in picoseconds does not follow the resistor (note
+1.54), and fast_hot is already 0.05 codes from its limit. Re-centring the step
+and the isolation stack together is the next change; it was not run here.
+
+With the same stack the pair bench (pairs 0 to 6 cut from the extracted line,
+``signoff sim`` of pair at typical with ``--samples 0``) steps 14.68 ps against
+14.14 ps in the macro's line bench (3.8 %) and 14.57 ps on the line alone,
+the 40 samples of the stage_sigma row give 1.41 ps in the CI run of commit
+a718e49 (1.70 ps with the first stack, note 1.51), and the buffers' nominal
+skew is -0.35 ps (``signoff sim`` of buffers at typical with ``--samples 0``)
+with a sigma of 1.20 ps over 40 samples in that CI run.
+
+1.57 CPU time of the CI run
+---------------------------
+
+The CI run of commit a718e49 took 14,942 s of CPU time (249.0 minutes) and
+38.9 minutes on 8 cores, against 11,363 s for the CI run of commit ef77e66,
+although its convert run at slow_cold stopped after 104 s in place of about
+700 s. The benches' own CPU times (command benches) and analysis times
+(decks) in that run are listed in the following table, against the CI run of
+commit ef77e66.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ef77e66 (s)
+     - a718e49 (s)
+     - Slowest run (s)
+   * - convert (five corners)
+     - 2,453
+     - 2,662 (slow_cold stopped at 104 s)
+     - 683 (fast_cold)
+   * - transfer (four runs at typical)
+     - 1,870
+     - 2,475
+     - 670
+   * - startup (five corners, four runs each)
+     - 3,133
+     - 3,865
+     - 409
+   * - model (five corners, eight samples)
+     - 1,671
+     - 2,321
+     - 289 (typical)
+   * - offset (five corners, new)
+     - 
+     - 800
+     - 37 a run
+   * - line (macro, five corners)
+     - 486
+     - 529
+     - 124
+   * - line (line alone, five corners)
+     - 437
+     - 603
+     - 139
+   * - zero (five corners)
+     - 219
+     - 312
+     - 73
+   * - late-footer fault, zero rerun
+     - 238
+     - 285
+     - 62
+   * - energy, jitter, pair, buffers, powerdown
+     - 307
+     - 312
+     - 104 (energy)
+
+A convert run of the first three captures at typical was profiled with
+``rusage`` after each tolerance segment (plain ngspice on the deck of that CI
+run). The power-up and the first, underflow window up to 98 ns took 2,042
+time points and 6,975 iterations in 99 s; each stretch of capture, line
+resets and idle clocks at xtrtol 50 about 800 points and 3,500 iterations in
+42 to 60 s; the window of a 100 ps event 712 points in 34 s and of a 250 ps
+event 1,193 points in 64 s. An iteration costs about 14 ms, and a point 3.4
+iterations. The 1 TOhm shunt changed neither (7,000 iterations without it),
+and xtrtol 5 in the power-up saved 15 s of the 99. The whole-macro benches
+hold 29 power-ups (five convert, four transfer, twenty start-up runs), about
+2,300 s, and their captures most of the rest. No bench was cut to fit the
+budget, so the run stays over it (signoff/pending, cpu_budget).
+
 2 Line bench time step
 ======================
 

@@ -376,9 +376,10 @@ under the keys named.
        3.25 ps against the line's 12.2 ps.
      - locked row judged on another circuit
      - The pair bench takes pairs 0 to 6 cut from the extracted line (design
-       notes 1.51). At typical it steps 12.97 ps against 12.71 ps in the
-       macro's line bench.
-     - Row stage_sigma on the pair bench; the steps in design notes 1.51.
+       notes 1.51). At typical it steps 14.68 ps against 14.14 ps in the
+       macro's line bench (design notes 1.56).
+     - Row stage_sigma on the pair bench; the steps in design notes 1.51
+       and 1.56.
    * - 39
      - The code is cleared when en falls right after a strobe, although the
        README says it holds until the next capture.
@@ -423,8 +424,8 @@ under the keys named.
      - locked row at risk
      - Devices sized from the drawn pair for sigma and jitter together, at
        about 1.8 times the first drawing's charge.
-     - Rows stage_sigma (1.70 ps), jitter (0.218 LSB at slow_hot) and energy
-       (5.65 pJ) on the resized line.
+     - Rows stage_sigma (1.41 ps), jitter (0.191 LSB at slow_hot) and energy
+       (5.44 pJ) on the resized line, in the CI run of commit a718e49.
    * - 46
      - With ss transistors and bcs resistors the step falls to 0.83 to 0.88
        of the aligned one while jitter barely moves.
