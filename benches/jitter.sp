@@ -387,6 +387,47 @@ let trip4 = -1
 meas dc trip4 when v(y4)=$halfn cross=1
 set trip4 = "$&trip4"
 
+* The fixtures share a supply with 1 ohm in series, so each one's bias current
+* moves the others' trip points. With every fixture at its trip point, one
+* more sweep of 0.8 mV around each sets the bias again against the supply then
+* reached; without it the two-inverter fixtures, whose gain is several hundred
+* at slow_cold, sat 6 mV off mid-rail there.
+alter vin1 dc = $trip1
+alter vin2 dc = $trip2
+alter vin3 dc = $trip3
+alter vin4 dc = $trip4
+op
+let halfn = v(vnvdd) / 2
+set halfn = "$&halfn"
+let low  = $trip1 - 0.4m
+let high = $trip1 + 0.4m
+dc vin1 $&low $&high 5u
+let trip1 = -1
+meas dc trip1 when v(xnoise1.n1)=$halfn cross=1
+set trip1 = "$&trip1"
+alter vin1 dc = $trip1
+let low  = $trip2 - 0.4m
+let high = $trip2 + 0.4m
+dc vin2 $&low $&high 5u
+let trip2 = -1
+meas dc trip2 when v(y2)=$halfn cross=1
+set trip2 = "$&trip2"
+alter vin2 dc = $trip2
+let low  = $trip3 - 0.4m
+let high = $trip3 + 0.4m
+dc vin3 $&low $&high 5u
+let trip3 = -1
+meas dc trip3 when v(xnoise3.n1)=$halfn cross=1
+set trip3 = "$&trip3"
+alter vin3 dc = $trip3
+let low  = $trip4 - 0.4m
+let high = $trip4 + 0.4m
+dc vin4 $&low $&high 5u
+let trip4 = -1
+meas dc trip4 when v(y4)=$halfn cross=1
+set trip4 = "$&trip4"
+alter vin4 dc = $trip4
+
 * An operating point at the found biases shows that every search converged.
 alter vin1 dc = $trip1
 alter vin2 dc = $trip2

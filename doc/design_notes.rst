@@ -1086,7 +1086,25 @@ a718e49 (1.70 ps with the first stack, note 1.51), and the buffers' nominal
 skew is -0.35 ps (``signoff sim`` of buffers at typical with ``--samples 0``)
 with a sigma of 1.20 ps over 40 samples in that CI run.
 
-1.57 CPU time of the CI run
+1.57 Trip points of the jitter bench at slow_cold
+-------------------------------------------------
+
+``make crossings`` ran the jitter bench at slow_cold, and it stopped without a
+figure: its own check found the two-inverter noise fixtures 6.1 mV and the
+single ones 2.8 to 3.1 mV off mid-rail at the found trip points, against its
+5 mV bound. The four fixtures share a supply with 1 ohm in series, each trip
+point was found with the other fixtures at their default 0.6 V input, and the
+final operating point holds all four at their trip points, so the supply and
+mid-rail moved between the search and the check; at slow_cold the
+two-inverter fixtures have a gain of several hundred, which turns microvolts
+of input into millivolts of output. The bench now sets every fixture to its
+trip point, takes mid-rail again, and sweeps 0.8 mV around each trip point in
+5 uV steps with the others held there. The fixtures then sit 1 to 11 uV off
+mid-rail at typical, slow_hot and slow_cold, and the jitter row reads
+0.1388 LSB at typical and 0.1904 LSB at slow_hot (0.1388 and 0.1906 before),
+and 0.137 LSB at slow_cold (``signoff sim`` of jitter, one corner each).
+
+1.58 CPU time of the CI run
 ---------------------------
 
 The CI run of commit a718e49 took 14,942 s of CPU time (249.0 minutes) and
