@@ -1427,3 +1427,77 @@ does at the locked slow corners, and the step spreads from 8.20 ps at fast_wcs
 to 20.68 ps at slow_cold. That is the open lsb row (Section 1.25 and
 signoff/pending), which now names slow_bcs too. Every other figure met its row,
 and no block stopped working at a crossing.
+
+4.3 On the widened line with the step resistor
+----------------------------------------------
+
+``make crossings`` was run on commit 93ef47e, with the widened line, its step
+resistor and the isolation stack of Section 1.54. The jitter bench stopped
+without a figure at slow_cold there (Section 1.57), and the jitter runs of all
+four crossings were then made again with the mended bench (commit 6233984,
+``signoff sim`` of sweeps/crossings.toml, one corner each); the other figures
+are from the ``make crossings`` run. The pair and buffers benches take pairs 0
+to 6 cut from the extracted line, so their figures are those of the drawn
+pairs without mismatch. The offset is the bisected 0-to-1 transition in codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - slow_cold
+     - fast_low_hot
+     - slow_bcs
+     - fast_wcs
+   * - pair, Vernier step of pair 3 (ps)
+     - 20.22
+     - 13.07
+     - 16.15
+     - 13.88
+   * - buffers, nominal skew (ps)
+     - -0.25
+     - -0.42
+     - -0.33
+     - -0.31
+   * - powerdown, current (nA)
+     - 0.06
+     - 115.2
+     - 5.63
+     - 1.69
+   * - line, LSB (ps)
+     - 19.28
+     - 12.91
+     - 15.46
+     - 14.02
+   * - line, DNL (LSB)
+     - 0.058
+     - 0.054
+     - 0.073
+     - 0.029
+   * - line, VVDD droop during the conversion (%)
+     - 0.90
+     - 1.10
+     - 1.03
+     - 1.01
+   * - jitter (LSB)
+     - 0.137
+     - 0.181
+     - 0.212
+     - 0.094
+   * - jitter (ps)
+     - 2.74
+     - 2.45
+     - 3.41
+     - 1.33
+   * - offset (codes)
+     - -0.85
+     - -0.35
+     - -0.85
+     - -0.15
+
+Every figure meets its row at every crossing. With ss transistors against bcs
+resistors (slow_bcs) the step is 15.46 ps against 17.57 ps at slow_hot (0.88
+of it), as design review finding 46 expected, and the jitter rises from 0.190
+to 0.212 LSB, within the 0.3 LSB row. The step spreads from 12.91 ps
+(fast_low_hot) to 19.28 ps (slow_cold) over the crossings, inside the five
+locked corners' 11.41 to 19.28 ps. The offset spans -0.85 to -0.15 codes
+there, inside the locked corners' -0.85 to -0.05.
