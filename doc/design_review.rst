@@ -433,7 +433,8 @@ under the keys named.
      - Jitter sized with margin at slow_hot, and the crossing kept in
        ``make crossings``.
      - ``make crossings`` with the line, jitter and offset benches at
-       slow_bcs and fast_wcs (design notes Section 4).
+       slow_bcs and fast_wcs: 15.46 ps and 0.212 LSB at slow_bcs (design
+       notes Section 4.3).
    * - 47
      - A re-arm edge that meets a START can fire a buffer late without bound
        while PG reads high.
@@ -453,4 +454,4 @@ under the keys named.
      - The isolation stack was resized with the resistor (design notes
        1.54), and SA and SB are balanced.
      - Row offset at every corner; the offset bench at the crossings in
-       ``make crossings``.
+       ``make crossings`` (-0.85 to -0.15 codes, design notes Section 4.3).

@@ -339,20 +339,29 @@ def conversion_energy(values: Mapping, vdd: float, interval_ps: float) -> Energy
     return EnergyFigures(found["charge_pj"], code, found["done_s"] * 1e9)
 
 
-def underflow_code(values: Mapping, vdd: float, start_s: float) -> int:
-    """Code of a STOP just ahead of START, with PG high and both buffers and the stop line run."""
+def macro_code(values: Mapping, vdd: float, start_s: float, follower: str,
+               late_message: str) -> int:
+    """Ones in T[62:0] of one whole-macro run, with PG high at START, both
+    buffers fired within EDGE_WINDOW_S of START and the measure named by
+    follower after SB; late_message, formatted with that time, says otherwise."""
+    vdd = _checked_number(vdd, "VDD")
     start_s = _checked_number(start_s, "START time")
-    names = ["pg_v", "sa_s", "sb_s", "b1_s"] + [f"t{index}_v" for index in range(ACTIVE_STAGES)]
+    names = ["pg_v", "sa_s", "sb_s", follower] + [f"t{index}_v" for index in range(ACTIVE_STAGES)]
     found = require(values, names)
-    if not found["pg_v"] > _checked_number(vdd, "VDD") / 2:
+    if not found["pg_v"] > vdd / 2:
         raise ValueError(f"PG reads {found['pg_v']:.3g} V at START, not high")
     for name in ("sa_s", "sb_s"):
         if not start_s - EDGE_WINDOW_S < found[name] < start_s + EDGE_WINDOW_S:
             raise ValueError(f"{name} at {found[name]:.4g} s is not within "
                              f"{EDGE_WINDOW_S:.1g} s of START")
-    if not found["b1_s"] > found["sb_s"]:
-        raise ValueError("the stop line did not run after SB")
+    if not found[follower] > found["sb_s"]:
+        raise ValueError(late_message.format(found[follower]))
     return thermometer_code([found[f"t{index}_v"] for index in range(ACTIVE_STAGES)], vdd)
+
+
+def underflow_code(values: Mapping, vdd: float, start_s: float) -> int:
+    """Code of a STOP just ahead of START, with PG high and both buffers and the stop line run."""
+    return macro_code(values, vdd, start_s, "b1_s", "the stop line did not run after SB")
 
 
 # =============================================================================

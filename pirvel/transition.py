@@ -7,8 +7,7 @@ from __future__ import annotations
 import math
 from collections.abc import Mapping
 
-from pirvel.measure import (ACTIVE_STAGES, TOP_CODE, _checked_number, require,
-                            thermometer_code)
+from pirvel.measure import TOP_CODE, _checked_number, macro_code
 from pirvel.model import loaded_delays
 
 # =============================================================================
@@ -16,7 +15,6 @@ from pirvel.model import loaded_delays
 # =============================================================================
 
 IDEAL_OFFSET_CODE = 0.5
-EDGE_WINDOW_S     = 1e-9
 
 
 # =============================================================================
@@ -25,20 +23,7 @@ EDGE_WINDOW_S     = 1e-9
 
 def run_code(values: Mapping, vdd: float, start_s: float) -> int:
     """Ones in T[62:0] read at DONE, with PG high and both buffers and the stop line run."""
-    vdd = _checked_number(vdd, "VDD")
-    start_s = _checked_number(start_s, "START time")
-    names = ["pg_v", "sa_s", "sb_s", "done_s"] + [f"t{index}_v" for index in range(ACTIVE_STAGES)]
-    found = require(values, names)
-
-    if not found["pg_v"] > vdd / 2:
-        raise ValueError(f"PG reads {found['pg_v']:.3g} V at START, not high")
-    for name in ("sa_s", "sb_s"):
-        if not start_s - EDGE_WINDOW_S < found[name] < start_s + EDGE_WINDOW_S:
-            raise ValueError(f"{name} at {found[name]:.4g} s is not within "
-                             f"{EDGE_WINDOW_S:.1g} s of START")
-    if not found["done_s"] > found["sb_s"]:
-        raise ValueError(f"DONE at {found['done_s']:.4g} s does not follow SB")
-    return thermometer_code([found[f"t{index}_v"] for index in range(ACTIVE_STAGES)], vdd)
+    return macro_code(values, vdd, start_s, "done_s", "DONE at {:.4g} s does not follow SB")
 
 
 # =============================================================================
