@@ -1173,7 +1173,9 @@ iterations. The 1 TOhm shunt changed neither (7,000 iterations without it),
 and xtrtol 5 in the power-up saved 15 s of the 99. The whole-macro benches
 hold 29 power-ups (five convert, four transfer, twenty start-up runs), about
 2,300 s, and their captures most of the rest. No bench was cut to fit the
-budget, so the run stays over it (signoff/pending, cpu_budget).
+budget, so the run stays over it (signoff/pending, cpu_budget). The final CI
+run of commit cc89fa6, with the 0.1 ns power-up steps of note 1.55, took
+15,012 s (250.2 minutes, Section 3).
 
 2 Line bench time step
 ======================
@@ -1213,16 +1215,17 @@ table gives the first cut's result.
 3 CPU time of the benches
 =========================
 
-The times below come from the final CI run (``.ci/run`` of commit ef77e66 in a
-fresh clone with an empty HOME, 8 cores). The whole run took 11,310 s of user
-and 53 s of system time, 189.4 CPU minutes in all (``/usr/bin/time`` around
-``.ci/run``), and 28.2 minutes of elapsed time, so it is within the
-200-minute budget. The command benches (convert, transfer, startup, model)
-record the CPU time (user plus system) of each ngspice, Icarus or iverilog run
+The times below come from the final CI run (``.ci/run`` of commit cc89fa6 in a
+fresh clone with an empty HOME, 8 cores). The whole run took 14,949 s of user
+and 64 s of system time, 15,012 s or 250.2 CPU minutes in all (``/usr/bin/time``
+around ``.ci/run``), and 38.0 minutes of elapsed time, so it is over the
+200-minute budget, which stays open in signoff/pending (cpu_budget, note
+1.58). The command benches (convert, transfer, startup, model, offset) record
+the CPU time (user plus system) of each ngspice, Icarus or iverilog run
 themselves. For the decks the table gives ngspice's analysis time, which
-leaves out netlist parsing and model loading. The rows sum to about 11,030 s;
+leaves out netlist parsing and model loading. The rows sum to about 14,640 s;
 the rest is the flow, the builds, the layout checks and the tests. No single
-ngspice run took more than 535 s.
+ngspice run took more than 714 s, within the 15 CPU minutes a run.
 
 .. list-table::
    :header-rows: 1
@@ -1234,58 +1237,63 @@ ngspice run took more than 535 s.
      - Kind
    * - convert
      - five corners, one run of six captures each
-     - 2,453
-     - 535 (fast_cold)
+     - 3,278
+     - 714 (fast_cold)
      - CPU
    * - transfer
      - typical, four runs of five or six captures, four at a time
-     - 1,870
-     - 507
+     - 2,603
+     - 684
      - CPU
    * - startup
      - five corners, pilot and three runs each
-     - 3,133
-     - 319 (fast_cold straddling run)
+     - 3,524
+     - 370 (fast_cold straddling run)
      - CPU
    * - model
      - five corners and eight samples at typical
-     - 1,671
-     - 204 (typical, with the offset search)
+     - 2,231
+     - 288 (typical, with the offset search)
+     - CPU
+   * - offset
+     - five corners, one step run and four search runs each
+     - 727
+     - 38
      - CPU
    * - narrow isolation footer fault, model rerun
      - typical
-     - 220
-     - 220
+     - 338
+     - 338
      - CPU
    * - line
      - five corners
-     - 486
-     - 115 (fast_cold)
+     - 562
+     - 141 (fast_cold)
      - analysis
    * - line of the line alone (pv_line.toml)
      - five corners
-     - 437
-     - 103 (slow_hot)
+     - 502
+     - 113 (fast_cold)
      - analysis
    * - zero
      - five corners
-     - 219
-     - 48 (slow_hot)
+     - 280
+     - 66 (slow_cold)
      - analysis
    * - late-footer fault, zero rerun
      - five corners
-     - 238
-     - 53 (fast_cold)
+     - 268
+     - 61
      - analysis
    * - energy
      - typical
-     - 106
-     - 106
+     - 109
+     - 109
      - analysis
    * - buffers
      - 40 samples at typical
-     - 57
-     - about 3
+     - 89
+     - about 4
      - analysis
    * - pair
      - 40 samples at typical
@@ -1294,13 +1302,13 @@ ngspice run took more than 535 s.
      - analysis
    * - jitter
      - typical and slow_hot, line and noise runs
-     - 78
-     - 21 (slow_hot)
+     - 66
+     - 19 (slow_hot)
      - analysis
    * - powerdown
      - fast_hot
-     - 10
-     - 10
+     - 7
+     - 7
      - analysis
    * - flow
      - one run
@@ -1314,14 +1322,12 @@ ngspice run took more than 535 s.
      - seconds
 
 The three benches of the whole macro with its control (convert, transfer,
-startup) take 7,456 s, 66 % of the run. Before the changes of note 1.41 they
-took 12,068 s in the CI run of commit e58c2a3 (275.2 CPU minutes in all), and a
-second run of the same benches (commit 3226736) took 298.7 CPU minutes, so the
-run's CPU time can move by about 9 % between runs of the same benches on this
-machine. The CI run of commit d763284, with the start-up bench's tolerances of
-note 1.41 looser still, took 173.1 CPU minutes but failed at two start-up
-corners. On a 2-core machine 189.4 CPU minutes give at least 95 minutes of
-elapsed time. CI was not run on 2 cores.
+startup) take 9,405 s, 63 % of the run, against 7,456 s in the CI run of
+commit ef77e66 (189.4 CPU minutes in all), before the line was widened and
+took its step resistor. Earlier runs of the same benches moved by about 9 %
+from one run to the next on this machine. On a 2-core machine 250.2 CPU
+minutes give at least 125 minutes of elapsed time, over the two hours of CI.
+CI was not run on 2 cores.
 
 4 Corner crossings
 ==================

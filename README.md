@@ -40,52 +40,57 @@ d_cosim with Icarus (spice/pv_ctrl.spice).
 
 ## 2 Results
 
-Every figure below comes from the final CI run, `.ci/run` of commit ef77e66 in
+Every figure below comes from the final CI run, `.ci/run` of commit cc89fa6 in
 a fresh clone with an empty HOME on 2026-12-24 (`signoff run` of
-signoff/pirvel.toml and signoff/pv_line.toml, whose logs are in build/signoff).
-Every bench that holds the line simulates the line's extracted netlist (C only,
-from Magic) with the other blocks as xschem schematics with junction areas.
-signoff's own table labels these rows "schematic", because the other blocks
-are schematics, although the line in them is the extracted one. The pair,
-buffers and jitter noise runs hold leaves only and are schematic figures. The
-model rows come from the real-number model in Icarus, its delays taken from
-runs of the extracted line. The rows are listed in the following table at
-their worst corner, with the margin left to the limit.
+signoff/pirvel.toml and signoff/pv_line.toml, whose logs are in build/signoff;
+both ended SIGNOFF PASS). Every bench that holds the line simulates the line's
+extracted netlist (C only, from Magic) with the other blocks as xschem
+schematics with junction areas. signoff's own table labels these rows
+"schematic", because the other blocks are schematics, although the line in
+them is the extracted one. The pair and buffers benches hold pairs 0 to 6 cut
+from the extracted line, and the jitter noise runs hold leaves only. The model
+rows come from the real-number model in Icarus, its delays taken from runs of
+the extracted line. The rows are listed in the following table at their worst
+corner, with the margin left to the limit.
 
 | Row | Limit | Worst figure | Corner | Margin | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| lsb | 8 to 20 ps | 20.68 ps (8.20 ps at fast_cold) | slow_cold | -3.4 % | line | extracted line | open, see signoff/pending |
-| dnl | 0.5 LSB | 0.083 LSB | fast_hot | 0.417 LSB | line | extracted line | met |
-| stage_sigma | 2.4 ps | 2.30 ps (sigma of 40 samples) | typical | 4 % | pair | schematic | met |
-| jitter | 0.3 LSB | 0.295 LSB (estimate from .noise) | slow_hot | 1.6 % | jitter | leaf noise over the extracted line's step | met |
-| energy | 8 pJ | 3.15 pJ | typical | 61 % | energy | extracted line | met |
-| energy_low (stretch) | 4 pJ | 3.15 pJ | typical | 21 % | energy | extracted line | met |
+| lsb | 8 to 20 ps | 19.28 ps (11.41 ps at fast_hot, 14.14 ps at typical) | slow_cold | 3.6 % | line | extracted line | met |
+| dnl | 0.5 LSB | 0.058 LSB | slow_cold | 0.442 LSB | line | extracted line | met |
+| stage_sigma | 2.4 ps | 1.41 ps (sigma of 40 samples) | typical | 41 % | pair | pairs cut from the extracted line | met |
+| jitter | 0.3 LSB | 0.190 LSB (estimate from .noise) | slow_hot | 37 % | jitter | leaf noise over the extracted line's step | met |
+| energy | 8 pJ | 5.44 pJ | typical | 32 % | energy | extracted line | met |
+| energy_low (stretch) | 4 pJ | 5.44 pJ | typical | -36 % | energy | extracted line | not met, stretch |
 | powerdown | 200 nA | 123.9 nA | fast_hot | 38 % | powerdown | extracted line | met |
-| startup | 60 ns | 50.17 ns | slow_cold | 9.8 ns | startup | extracted line | met |
-| transfer | 1 LSB | 0.51 LSB | typical | 0.49 LSB | transfer | extracted line | met |
-| convert | 1 LSB | 0.52 LSB | fast_hot | 0.48 LSB | convert | extracted line | met |
-| model_lsb | 4 % | 1.08 % (0.05 % at slow_hot) | fast_hot | 2.9 points | model | model against the extracted line | met |
-| model_inl (stretch) | 1 LSB | 1.79 LSB (4 of 8 samples over 1 LSB, best 0.67) | typical, sample 6 | -79 % | model | model, mismatch runs of the extracted line | not met, stretch |
+| startup | 60 ns | 50.05 ns | slow_cold | 9.9 ns | startup | extracted line | met |
+| transfer | 1 LSB | 0.53 LSB | typical | 0.47 LSB | transfer | extracted line | met |
+| convert | 1 LSB | 0.35 LSB | typical | 0.65 LSB | convert | extracted line | met |
+| model_lsb | 4 % | 0.61 % (0.07 % at fast_cold) | typical | 3.4 points | model | model against the extracted line | met |
+| model_inl (stretch) | 1 LSB | 1.71 LSB (1 of 8 samples over 1 LSB, best 0.35) | typical, sample 2 | -71 % | model | model, mismatch runs of the extracted line | not met, stretch |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | one run | | logic | model and control in Icarus | met |
 | flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, +0.359 ns, +0.127 ns | slow and fast Liberty | 0.127 ns | flow | routed control | met |
 | underflow (project) | code 0 | 0 | every corner | | zero | extracted line | met |
-| offset (project) | -1.0 to 0.0 codes | +0.84 codes (-1.20 at slow_cold) | fast_hot | -0.84 codes | convert | extracted line | open, see signoff/pending |
-| model_offset (project) | -1.0 to 0.0 codes | -0.38 codes | typical | 0.38 codes | model | model against the extracted line | met |
-| buffer_skew (project) | 1.5 ps | 0.98 ps (sigma of 40 samples) | typical | 35 % | buffers | schematic | met |
-| lsb of the line alone | 8 to 20 ps | 20.80 ps (20.26 ps at slow_hot, 8.35 ps at fast_cold) | slow_cold | -4.0 % | line (pv_line.toml) | extracted line | open, see signoff/pending |
+| offset (project) | -1.0 to 0.0 codes | -0.05 codes (-0.85 at slow_cold) | fast_hot | 0.05 codes | offset | extracted line | met |
+| model_offset (project) | -1.0 to 0.0 codes | -0.44 codes | typical | 0.44 codes | model | model against the extracted line | met |
+| buffer_skew (project) | 1.5 ps | 1.20 ps (sigma of 40 samples) | typical | 20 % | buffers | pairs cut from the extracted line | met |
+| lsb of the line alone | 8 to 20 ps | 19.91 ps (11.73 ps at fast_hot) | slow_cold | 0.4 % | line (pv_line.toml) | extracted line | met |
 
-The drawn line is clean in DRC (the kit's KLayout deck) and matches its
-schematic in LVS, with 2,537 um2 of area at a pair pitch of 4.06 um. The four
-planted faults were caught in the same run: the late-footer fault reads code
-25 to 46 in place of 0 in the underflow row, the narrow isolation footer moves
-the model's offset to +0.76 codes, the logic fault fails 37 checks of the
-logic bench, and the layout fault fails LVS. The whole CI run took 11,363 s of
-CPU time (user plus system, 189.4 minutes, within the 200-minute budget) and
-28.2 minutes on 8 cores. Every figure equals that of the earlier CI run of
-commit e58c2a3, which took 275.2 CPU minutes before the whole-macro benches'
-time steps were changed (design notes 1.41). At typical the whole macro with
-its control converts 250 ps to code 20, with a best-fit step of 12.05 ps and
-an intercept of -0.44 codes.
+The lsb row holds at every corner, but with 0.09 ps to spare on the line
+alone at slow_cold, and the typical step is 14.1 ps against the nominal
+12 ps; the offset row holds with 0.05 codes to spare at fast_hot, the offset
+bench's own resolution. Re-centring the step and the isolation stack together
+is the next change (design notes 1.56). The drawn line is clean in DRC (the
+kit's KLayout deck) and matches its schematic in LVS, with 6,486 um2 of area
+at a pair pitch of 5.15 um. The four planted faults were caught in the same
+run: the late-footer fault reads codes 4 to 8 in place of 0 in the underflow
+row, the narrow isolation footer moves the model's offset to +1.72 codes, the
+logic fault fails 37 checks of the logic bench, and the layout fault fails
+LVS. The whole CI run took 15,012 s of CPU time (user plus system, 250.2
+minutes) and 38.0 minutes on 8 cores, over the project's 200-minute budget;
+that is open in signoff/pending (cpu_budget, design notes 1.58 and Section
+3). No single ngspice run took more than 714 s. At typical the whole macro
+with its control converts 250 ps to code 17, with a best-fit step of 14.36 ps
+and an intercept of -0.77 codes.
 
 ## 3 Ports
 
@@ -152,11 +157,11 @@ jitter bench's leaf chain (layout/node_loads.py), which are committed with
 it, and `make pair-slice`, part of `make all`, cuts pairs 0 to 6 out of the
 extracted line for the pair and buffer benches (layout/pair_slice.py, into
 build/layout). The
-datasheet of commit ef77e66 was made with
+datasheet of commit cc89fa6 was made with
 
 ```
-make datasheet DATASHEET_RUN="CI run of commit ef77e66" \
-    DATASHEET_RECORD=build/signoff/pirvel/spec/model/typical_sample_6/record.csv
+make datasheet DATASHEET_RUN="CI run of commit cc89fa6" \
+    DATASHEET_RECORD=build/signoff/pirvel/spec/model/typical_sample_2/record.csv
 ```
 
 `make model-record MODEL_PARAMS=FILE` writes a longer code-density record of
