@@ -1056,7 +1056,11 @@ the first conversion window, the same breakpoint mechanism as the 20 ps comb
 of the windows. The 0.1 ns comb carried the slow_cold run through (``signoff
 sim`` of convert at slow_cold, 0.14 LSB, 699 s of CPU time with the comb from
 0 ns), and cost 78 s at typical (753 s against 675 s) and 120 s at fast_cold
-(802 s against 683 s) in single runs on a machine with three other runs.
+(802 s against 683 s) in single runs on a machine with three other runs. The
+comb now starts at the arming edge, before which PD holds the macro off; so
+started, the slow_cold run gave the same codes in 613 s, and in the CI run of
+commit cc89fa6 the five convert runs took 615 to 714 s and the four transfer
+runs 615 to 684 s.
 gmin at 1e-10 was not taken, because it puts 100 pS across every junction of
 the macro.
 
