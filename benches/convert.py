@@ -144,9 +144,9 @@ def step_comb(events: list[Event], powerup_ns: float = 0.0) -> str:
     # powerup_ns the power-up from the arming edge up to that time has a
     # corner every POWERUP_STEP_NS.
     points = [(0.0, 0)]
-    first = math.ceil(ARM_NS / POWERUP_STEP_NS)
-    last = math.ceil(powerup_ns / POWERUP_STEP_NS - 0.5)
-    for index in range(first, last):
+    powerup_first = math.ceil(ARM_NS / POWERUP_STEP_NS)
+    powerup_last = math.ceil(powerup_ns / POWERUP_STEP_NS - 0.5)
+    for index in range(powerup_first, powerup_last):
         points.append((index * POWERUP_STEP_NS, index % 2))
     for event, (switch, end) in zip(events, windows(events)):
         points.append((switch, 0))
