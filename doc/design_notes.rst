@@ -1188,16 +1188,17 @@ The convert deck of the CI run of commit cc89fa6 at typical was run again
 with plain ngspice, outside the project, with ``rusage`` after each tolerance
 segment and a dump of its time points. It took 53,282 iterations over 15,105
 time points in 594 s, and the matrix load (the PSP devices) took 89 % of the
-analysis. The power-up up to the first window took 12,807 iterations, of which
+analysis. The power-up with the first window took 12,807 iterations, of which
 the 0.1 ns comb of note 1.55 gave about 44 points a nanosecond from the arming
 edge to the first window, PG included. Each stretch of capture, line resets
 and idle clocks took about 800 points and 3,500 iterations, with about 11
 points at every clock edge and about 200 in each line reset, and each window
-712 to 1,676 points. ``perf`` put 44 % of the time in the PSP model's own
-evaluation.
+712 to 1,676 points. ``perf`` on the same deck run up to 30 ns, parsing
+included, put 44 % of the time in the PSP model's own evaluation.
 
 The following variants of the same deck were run once each at typical, up to
-the first window or to the end, with the codes compared against the CI run.
+the first window (bypass) or to the end. The codes were compared against the
+CI run for the last variant only.
 
 .. list-table::
    :header-rows: 1
@@ -1214,16 +1215,17 @@ the first window or to the end, with the codes compared against the CI run.
      - time step too small at 98.5 ns
    * - bypass=1
      - the same iterations
-   * - Power-up tight only up to PG, no power-up comb, the last in-range code
-       read 30 ns after its event and the intervals ordered longest first
+   * - xtrtol 50 up to the arming edge, xtrtol 3 from there up to PG, no
+       power-up comb, the last in-range code read 30 ns after its event and
+       the intervals ordered longest first
      - 44,061 iterations (17 % fewer), the same codes at typical, slow_cold and
        fast_cold and in transfer run 1
 
-The last variant with the captures before the arming edge at xtrtol 50 stopped
-at fast_hot with a singular matrix at 23.6 ns, while PD still held the line's
-nodes floating, so the power-up stays at xtrtol 3 from 0 ns. That version was
-started at every corner, but its runs were not read before work stopped, so it
-is not on the main line. A 17 % cut of the convert and transfer
+The last variant stopped at fast_hot with a singular matrix at 23.6 ns, before
+the arming edge, while PD still held the line's nodes floating. A second
+version keeps xtrtol 3 from 0 ns up to PG; it saves less than the 17 % by the
+pre-arm part, was started at every corner, and its runs were not read before
+work stopped, so neither version is on the main line. A 17 % cut of the convert and transfer
 runs saves about 16 CPU minutes of the 250, which does not bring the CI run
 within 200 minutes, so the cpu_budget row stays in signoff/pending. The
 remaining cost is the 52 captures and 29 power-ups at about 9 to 14 ms an
