@@ -48,7 +48,12 @@ SETTLE_PS       = 300.0    # latch regeneration after the decision
 RAMP_STEP_PS    = 0.25
 RAMP_BELOW      = 4.0      # ramp start below zero, in Vernier steps
 RAMP_ABOVE      = 70.0     # ramp end, in Vernier steps
-RECORD_COUNT    = 100_000
+# A sample's code-density record is an even ramp of intervals: at 0.1 ps, a
+# 140th of the LSB, it places each code edge to within 0.007 LSB with about
+# 10,600 conversions, where 100,000 uniformly drawn intervals left an INL
+# noise of about 0.08 LSB and took about 50 s of Icarus a sample (design
+# notes 1.60).
+RECORD_STEP_PS  = 0.1
 RECORD_SEED     = 20_613
 
 # Start-up timing typed from the start-up bench's pilot runs of the final CI
@@ -484,7 +489,7 @@ def sample(corner: str, seed: int, folder: Path, ledger: Ledger) -> None:
     program = compile_model(folder, ledger)
     step = line.lsb_ps
     low, high = -RAMP_BELOW * step, RAMP_ABOVE * step
-    intervals = measure.uniform_intervals(low, high, RECORD_COUNT, RECORD_SEED + seed)
+    intervals = measure.ramp(low, high, RECORD_STEP_PS)
     codes = model_codes("record", program, parameter_file, intervals, folder, ledger)
     density = measure.code_density(codes, low, high)
     (folder / "record.csv").write_text(measure.density_table(density))
