@@ -41,12 +41,26 @@ READ_DELAY_NS   = 45.0     # code read after the event, before the re-arm
 EVENT_WIDTH_NS  = 2.0
 EDGE_PS         = 30.0
 IDLE_STEP_NS    = 1.0
-# The power-up of convert and transfer runs with corners every 0.1 ns from
-# the arming edge: with the 1 ns idle ceiling a 0.3 ns step into the release
-# guard's switching at 61.4 ns stopped the slow_cold run with a time step too
-# small, at xtrtol 3 and 5, and a 0.1 ns ceiling carried it through (design
-# notes 1.55). Before the arming edge PD holds the macro off.
+LAST_READ_NS    = 30.0     # last in-range code read, strobed 28.2 ns after its event
+PG_SHARE        = 0.9      # power-up tolerance until PG passes this share of the supply
+# The power-good detector's and the release guard's switching need steps of
+# 0.1 ns: with the 1 ns idle ceiling a 0.3 ns step into the guard at 61.4 ns
+# stopped the slow_cold run with a time step too small, and so did a 0.8 ns
+# step into the detector at 44.7 ns at typical in a variant with a digital
+# clock (design notes 1.55 and 1.60). The
+# comb runs from RELEASE_LEAD_NS before the buffers' release to RELEASE_TAIL_NS
+# after PG, as the start-up bench's pilot placed them at each corner in the CI
+# run of commit cc89fa6.
 POWERUP_STEP_NS = 0.1
+RELEASE_NS = {                         # buffers released, PG risen, ns
+    "typical":   (48.674, 49.344),
+    "slow_hot":  (61.405, 62.584),
+    "slow_cold": (61.982, 63.211),
+    "fast_cold": (40.151, 40.576),
+    "fast_hot":  (41.552, 42.015),
+}
+RELEASE_LEAD_NS = 10.0     # comb start before the release, ahead of the detector's switching
+RELEASE_TAIL_NS = 2.0      # comb end after PG
 
 # Each run pays for its own power-up, about 60 s of CPU time on the extracted
 # line, and each capture with its re-arm about 100 s, so the convert bench
@@ -97,13 +111,25 @@ class Event:
 
 def schedule(cases: list[tuple[float, str]]) -> list[Event]:
     """Event times for one run, each on the clock after ready is back."""
+    # The run ends just after the last code is read. An overflow strobes a
+    # clock later at the slow corners, so its code is read where the others are.
     events = []
     edge = FIRST_EDGE_NS + (ARM_EDGE + READY_EDGE - 2) * CLOCK_NS
-    for interval, kind in cases:
+    for number, (interval, kind) in enumerate(cases, start=1):
         start = edge + EVENT_DELAY_NS
-        events.append(Event(interval, kind, start, start + READ_DELAY_NS))
+        last = number == len(cases) and kind != OVERFLOW
+        events.append(Event(interval, kind, start,
+                            start + (LAST_READ_NS if last else READ_DELAY_NS)))
         edge += SPACING_CLOCKS * CLOCK_NS
     return events
+
+
+def run_order(cases: list[tuple[float, str]]) -> list[tuple[float, str]]:
+    """Underflow and overflow first, then the intervals from the longest down."""
+    # The shortest interval gives the earliest DONE, so it comes last and its
+    # strobe stays clear of the early read.
+    rank = {UNDERFLOW: 0, OVERFLOW: 1, IN_RANGE: 2}
+    return sorted(cases, key=lambda case: (rank[case[1]], -case[0]))
 
 
 def pwl(points: list[tuple[float, float]]) -> str:
@@ -137,17 +163,32 @@ def windows(events: list[Event]) -> list[tuple[float, float]]:
             for event in events]
 
 
-def step_comb(events: list[Event], powerup_ns: float = 0.0) -> str:
+def release_span(corner: str) -> tuple[float, float]:
+    """Power-up stretch that takes the 0.1 ns comb at a corner."""
+    if corner not in RELEASE_NS:
+        raise ValueError(f"no release time is typed in for corner {corner}")
+    release, pg = RELEASE_NS[corner]
+    return release - RELEASE_LEAD_NS, pg + RELEASE_TAIL_NS
+
+
+def step_comb(events: list[Event], release: tuple[float, float] | None = None) -> str:
     # Corners every 20 ps are breakpoints, so they hold the step while a
     # conversion runs and let it grow to the idle limit everywhere else. A
-    # corner at each tolerance switch makes the stop land on time. With
-    # powerup_ns the power-up from the arming edge up to that time has a
-    # corner every POWERUP_STEP_NS.
+    # corner at each tolerance switch makes the stop land on time. Over the
+    # release span the corners come every POWERUP_STEP_NS, up to the first
+    # window's switch, where the window's own corners take over.
     points = [(0.0, 0)]
-    powerup_first = math.ceil(ARM_NS / POWERUP_STEP_NS)
-    powerup_last = math.ceil(powerup_ns / POWERUP_STEP_NS - 0.5)
-    for index in range(powerup_first, powerup_last):
-        points.append((index * POWERUP_STEP_NS, index % 2))
+    if release is not None:
+        end = release[1]
+        if events:
+            end = min(end, windows(events)[0][0] - POWERUP_STEP_NS)
+        if not 0.0 < release[0] < end:
+            raise ValueError(f"the release span {release[0]:g} to {release[1]:g} ns is empty "
+                             f"before the first window")
+        first = math.ceil(release[0] / POWERUP_STEP_NS)
+        last = math.floor(end / POWERUP_STEP_NS + 1e-9)
+        for index in range(first, last + 1):
+            points.append((index * POWERUP_STEP_NS, index % 2))
     for event, (switch, end) in zip(events, windows(events)):
         points.append((switch, 0))
         first = event.start_ns - WINDOW_LEAD_NS
@@ -184,7 +225,8 @@ def tolerance_segments(windows: list[tuple[float, float]], powered_ns: float,
     return segments
 
 
-def tolerance_steps(segments: list[tuple[float, int]], stop_ns: float) -> list[str]:
+def tolerance_steps(segments: list[tuple[float, int]], stop_ns: float,
+                    resumed: bool = False) -> list[str]:
     """Control lines that run tran in segments, each with its own trtol."""
     # ngspice takes trtol from xtrtol again at every resume, so each segment
     # keeps its own value.
@@ -193,8 +235,8 @@ def tolerance_steps(segments: list[tuple[float, int]], stop_ns: float) -> list[s
         lines.append(f"set xtrtol={trtol}")
         if index < len(segments) - 1:
             lines.append(f"stop when time > {end:.6g}n")
-        lines.append(f"tran {STEP_PS:g}p {stop_ns:.6g}n 0 {IDLE_STEP_NS:g}n" if index == 0
-                     else "resume")
+        lines.append(f"tran {STEP_PS:g}p {stop_ns:.6g}n 0 {IDLE_STEP_NS:g}n"
+                     if index == 0 and not resumed else "resume")
         if index < len(segments) - 1:
             lines.append("delete all")
     return lines
@@ -217,7 +259,7 @@ def kit_cells(netlist: Path) -> str:
 
 def macro_lines(title: str, events: list[Event], start_pwl: str, stop_pwl: str,
                 enable_ns: float = ENABLE_NS, initial: tuple[str, ...] = (),
-                powerup_ns: float = 0.0) -> list[str]:
+                release: tuple[float, float] | None = None) -> list[str]:
     """Deck lines up to the control section: supplies, drivers, macro, control, step comb."""
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -265,26 +307,42 @@ def macro_lines(title: str, events: list[Event], start_pwl: str, stop_pwl: str,
         "+ OVERFLOW VALID READY vdd vss pv_ctrl",
         "",
         "* Step control",
-        f"Vcomb   comb   0      pwl({step_comb(events, powerup_ns)})",
+        f"Vcomb   comb   0      pwl({step_comb(events, release)})",
         "Rcomb   comb   0      1meg",
         "",
     ]
 
 
-def deck(title: str, events: list[Event], half: float) -> str:
-    stop_ns = events[-1].read_ns + 2.0
+def powerup_steps(stop_ns: float, half: float) -> list[str]:
+    """Control lines of the power-up, tight up to PG."""
+    # The power-up ends on PG itself, which comes 25 to 48 ns after the
+    # arming edge over the corners, so the idle clocks after it run loose.
+    # Before the arming edge the line's nodes float with PD high, and at
+    # xtrtol 50 the fast_hot run stopped there with a singular matrix.
+    return [
+        f"set xtrtol={POWERUP_TRTOL}",
+        f"stop when v(PG) > {2 * PG_SHARE * half:.6g}",
+        f"tran {STEP_PS:g}p {stop_ns:.6g}n 0 {IDLE_STEP_NS:g}n",
+        "delete all",
+    ]
+
+
+def deck(title: str, events: list[Event], half: float, corner: str) -> str:
+    stop_ns = events[-1].read_ns + 1.2
     starts = [event.start_ns for event in events]
     stops = [event.start_ns + event.interval_ps / 1000 for event in events]
 
     spans = windows(events)
     lines = macro_lines(title, events, pulse_pwl(starts), pulse_pwl(stops),
-                        powerup_ns=spans[0][0]) + [
+                        release=release_span(corner)) + [
         "* XSPICE devices make ngspice drop trtol from 7 to 1 for the whole circuit,",
         "* so xtrtol sets it, segment by segment.",
         ".control",
-        f"save v(READY) v(VALID) v(OVERFLOW) {' '.join(f'v(CODE{bit})' for bit in range(CODE_BITS))}",
+        f"save v(PG) v(READY) v(VALID) v(OVERFLOW) "
+        f"{' '.join(f'v(CODE{bit})' for bit in range(CODE_BITS))}",
     ]
-    lines += tolerance_steps(tolerance_segments(spans, spans[0][0], stop_ns), stop_ns)
+    lines += powerup_steps(stop_ns, half)
+    lines += tolerance_steps(tolerance_segments(spans, 0.0, stop_ns), stop_ns, resumed=True)
     # Levels are taken over 1 ns windows, because find at a time point next to
     # a bridge event can fail.
     for number, event in enumerate(events, start=1):
@@ -388,9 +446,13 @@ def main() -> int:
     jobs = []
     for index, group in enumerate(split(cases, CAPTURES_PER_RUN[arguments.bench]), start=1):
         name = f"{arguments.bench}_{index}"
-        events = schedule(group)
+        events = schedule(run_order(group))
         title = f"Pirvel {arguments.bench} run {index} at {corner}"
-        jobs.append((name, deck(title, events, half), events))
+        try:
+            jobs.append((name, deck(title, events, half, corner), events))
+        except ValueError as error:
+            print(f"{name}: {error}", file=sys.stderr)
+            return 1
 
     began = time.monotonic()
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS[arguments.bench]) as pool:

@@ -1225,11 +1225,98 @@ The last variant stopped at fast_hot with a singular matrix at 23.6 ns, before
 the arming edge, while PD still held the line's nodes floating. A second
 version keeps xtrtol 3 from 0 ns up to PG; it saves less than the 17 % by the
 pre-arm part, was started at every corner, and its runs were not read before
-work stopped, so neither version is on the main line. A 17 % cut of the convert and transfer
+work stopped, so neither version was on the main line then (note 1.60 follows
+the second). A 17 % cut of the convert and transfer
 runs saves about 16 CPU minutes of the 250, which does not bring the CI run
 within 200 minutes, so the cpu_budget row stays in signoff/pending. The
 remaining cost is the 52 captures and 29 power-ups at about 9 to 14 ms an
 iteration.
+
+1.60 Convert power-up tight up to PG, comb over the release only
+-----------------------------------------------------------------
+
+The version of note 1.59 that keeps xtrtol 3 from 0 ns up to PG, with no
+power-up comb, was run once at every corner and in transfer runs 1 and 2
+(plain ngspice on decks made by the bench's own deck writer with the CI run
+of commit cc89fa6's netlists, seven runs at a time on 8 cores). It read the
+same codes at typical, slow_hot, fast_cold and fast_hot and in both transfer
+runs, but at slow_cold it stopped with a time step too small at 61.4 ns, the
+failure of note 1.55: a 0.3 ns step into the release guard's switching just
+before the buffers' release at 61.98 ns.
+
+The comb of 0.1 ns therefore stays, but only over the release, as the
+start-up bench's pilot placed the buffers' release and PG at each corner in
+the CI run of commit cc89fa6 (the table RELEASE_NS in benches/convert.py). A
+first version ran it from 3 ns before the release to 3 ns after PG. It was
+run once in the same way at every corner and in transfer runs 1 and 3: every
+run ended, and the codes, flags and validity of every capture were the same
+as in the CI run of commit cc89fa6 (compared capture by capture). At typical
+the convert run took 45,570 iterations against 53,282 for the CI deck (14 %
+fewer); the other corners took 41,473 (slow_hot) to 50,651 (fast_cold). The
+CPU times of these runs (584 to 697 s) were taken beside eight other ngspice
+runs and are not compared with the CI run's.
+
+The same deck with the digital clock of note 1.62 stopped at typical with a
+time step too small at 44.7 ns, 4 ns before the release, where a 0.8 ns step
+met the power-good detector's regenerative switch (its node sb had begun to
+fall; read from a raw dump of that run). A 3 ns margin therefore covers the
+guard but not always the detector, so the comb now starts 10 ns before the
+release and ends 2 ns after PG. A corner with no typed release stops the
+bench. Should the release move by more than the margin, the comb misses it
+and the run may stop with a time step too small, which fails the bench; it
+does not pass unseen. The power-up runs at xtrtol 3 from 0 ns until PG passes
+0.9 of the supply, the captures go underflow, overflow and then the intervals
+from the longest down, and the last in-range code is read 30 ns after its
+event.
+
+This version was run once at every corner and in all four transfer runs,
+nine runs at a time on 8 cores, in the same way. Every run ended, the logs
+held no time reversal, and the code, flags and validity of every capture were
+the same as in the CI run of commit cc89fa6. The convert runs took 41,872
+(slow_hot) to 51,425 (fast_cold) iterations, 46,192 at typical (13 % fewer
+than the CI deck's 53,282), and the transfer runs 40,530 to 45,965.
+
+1.61 Model samples: an even ramp for the record, trtol 1 kept
+-------------------------------------------------------------
+
+A mismatch sample's code-density record was 100,000 intervals drawn
+uniformly, about 50 s of Icarus a sample. It is now an even ramp of
+intervals 0.1 ps apart over the same range (about 10,800 conversions), which
+places every code edge within 0.007 LSB and has no sampling noise, where
+the drawn record's INL had a noise of about 0.08 LSB. On the eight samples'
+parameter files of the CI run of commit cc89fa6 the ramp gave an end-point
+INL of 0.30 to 1.70 LSB against 0.35 to 1.71 LSB from the drawn records (at
+most 0.10 LSB apart, sample 3 and sample 6), DNL within 0.04 LSB, and took
+6 to 8 s a sample with other runs beside it. The long record for the
+datasheet (``benches/model.py record``) keeps its drawn intervals.
+
+The sample's whole-line run (trtol 1, 106 s) and the reference run at
+typical were each run once more with trtol 7 (the default) on the CI run's
+decks: 77 s and 69 s against 129 s and 120 s beside them, but the stage
+delays moved by up to 1.4 ps, the Vernier differences by up to 0.9 ps and
+their running sum by up to 0.29 LSB, so the model's INL would move by about
+that much. Both runs keep trtol 1.
+
+1.62 Digital clock and a longer step ceiling, tried again
+---------------------------------------------------------
+
+A dump of the time points of a convert run at typical (the first version of
+note 1.60, up to 280 ns) showed about 16 accepted points in every idle 5 ns,
+against 5 for the 1 ns ceiling alone, so each clock edge through the kit
+buffer cost about 11 points. Two variants were run once at typical:
+
+* The control's clock as a digital XSPICE oscillator straight into d_cosim,
+  with no kit buffer and no bridge. With the comb of 3 ns before the release
+  the typical run stopped in its power-up (note 1.60). With the comb from
+  10 ns before it, the run at every corner and transfer runs 1 and 2 passed
+  the power-up, but as in note 1.41 the Icarus shim reported time reversals
+  when a rejected step backed up behind a clock event, in five of the seven
+  runs (one to three each), so the control may have seen a clock edge out of
+  order. Those runs were stopped after about 190 to 300 ns, and the clock stays
+  analog.
+* The same with a 3 ns ceiling: 34,303 iterations, but singular-matrix
+  warnings at node xafe.xseen.sp1 and a time step too small at 485 ns, so the
+  last two captures were lost. The ceiling stays 1 ns.
 
 2 Line bench time step
 ======================

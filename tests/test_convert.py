@@ -4,8 +4,9 @@
 
 import importlib.util
 import sys
-import numpy as np
 from pathlib import Path
+
+import numpy as np
 
 import pytest
 
@@ -158,17 +159,65 @@ def _comb_times(text: str) -> list[float]:
     return [float(fields[index].rstrip("n")) for index in range(0, len(fields), 2)]
 
 
-def test_power_up_comb_holds_the_step_until_the_first_window():
+def test_power_up_runs_tight_up_to_pg():
+    lines = convert.powerup_steps(500.0, HALF)
+    assert lines[0] == f"set xtrtol={convert.POWERUP_TRTOL}"
+    assert lines[1] == f"stop when v(PG) > {convert.PG_SHARE * VDD:g}"
+    assert lines[2].startswith("tran ") and lines[2].split()[2] == "500n"
+    assert lines[3] == "delete all"
+
+
+def test_resumed_steps_start_no_second_tran():
     events = convert.schedule([(100.0, IN_RANGE), (400.0, IN_RANGE)])
-    switch = convert.windows(events)[0][0]
-    times = _comb_times(convert.step_comb(events, switch))
+    segments = convert.tolerance_segments(convert.windows(events), 0.0, 300.0)
+    lines = convert.tolerance_steps(segments, 300.0, resumed=True)
+    assert not any(line.startswith("tran ") for line in lines)
+    assert lines.count("resume") == len(segments)
+    assert segments[0][1] == convert.LOOSE_TRTOL
+
+
+def test_run_order_puts_flags_first_and_the_shortest_interval_last():
+    cases = [(250.0, IN_RANGE), (2000.0, OVERFLOW), (100.0, IN_RANGE), (-5.0, UNDERFLOW),
+             (400.0, IN_RANGE)]
+    assert convert.run_order(cases) == [(-5.0, UNDERFLOW), (2000.0, OVERFLOW), (400.0, IN_RANGE),
+                                        (250.0, IN_RANGE), (100.0, IN_RANGE)]
+    assert convert.run_order(list(reversed(cases))) == convert.run_order(cases)
+
+
+def test_last_in_range_code_is_read_early_and_an_overflow_late():
+    events = convert.schedule([(400.0, IN_RANGE), (100.0, IN_RANGE)])
+    assert [event.read_ns - event.start_ns for event in events] == \
+        pytest.approx([convert.READ_DELAY_NS, convert.LAST_READ_NS])
+    events = convert.schedule([(100.0, IN_RANGE), (2000.0, OVERFLOW)])
+    assert [event.read_ns - event.start_ns for event in events] == \
+        pytest.approx([convert.READ_DELAY_NS, convert.READ_DELAY_NS])
+
+
+def test_release_comb_covers_the_typed_release_and_nothing_else_before_the_windows():
+    events = convert.schedule([(100.0, IN_RANGE), (400.0, IN_RANGE)])
+    first, last = convert.release_span("slow_cold")
+    release, pg = convert.RELEASE_NS["slow_cold"]
+    assert first < release and pg < last
+    times = _comb_times(convert.step_comb(events, (first, last)))
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    early = [when for when in times if convert.ARM_NS <= when < switch]
-    gaps = np.diff(early)
-    assert early[0] - convert.ARM_NS < convert.POWERUP_STEP_NS
-    assert switch - early[-1] <= convert.POWERUP_STEP_NS + 1e-9
-    assert np.all(gaps <= convert.POWERUP_STEP_NS + 1e-9)
-    assert [when for when in times if 0.0 < when < convert.ARM_NS] == []
+    switch = convert.windows(events)[0][0]
+    early = [when for when in times if 0.0 < when < switch]
+    assert early[0] >= first and early[-1] <= last
+    assert np.all(np.diff(early) <= convert.POWERUP_STEP_NS + 1e-9)
+    assert last - early[-1] < convert.POWERUP_STEP_NS
+
+
+def test_release_comb_refuses_an_unknown_corner_and_stops_at_the_first_window():
+    with pytest.raises(ValueError, match="nokit_corner"):
+        convert.release_span("nokit_corner")
+    events = convert.schedule([(100.0, IN_RANGE)])
+    switch = convert.windows(events)[0][0]
+    times = _comb_times(convert.step_comb(events, (switch - 5.0, switch + 1.0)))
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    early = [when for when in times if switch - 5.0 <= when < switch]
+    assert len(early) == 50 and early[-1] < switch
+    with pytest.raises(ValueError, match="first window"):
+        convert.step_comb(events, (switch + 1.0, switch + 3.0))
 
 
 def test_comb_without_power_up_leaves_the_power_up_free():
