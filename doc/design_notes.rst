@@ -1318,6 +1318,31 @@ buffer cost about 11 points. Two variants were run once at typical:
   warnings at node xafe.xseen.sp1 and a time step too small at 485 ns, so the
   last two captures were lost. The ceiling stays 1 ns.
 
+1.63 Clock without its kit buffer
+---------------------------------
+
+The control's clock is the XSPICE square oscillator of note 1.41, with its
+30 ps edges, but it now drives the control's input bridge directly, without
+the kit buf_1 that stood between them. The clock drives no transistor of the
+macro: the buffer's only load was the bridge, and its own edge, resolved by
+the step control, then left the step to grow back to the 1 ns ceiling over
+about 11 time points at every clock edge (note 1.62). The bridge still sees
+the oscillator's corners as breakpoints, so a clock edge costs little more
+than the points that land on it, and no rejected step backs up behind a
+clock event, as it did with the digital clock.
+
+This version (with note 1.60's comb) was run once at every corner and in all
+four transfer runs, beside the start-up bench at every corner, fourteen runs
+on 8 cores. Every run ended, the logs held no time reversal, and every
+capture's code, flags and validity were the same as in the CI run of commit
+cc89fa6. The convert runs took 36,061 (slow_hot) to 46,289 (fast_cold)
+iterations, 41,288 at typical, against 41,872 to 51,425 and 46,192 without
+the change (10 to 14 % fewer), and the transfer runs 36,274 to 41,055. The
+start-up bench, which shares the deck's drivers, ran at every corner with the
+same codes and the same first valid times as in the CI run of commit
+f7f1285; its PG came up to 6 ps and its re-arms up to 46 ps earlier, since
+the clock edge no longer waits for the buffer.
+
 2 Line bench time step
 ======================
 

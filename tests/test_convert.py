@@ -224,3 +224,17 @@ def test_comb_without_power_up_leaves_the_power_up_free():
     events = convert.schedule([(100.0, IN_RANGE)])
     times = _comb_times(convert.step_comb(events))
     assert times[:2] == [0.0, convert.windows(events)[0][0]]
+
+
+def test_clock_reaches_the_control_bridge_without_a_kit_buffer(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    events = convert.schedule([(100.0, IN_RANGE)])
+    lines = convert.macro_lines("clock", events, "0n 0", "0n 0")
+    clock = [line for line in lines if line.split()[:1] == ["Aclock"]]
+    assert clock == ["Aclock  clkc   CLK    clock"]
+    assert [line.split()[0] for line in lines
+            if line.startswith("X") and " CLK " in f" {line} "] == ["Xctrl"]
+    assert any(line.startswith("Xbstart ") and "sg13g2_buf_4" in line for line in lines)
