@@ -1340,8 +1340,26 @@ iterations, 41,288 at typical, against 41,872 to 51,425 and 46,192 without
 the change (10 to 14 % fewer), and the transfer runs 36,274 to 41,055. The
 start-up bench, which shares the deck's drivers, ran at every corner with the
 same codes and the same first valid times as in the CI run of commit
-f7f1285; its PG came up to 6 ps and its re-arms up to 46 ps earlier, since
-the clock edge no longer waits for the buffer.
+f7f1285; its PG moved by up to 6 ps and its re-arms came 15 to 46 ps
+earlier, since the clock edge no longer waits for the buffer.
+
+1.64 CPU time of the CI runs of commits f7f1285 and f33244b
+-----------------------------------------------------------
+
+The CI run of commit f7f1285 (notes 1.60 and 1.61) took 15,688 s of CPU time
+(261.5 minutes) and 41.2 minutes on 8 cores, and the CI run of commit f33244b
+(note 1.63) 15,524 s (258.7 minutes) and 41.2 minutes, against 15,012 s (250.2
+minutes) and 38.0 minutes for the CI run of commit cc89fa6; each ran ``.ci/run``
+in a fresh clone with an empty HOME under ``/usr/bin/time``, and each ended
+with SIGNOFF PASS for both configurations. Their values were the same row by
+row except model_inl, whose samples now read an even ramp. Between commits
+cc89fa6 and f33244b the convert runs' iterations at typical fell from 53,282
+to 41,288 (22 %), but the convert bench's CPU time fell only from 3,278 s to
+3,003 s, and the benches whose decks did not change took 10 to 52 % more
+(line 562 s, 693 s, 811 s; pair 56 s, 89 s, 85 s; energy 109 s, 142 s, 164 s;
+Section 3). This machine's speed moved more from one run to the next than the
+changes saved, so the iteration counts, not the CPU times, show what a change
+gives. The budget stays open (cpu_budget in signoff/pending).
 
 2 Line bench time step
 ======================
@@ -1381,119 +1399,170 @@ table gives the first cut's result.
 3 CPU time of the benches
 =========================
 
-The times below come from the final CI run (``.ci/run`` of commit cc89fa6 in a
-fresh clone with an empty HOME, 8 cores). The whole run took 14,949 s of user
-and 64 s of system time, 15,012 s or 250.2 CPU minutes in all (``/usr/bin/time``
-around ``.ci/run``), and 38.0 minutes of elapsed time, so it is over the
-200-minute budget, which stays open in signoff/pending (cpu_budget, note
-1.58). The command benches (convert, transfer, startup, model, offset) record
-the CPU time (user plus system) of each ngspice, Icarus or iverilog run
-themselves. For the decks the table gives ngspice's analysis time, which
-leaves out netlist parsing and model loading. The rows sum to about 14,640 s;
-the rest is the flow, the builds, the layout checks and the tests. No single
-ngspice run took more than 714 s, within the 15 CPU minutes a run.
+The times below come from the final CI run (``.ci/run`` of commit f33244b in a
+fresh clone with an empty HOME, 8 cores). The whole run took 15,450 s of user
+and 73 s of system time, 15,524 s or 258.7 CPU minutes in all
+(``/usr/bin/time`` around ``.ci/run``), and 41.2 minutes of elapsed time, so it
+is over the 200-minute budget, which stays open in signoff/pending
+(cpu_budget, notes 1.58 and 1.64). The two columns before it come from the CI
+runs of commits cc89fa6 (250.2 CPU minutes, 38.0 minutes elapsed) and f7f1285
+(261.5 CPU minutes, 41.2 minutes elapsed), run the same way. The command
+benches (convert, transfer, startup, model, offset) record the CPU time (user
+plus system) of each ngspice, Icarus or iverilog run themselves. For the decks
+the table gives ngspice's analysis time, which leaves out netlist parsing and
+model loading. In the run of commit f33244b the rows sum to about 15,093 s; the
+rest is the flow, the builds, the layout checks and the tests. No single
+ngspice run took more than 660 s (the convert run at fast_cold), within the 15
+CPU minutes a run; in the two runs before, the slowest took 714 s and 766 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Corners or samples
-     - Time (s)
-     - Slowest run (s)
+     - cc89fa6 (s)
+     - f7f1285 (s)
+     - f33244b (s)
+     - Slowest run in f33244b (s)
      - Kind
    * - convert
      - five corners, one run of six captures each
      - 3,278
-     - 714 (fast_cold)
+     - 3,234
+     - 3,003
+     - 660 (fast_cold)
      - CPU
    * - transfer
      - typical, four runs of five or six captures, four at a time
      - 2,603
-     - 684
+     - 2,276
+     - 2,350
+     - 623
      - CPU
    * - startup
      - five corners, pilot and three runs each
      - 3,524
-     - 370 (fast_cold straddling run)
+     - 3,595
+     - 3,796
+     - 393 (fast_cold straddling run)
      - CPU
    * - model
      - five corners and eight samples at typical
      - 2,231
-     - 288 (typical, with the offset search)
+     - 2,178
+     - 2,142
+     - 330 (typical, with the offset search)
      - CPU
    * - offset
      - five corners, one step run and four search runs each
      - 727
-     - 38
+     - 1,056
+     - 818
+     - 41
      - CPU
    * - narrow isolation footer fault, model rerun
      - typical
      - 338
-     - 338
+     - 439
+     - 454
+     - 454
      - CPU
    * - line
      - five corners
      - 562
-     - 141 (fast_cold)
+     - 693
+     - 811
+     - 192 (fast_cold)
      - analysis
    * - line of the line alone (pv_line.toml)
      - five corners
      - 502
-     - 113 (fast_cold)
+     - 669
+     - 580
+     - 135 (fast_cold)
      - analysis
    * - zero
      - five corners
      - 280
-     - 66 (slow_cold)
+     - 370
+     - 333
+     - 74 (slow_cold)
      - analysis
    * - late-footer fault, zero rerun
      - five corners
      - 268
-     - 61
+     - 316
+     - 352
+     - 79
      - analysis
    * - energy
      - typical
      - 109
-     - 109
+     - 142
+     - 164
+     - 164
      - analysis
    * - buffers
      - 40 samples at typical
      - 89
+     - 106
+     - 98
      - about 4
      - analysis
    * - pair
      - 40 samples at typical
      - 56
-     - about 2
+     - 89
+     - 85
+     - about 3
      - analysis
    * - jitter
      - typical and slow_hot, line and noise runs
      - 66
-     - 19 (slow_hot)
+     - 92
+     - 97
+     - 28 (slow_hot)
      - analysis
    * - powerdown
      - fast_hot
      - 7
-     - 7
+     - 9
+     - 10
+     - 10
      - analysis
+   * - sum of the rows above
+     -
+     - 14,640
+     - 15,264
+     - 15,093
+     -
+     -
    * - flow
      - one run
+     - not printed by the bench
+     - not printed by the bench
      - not printed by the bench
      -
      - about 2.2 CPU minutes alone (signoff sim)
    * - logic and the logic fault
      - one run each
      - not printed by the bench
+     - not printed by the bench
+     - not printed by the bench
      -
      - seconds
 
 The three benches of the whole macro with its control (convert, transfer,
-startup) take 9,405 s, 63 % of the run, against 7,456 s in the CI run of
-commit ef77e66 (189.4 CPU minutes in all), before the line was widened and
-took its step resistor. Earlier runs of the same benches moved by about 9 %
-from one run to the next on this machine. On a 2-core machine 250.2 CPU
-minutes give at least 125 minutes of elapsed time, over the two hours of CI.
-CI was not run on 2 cores.
+startup) take 9,149 s in the run of commit f33244b, 59 % of it, against 9,405 s
+in the run of commit cc89fa6 and 7,456 s in the CI run of commit ef77e66
+(189.4 CPU minutes in all), before the line was widened and took its step
+resistor. The convert runs took 22 % fewer iterations at typical than at
+commit cc89fa6 (41,288 against 53,282), yet the convert bench's time fell by
+only 8 %, and the benches whose decks did not change between the three runs
+(line, line alone, zero, late-footer fault, energy, buffers, pair, jitter,
+powerdown) took 10 to 52 % more time than at commit cc89fa6 (note 1.64). On
+a 2-core machine 258.7 CPU minutes give at least 129 minutes of elapsed time,
+over the two hours of CI. CI was not run on 2 cores.
 
 4 Corner crossings
 ==================

@@ -425,7 +425,7 @@ under the keys named.
      - Devices sized from the drawn pair for sigma and jitter together, at
        about 1.8 times the first drawing's charge.
      - Rows stage_sigma (1.41 ps), jitter (0.190 LSB at slow_hot) and energy
-       (5.44 pJ) on the resized line, in the CI run of commit cc89fa6.
+       (5.44 pJ) on the resized line, in the CI run of commit f33244b.
    * - 46
      - With ss transistors and bcs resistors the step falls to 0.83 to 0.88
        of the aligned one while jitter barely moves.

@@ -40,7 +40,7 @@ d_cosim with Icarus (spice/pv_ctrl.spice).
 
 ## 2 Results
 
-Every figure below comes from the final CI run, `.ci/run` of commit cc89fa6 in
+Every figure below comes from the final CI run, `.ci/run` of commit f33244b in
 a fresh clone with an empty HOME on 2026-12-24 (`signoff run` of
 signoff/pirvel.toml and signoff/pv_line.toml, whose logs are in build/signoff;
 both ended SIGNOFF PASS). Every bench that holds the line simulates the line's
@@ -66,7 +66,7 @@ corner, with the margin left to the limit.
 | transfer | 1 LSB | 0.53 LSB | typical | 0.47 LSB | transfer | extracted line | met |
 | convert | 1 LSB | 0.35 LSB | typical | 0.65 LSB | convert | extracted line | met |
 | model_lsb | 4 % | 0.61 % (0.07 % at fast_cold) | typical | 3.4 points | model | model against the extracted line | met |
-| model_inl (stretch) | 1 LSB | 1.71 LSB (1 of 8 samples over 1 LSB, best 0.35) | typical, sample 2 | -71 % | model | model, mismatch runs of the extracted line | not met, stretch |
+| model_inl (stretch) | 1 LSB | 1.70 LSB (1 of 8 samples over 1 LSB, best 0.30) | typical, sample 2 | -70 % | model | model, mismatch runs of the extracted line | not met, stretch |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | one run | | logic | model and control in Icarus | met |
 | flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, +0.359 ns, +0.127 ns | slow and fast Liberty | 0.127 ns | flow | routed control | met |
 | underflow (project) | code 0 | 0 | every corner | | zero | extracted line | met |
@@ -85,10 +85,10 @@ at a pair pitch of 5.15 um. The four planted faults were caught in the same
 run: the late-footer fault reads codes 4 to 8 in place of 0 in the underflow
 row, the narrow isolation footer moves the model's offset to +1.72 codes, the
 logic fault fails 37 checks of the logic bench, and the layout fault fails
-LVS. The whole CI run took 15,012 s of CPU time (user plus system, 250.2
-minutes) and 38.0 minutes on 8 cores, over the project's 200-minute budget;
-that is open in signoff/pending (cpu_budget, design notes 1.58 and Section
-3). No single ngspice run took more than 714 s. At typical the whole macro
+LVS. The whole CI run took 15,524 s of CPU time (user plus system, 258.7
+minutes) and 41.2 minutes on 8 cores, over the project's 200-minute budget;
+that is open in signoff/pending (cpu_budget, design notes 1.64 and Section
+3). No single ngspice run took more than 660 s. At typical the whole macro
 with its control converts 250 ps to code 17, with a best-fit step of 14.36 ps
 and an intercept of -0.77 codes.
 
@@ -157,10 +157,10 @@ jitter bench's leaf chain (layout/node_loads.py), which are committed with
 it, and `make pair-slice`, part of `make all`, cuts pairs 0 to 6 out of the
 extracted line for the pair and buffer benches (layout/pair_slice.py, into
 build/layout). The
-datasheet of commit cc89fa6 was made with
+datasheet of commit f33244b was made with
 
 ```
-make datasheet DATASHEET_RUN="CI run of commit cc89fa6" \
+make datasheet DATASHEET_RUN="CI run of commit f33244b" \
     DATASHEET_RECORD=build/signoff/pirvel/spec/model/typical_sample_2/record.csv
 ```
 
