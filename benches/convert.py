@@ -86,6 +86,14 @@ SWITCH_LEAD_NS   = 1.0     # tolerances tighten this long before the comb
 TIGHT_TRTOL      = 3       # while the lines convert
 POWERUP_TRTOL    = 3       # header ramp and power-good release, 5 fails at slow_cold
 LOOSE_TRTOL      = 50      # captures, line resets and idle clocks
+# The windows integrate with the trapezoidal rule, which took 21 % fewer
+# iterations than gear in a convert run at typical with the same codes and,
+# on the line bench, stage steps as close to a tight reference. Gear keeps the
+# power-up and the loose stretches, where the trapezoidal rule stopped with a
+# time step too small or a singular matrix at fast_hot, slow_hot and slow_cold
+# (design notes 1.65).
+WINDOW_METHOD    = "trap"
+OTHER_METHOD     = "gear"
 
 CODE_BITS = 6
 STAGES    = 64
@@ -201,38 +209,47 @@ def step_comb(events: list[Event], release: tuple[float, float] | None = None) -
 
 def tolerance_segments(windows: list[tuple[float, float]], powered_ns: float,
                        stop_ns: float, powerup_trtol: int = POWERUP_TRTOL,
-                       loose_trtol: int = LOOSE_TRTOL) -> list[tuple[float, int]]:
-    """Segments as (end, trtol): tight in the windows, then power-up, then loose."""
+                       loose_trtol: int = LOOSE_TRTOL) -> list[tuple[float, int, str]]:
+    """Segments as (end, trtol, method): windows, power-up, then loose.
+
+    A window after the power-up runs tight with the trapezoidal rule. A window
+    inside the power-up keeps gear, at the tighter of the two tolerances,
+    because the power-up's floating nodes stopped the trapezoidal rule.
+    """
     for start, end in windows:
         if not 0.0 <= start < end <= stop_ns:
             raise ValueError(f"window {start:g} to {end:g} ns lies outside 0 to {stop_ns:g} ns")
     if not 0.0 <= powered_ns <= stop_ns:
         raise ValueError(f"power-up end {powered_ns:g} ns lies outside 0 to {stop_ns:g} ns")
     edges = sorted({0.0, powered_ns, stop_ns, *[when for window in windows for when in window]})
-    segments: list[tuple[float, int]] = []
+    segments: list[tuple[float, int, str]] = []
     for begin, end in zip(edges, edges[1:]):
         middle = 0.5 * (begin + end)
-        if any(start <= middle < stop for start, stop in windows):
-            trtol = TIGHT_TRTOL
+        in_window = any(start <= middle < stop for start, stop in windows)
+        if in_window and middle >= powered_ns:
+            setting = (TIGHT_TRTOL, WINDOW_METHOD)
+        elif in_window:
+            setting = (min(TIGHT_TRTOL, powerup_trtol), OTHER_METHOD)
         elif middle < powered_ns:
-            trtol = powerup_trtol
+            setting = (powerup_trtol, OTHER_METHOD)
         else:
-            trtol = loose_trtol
-        if segments and segments[-1][1] == trtol:
-            segments[-1] = (end, trtol)
+            setting = (loose_trtol, OTHER_METHOD)
+        if segments and segments[-1][1:] == setting:
+            segments[-1] = (end, *setting)
         else:
-            segments.append((end, trtol))
+            segments.append((end, *setting))
     return segments
 
 
-def tolerance_steps(segments: list[tuple[float, int]], stop_ns: float,
+def tolerance_steps(segments: list[tuple[float, int, str]], stop_ns: float,
                     resumed: bool = False) -> list[str]:
-    """Control lines that run tran in segments, each with its own trtol."""
-    # ngspice takes trtol from xtrtol again at every resume, so each segment
-    # keeps its own value.
+    """Control lines that run tran in segments, each with its own trtol and method."""
+    # ngspice takes trtol from xtrtol and the method from the options again at
+    # every resume, so each segment keeps its own.
     lines = []
-    for index, (end, trtol) in enumerate(segments):
+    for index, (end, trtol, method) in enumerate(segments):
         lines.append(f"set xtrtol={trtol}")
+        lines.append(f"option method={method}")
         if index < len(segments) - 1:
             lines.append(f"stop when time > {end:.6g}n")
         lines.append(f"tran {STEP_PS:g}p {stop_ns:.6g}n 0 {IDLE_STEP_NS:g}n"

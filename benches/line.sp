@@ -21,6 +21,7 @@
 .csparam tidle = {tstart-2n}
 .csparam tbegin = {tstart}
 .csparam tfinal = {tend}
+.csparam tdone  = {0.9*vdd}
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -140,7 +141,10 @@ XLSN nsn SEEN aon 0 sg13g2_inv_1
 + v(xdut.LRSTB)=0 v(PG)={vdd}
 * At slow_cold the powered operating point of the widened line finds no
 * solution, so every node gets a 1 TOhm shunt, about 1 nA in all.
-.option method=gear reltol=1e-4 trtol=1 klu rshunt=1e12
+* The trapezoidal rule at trtol=1 took 24 % fewer iterations than gear at
+* typical and kept each stage step within 0.19 ps of a trtol=0.2 run
+* (gear 0.16 ps, design notes 1.65).
+.option method=trap reltol=1e-4 trtol=1 klu rshunt=1e12
 .tran 20p {tend}
 
 .control
@@ -153,6 +157,9 @@ while i <= 66
   end
   let i = i + 1
 end
+* The run ends once DONE is up: the idle tail after the last stop crossing
+* only cost time points (design notes 1.65).
+stop when v(DONE) > $&tdone
 run
 
 * Supply droop

@@ -19,6 +19,7 @@
 .csparam tidle  = {tstart-0.5n}
 .csparam tbegin = {tstart}
 .csparam tfinal = {tend}
+.csparam tdone  = {0.9*vdd}
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -125,7 +126,10 @@ XLD  nd  DONE aon 0 sg13g2_inv_1
 * -----------------------------------------------------------------------------
 * A 20 ps ceiling with trtol=1 keeps every stage within 0.02 LSB of a 1 ps run.
 * KLU factors the extracted line about 2.5 times faster, within 0.15 ps a stage.
-.option method=gear reltol=1e-4 trtol=1 klu
+* The trapezoidal rule at trtol=1 took 24 % fewer iterations than gear at
+* typical and kept each stage step within 0.19 ps of a trtol=0.2 run
+* (gear 0.16 ps, design notes 1.65).
+.option method=trap reltol=1e-4 trtol=1 klu
 .tran 20p {tend}
 
 .control
@@ -138,6 +142,9 @@ while i <= 66
   end
   let i = i + 1
 end
+* The run ends once DONE is up: the idle tail after the last stop crossing
+* only cost time points (design notes 1.65).
+stop when v(DONE) > $&tdone
 run
 
 * Supply droop

@@ -119,7 +119,8 @@ def line_lines(title: str, stop_ps: float) -> list[str]:
         *[f"Xload{index} tl{index} T{index} vdd vss sg13g2_inv_1"
           for index in range(measure.STAGES)],
         "",
-        ".option method=gear reltol=1e-4 trtol=1 klu",
+        "* The trapezoidal rule at trtol=1, as in the line bench (design notes 1.65).",
+        ".option method=trap reltol=1e-4 trtol=1 klu",
     ]
 
 

@@ -211,7 +211,10 @@ XLSN nsn SEEN aon 0 sg13g2_inv_1
 + v(xdut.LRSTB)=0 v(PG)={vdd}
 * At slow_cold the powered operating point of the widened line finds no
 * solution, so every node gets a 1 TOhm shunt, about 1 nA in all.
-.option method=gear reltol=1e-4 trtol=3 klu rshunt=1e12
+* The trapezoidal rule, as in the line bench, took 15 % less analysis time
+* than gear over the five corners, with the same verdict at each
+* (design notes 1.65).
+.option method=trap reltol=1e-4 trtol=3 klu rshunt=1e12
 .save v(PG) v(xdut.SA) v(xdut.SB) v(xdut.xline.b1)
 + v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(T7) v(T8) v(T9) v(T10) v(T11) v(T12) v(T13) v(T14) v(T15)
 + v(T16) v(T17) v(T18) v(T19) v(T20) v(T21) v(T22) v(T23) v(T24) v(T25) v(T26) v(T27) v(T28) v(T29) v(T30) v(T31)

@@ -1361,16 +1361,174 @@ Section 3). This machine's speed moved more from one run to the next than the
 changes saved, so the iteration counts, not the CPU times, show what a change
 gives. The budget stays open (cpu_budget in signoff/pending).
 
+1.65 Integration method and stop of the transistor-level benches
+----------------------------------------------------------------
+
+Note 1.64 left the budget at 258.7 CPU minutes. Since the matrix load takes
+most of the analysis (note 1.41), the knobs were judged on the number of
+Newton iterations that ngspice prints, with the codes and figures compared
+against the CI run of commit f33244b. Every run below was a ``signoff sim``
+of one bench at one corner on the extracted line, taken beside about ten
+other ngspice runs on the 8 cores, so its CPU times are only a guide.
+
+Solver options of the convert bench (typical, gear, six captures, 41,288
+iterations as in CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Iterations
+     - Outcome
+   * - vntol 1e-5 / 1e-4
+     - 41,044 / 40,731
+     - under 1.5 % fewer; not kept
+   * - abstol 1e-10 / 1e-9
+     - 40,650 / 40,540
+     - under 2 % fewer; not kept
+   * - maxord 3
+     - 41,288
+     - no change
+   * - method=trap in every segment
+     - 32,542
+     - 21 % fewer and the same codes at typical, but a time step too small at
+       23.7 ns (power-up) at fast_hot, a singular matrix in a loose stretch at
+       slow_hot, one capture without its valid at slow_cold, and a singular
+       matrix in the start-up bench's first phase run at slow_cold
+   * - method=trap in the conversion windows after the power-up only, gear
+       elsewhere
+     - (see below)
+     - kept
+
+The failures of the trapezoidal rule all fell in the power-up, while VVDD
+ramps and the line is released, or in the loose stretches at xtrtol 50; why
+it failed there was not analysed. Inside the windows it ran at every corner. benches/convert.py therefore writes
+``option method=trap`` before each window's resume and ``option
+method=gear`` before the others (WINDOW_METHOD, OTHER_METHOD); a window that
+falls inside the power-up keeps gear. With this split the convert bench passed
+at all five corners: worst capture error 0.3537 LSB at typical (offset -0.769,
+codes 0, 6, 17, 27, 34 and 63, the same as in the CI run), 0.1429 at
+fast_hot, 0.2857 at slow_hot, 0.1429 at slow_cold and 0.3129 at fast_cold,
+in 2,224 s of CPU time in all against 3,003 s in the CI run. The start-up
+bench passed at all five corners with the CI run's figures (first valid
+36.169, 28.834, 49.423, 50.050 and 27.393 ns at typical, fast_hot, slow_hot,
+slow_cold and fast_cold; settled codes 33, 41, 26, 24 and 39) in 2,820 s
+against 3,796 s.
+
+The line benches (line, line alone, and the model bench's line runs) were
+compared at slow_cold, the corner whose lsb is closest to its limit, against
+a run at trtol 0.05 of each method:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method, trtol
+     - lsb (ps)
+     - Analysis time (s)
+   * - gear, 1
+     - 19.2836
+     - 109.9
+   * - gear, 0.2
+     - 19.2964
+     - 151.6
+   * - gear, 0.05
+     - 19.3322
+     - 196.1
+   * - trap, 1
+     - 19.3401
+     - 88.5
+   * - trap, 0.2
+     - 19.3288
+     - 121.2
+   * - trap, 0.05
+     - 19.3444
+     - 150.8
+
+Gear at trtol 1 reads the step 0.25 to 0.3 % low against both references
+(its running sum over the line 0.20 to 0.25 LSB short); the trapezoidal rule
+at trtol 1 lies within 0.04 % of them (0.06 LSB over the line). At typical
+the trapezoidal rule at trtol 1 gave 14.1375 ps against 14.1479 ps at trtol
+0.05, in 88.9 s against 173 s. At typical, trtol 1, 2 and 3 took 6,851, 5,556
+and 4,943 iterations, with stage steps up to 0.19, 0.40 and 0.55 ps from a
+trtol 0.2 run; gear at trtol 1 took 9,004 (0.16 ps). The line benches keep
+trtol 1 and take the trapezoidal rule, which reads the slow-corner step
+closer to the tight references and so moves the line-alone figure at
+slow_cold up, nearer its 20 ps limit. Both line decks now also stop once
+DONE has risen (``stop when v(DONE) > 0.9 VDD``): gear at trtol 1 took 9,966
+iterations without the stop and 9,004 with it.
+
+The zero bench, on the same extracted macro at trtol 3, passed at all five
+corners with either method (no underflow, the T levels in microvolts). Its
+analysis took 264.9 s over the five corners with the trapezoidal rule
+against 312.3 s with gear (typical 58.3 against 59.3 s, fast_cold 51.4
+against 63.5, fast_hot 43.6 against 61.1, slow_cold 58.3 against 67.0,
+slow_hot 53.5 against 61.5), and 3,572 against 4,515 iterations at typical;
+it takes the trapezoidal rule.
+
+The offset bench was tried with the trapezoidal rule in its tight part and
+gear in its loose resume. At slow_cold its second search run (STOP 27.489 ps)
+stopped with too many iterations without convergence and then a singular
+matrix at the stop buffer; at fast_hot, typical and slow_hot it gave -0.05,
+-0.35 and -0.75 codes, as before. The offset row's margin is 0.05 codes at
+fast_hot, so the bench stays on gear.
+
+The line alone (signoff/pv_line.toml) is the row closest to a limit. At
+slow_cold its lsb read 19.91 ps with gear at trtol 1 in the CI run of commit
+f33244b; with the trapezoidal rule at trtol 1 it reads 19.9929 ps, twice
+(before and after a restart of the machine). Two reference runs at trtol 0.05
+of the same deck gave 19.9898 ps with the trapezoidal rule and 19.9780 ps
+with gear (dnl 0.038 LSB at code 20), so the step of the line alone at
+slow_cold lies near 19.98 to 19.99 ps: the row holds, by 0.05 to 0.1 % of
+its 20 ps limit, and gear at trtol 1 had read it about 0.4 % low. Nothing
+was changed to gain that margin; re-centring the step (note 1.56) is what
+would widen it.
+
+With the trapezoidal rule in the windows the transfer bench at typical gave
+a worst error of 0.5286 LSB and an intercept of -0.5756 codes, as in the CI
+run (0.53 LSB), in 2,042 s of CPU time over its four runs against 2,350 s in
+CI, and the model bench at typical gave model_lsb 0.779 % (CI 0.61 %),
+model_inl 1.7092 LSB at sample 2 (CI 1.70) and model_offset -0.4246 codes
+(CI -0.44), its nominal part in 255.5 s (pair 36.6 s, reference 83.2 s,
+offset runs 133.4 s, model 2.2 s) and each of its eight samples in 94 to
+115 s. These ran beside about fifteen other ngspice runs on the 8 cores.
+
+A coarser comb for the windows (STEP_PS 30 ps in place of 20 ps, the
+trapezoidal rule in both) was tried on the convert bench at the five
+corners and on the transfer bench at typical. Typical, fast_cold and
+slow_hot gave the same codes as the 20 ps comb, and the transfer bench a
+worst error of 0.4947 LSB in 1,938 s, but at fast_hot the codes became 0, 9,
+21, 34, 43 and 63 with a worst error of 0.4354 LSB (0.1429 with the 20 ps
+comb) and at slow_cold 0, 4, 12, 19, 25 and 63 with 0.5238 LSB (0.1429): a
+30 ps step moves the captured codes, so the comb stays at 20 ps.
+
+How much the machine's load moves a run's CPU time was measured on the line
+bench at typical (trapezoidal rule, trtol 1, 6,851 iterations): alone it took
+112.3 s of analysis, and eight copies started together took 110.6 to 126.0 s
+(116.6 s on average, 4 % more). Running CI's sign-off on fewer cores than
+the machine has (``signoff run -j``) would therefore save little, and was not
+adopted. The same deck, rerun alone from its run folder a few minutes later,
+took 84.3 s, and gear at trtol 1 (9,004 iterations) 105.6 s in one rerun and
+119.1 s in the next: on this machine one deck's CPU time moves by up to a
+third from run to run, more than most changes save, so the CPU budget is
+judged on the final CI run alone and the knobs above on iteration counts.
+At every stop the line decks print ``doAnalyses: Too many iterations without
+convergence`` and ``run simulation interrupted`` after ``condition met: stop
+when v(done) > 1.08``, with either method; the crossings are all measured
+(the 66th at 10.976 ns with the trapezoidal rule and 10.986 ns with gear),
+and a small RC deck stopped the same way prints ``pause requested``, so the
+message comes with the stop of this circuit. Why ngspice names it so was
+not traced in its source.
+
 2 Line bench time step
 ======================
 
-The line bench runs with a 20 ps ceiling on the step, method=gear,
-reltol=1e-4 and trtol=1. It was compared once against a 1 ps ceiling at
-typical, on the same deck with PD held low and the first start-stage PMOS at
-1.14 um (a version of the bench before the final timing, on the schematic).
-The 1 ps reference was not repeated on the extracted line; the KLU solver was
-compared against the default one on it instead (note 1.30). The following
-table gives the first cut's result.
+The line bench runs with a 20 ps ceiling on the step, method=trap (note 1.65;
+method=gear in the comparison below), reltol=1e-4 and trtol=1. It was compared
+once against a 1 ps ceiling at typical, on the same deck with PD held low and
+the first start-stage PMOS at 1.14 um (a version of the bench before the final
+timing, on the schematic). The 1 ps reference was not repeated on the
+extracted line; the KLU solver was compared against the default one on it
+instead (note 1.30). The following table gives the first cut's result.
 
 .. list-table::
    :header-rows: 1

@@ -118,6 +118,8 @@ def test_tolerance_steps_alternate():
     settings = [int(line.split("=")[1]) for line in lines if line.startswith("set xtrtol=")]
     assert settings == [5, convert.TIGHT_TRTOL, convert.LOOSE_TRTOL,
                         convert.TIGHT_TRTOL, convert.LOOSE_TRTOL]
+    chosen = [line.split("=")[1] for line in lines if line.startswith("option method=")]
+    assert chosen == ["gear", "trap", "gear", "trap", "gear"]
     assert sum(line.startswith("tran ") for line in lines) == 1
     assert lines.count("resume") == 4
     stops = [float(line.split("> ")[1].rstrip("n")) for line in lines if line.startswith("stop when")]
@@ -128,23 +130,26 @@ def test_segments_merge_overlapping_windows_and_the_power_up():
     segments = convert.tolerance_segments([(40.0, 60.0), (55.0, 70.0), (95.0, 98.0)], 50.0, 200.0,
                                           powerup_trtol=5)
     tight, loose = convert.TIGHT_TRTOL, convert.LOOSE_TRTOL
-    assert segments == [(40.0, 5), (70.0, tight), (95.0, loose), (98.0, tight),
-                        (200.0, loose)]
+    # The window's part inside the power-up keeps gear at the tighter tolerance.
+    assert segments == [(40.0, 5, "gear"), (50.0, tight, "gear"), (70.0, tight, "trap"),
+                        (95.0, loose, "gear"), (98.0, tight, "trap"), (200.0, loose, "gear")]
 
 
-def test_power_up_at_the_tight_tolerance_joins_the_first_window():
+def test_power_up_keeps_gear_where_it_meets_the_first_window():
     tight, loose = convert.TIGHT_TRTOL, convert.LOOSE_TRTOL
     segments = convert.tolerance_segments([(40.0, 60.0), (95.0, 98.0)], 50.0, 200.0,
                                           powerup_trtol=tight)
-    assert segments == [(60.0, tight), (95.0, loose), (98.0, tight), (200.0, loose)]
+    assert segments == [(50.0, tight, "gear"), (60.0, tight, "trap"), (95.0, loose, "gear"),
+                        (98.0, tight, "trap"), (200.0, loose, "gear")]
 
 
 def test_segments_do_not_depend_on_window_order():
     early, late = (10.0, 12.0), (30.0, 40.0)
     assert convert.tolerance_segments([late, early], 5.0, 50.0) == \
         convert.tolerance_segments([early, late], 5.0, 50.0) == \
-        [(5.0, convert.POWERUP_TRTOL), (10.0, convert.LOOSE_TRTOL), (12.0, convert.TIGHT_TRTOL),
-         (30.0, convert.LOOSE_TRTOL), (40.0, convert.TIGHT_TRTOL), (50.0, convert.LOOSE_TRTOL)]
+        [(5.0, convert.POWERUP_TRTOL, "gear"), (10.0, convert.LOOSE_TRTOL, "gear"),
+         (12.0, convert.TIGHT_TRTOL, "trap"), (30.0, convert.LOOSE_TRTOL, "gear"),
+         (40.0, convert.TIGHT_TRTOL, "trap"), (50.0, convert.LOOSE_TRTOL, "gear")]
 
 
 @pytest.mark.parametrize("windows, powered", [([(5.0, 5.0)], 1.0), ([(7.0, 3.0)], 1.0),

@@ -385,6 +385,10 @@ def segments(text):
     return settings, stops
 
 
+def methods(text):
+    return [line.split("=")[1] for line in text.splitlines() if line.startswith("option method=")]
+
+
 @pytest.fixture
 def bench_files(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
@@ -399,6 +403,8 @@ def test_phase_deck_is_tight_only_while_it_converts(bench_files):
     # The power-up runs at the window's own tolerance, so the two are one segment.
     assert startup.POWERUP_TRTOL == startup.convert.TIGHT_TRTOL
     assert settings == [startup.convert.TIGHT_TRTOL, startup.LOOSE_TRTOL]
+    # The window lies inside the power-up, so it keeps gear.
+    assert methods(startup.run_deck_text(case, "phase")) == ["gear", "gear"]
     assert stops == [pytest.approx(end)]
 
 
@@ -407,6 +413,7 @@ def test_straddle_deck_is_tight_only_for_its_settled_event(bench_files):
     settings, stops = segments(startup.run_deck_text(case, "straddle"))
     tight, loose = startup.convert.TIGHT_TRTOL, startup.LOOSE_TRTOL
     assert settings == [startup.POWERUP_TRTOL, loose, tight, loose]
+    assert methods(startup.run_deck_text(case, "straddle")) == ["gear", "gear", "trap", "gear"]
     assert stops[0] == pytest.approx(59.0 + startup.POWERED_NS)
     assert stops[1] < case.timed[0] < stops[2] < case.stop_ns
 
