@@ -1519,6 +1519,63 @@ and a small RC deck stopped the same way prints ``pause requested``, so the
 message comes with the stop of this circuit. Why ngspice names it so was
 not traced in its source.
 
+1.66 CPU time of the CI run of commit 037d417
+--------------------------------------------
+
+The CI run of commit 037d417 (note 1.65) took 12,918 s of CPU time (215.3
+minutes) and 34.5 minutes on 8 cores, with SIGNOFF PASS for both
+configurations and the figures of the run of commit f33244b row by row,
+except those of the line decks, which the trapezoidal rule moved (lsb at
+slow_cold 19.34 ps against 19.28 ps, dnl 0.059 LSB at slow_hot against
+0.058 LSB at slow_cold, the line alone 19.993 ps against 19.91 ps, model_lsb
+0.779 % at typical, model_inl 1.709 LSB at sample 2, model_offset -0.42
+codes). It is still 15 minutes over the budget, so four more knobs were
+tried after it, each on decks of that run at typical with a few other runs
+beside them on the 8 cores.
+
+The convert run was first profiled segment by segment (``rusage`` after each
+resume). Of its 41,288 Newton iterations, the power-up up to PG took 3,801
+(9 %), the six conversion windows 19,688 (48 %, about 900 iterations for
+each nanosecond of window) and the seven loose stretches of capture, line
+reset and idle clocks 17,799 (43 %). The loose stretches spend their points
+in two bursts a capture, the capture with its line reset and the re-arm;
+their idle clocks take two or three points each 2 ns. Iterations cost
+11.5 to 16.5 ms each, 85 % of it in the matrix load of the 1,900 or so PSP
+devices (1,518 of them in the extracted line), and the netlist parse and
+operating point about 10 s a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - No comb in the windows (corners only at each switch and window end),
+       xtrtol 3 or 1
+     - convert 524 s and 576 s against 541 s in CI and 613 s for the
+       unchanged deck in a later run, the same codes; the transfer bench
+       at xtrtol 3 gave a fitted step of 14.394 ps and an intercept of
+       -0.442 codes against 14.326 ps and -0.576, in 1,886 s; not kept
+   * - xtrtol 7 or 20 in the loose stretches in place of 50
+     - convert 700 s at 20 against 613 s; the run at 7 was slower still and
+       was stopped; not kept
+   * - itl4 5, 20 or 50
+     - the same 9,693 iterations and 2,843 points (346 rejected) over the
+       power-up and the first two windows, so the limit changed nothing
+   * - bypass=1
+     - the same iterations, 148 s and 154 s against 140 s and 145 s; not kept
+
+None of these gives the 7 % that the budget needs, and the run-to-run spread
+of this machine (note 1.65) is larger than that. What sets the figure is the
+locked work on the extracted line: 52 captures in the convert and transfer
+benches (six at each corner, and the transfer's 20 intervals with an
+underflow and an overflow) and 24 power-ups in the whole-macro benches
+(three start-up runs a corner among them), the model's eight mismatch
+samples and five reference lines, and the five-corner offset bisection, at 900 Newton iterations a nanosecond
+of conversion. The start-up pilot (about 40 s a corner) repeats the release
+and PG times that benches/convert.py already types in, and is the one run
+left that could go; at 1.5 % of the run it would not close the budget alone,
+and was not changed. The budget stays open in signoff/pending (cpu_budget).
+
 2 Line bench time step
 ======================
 
@@ -1557,21 +1614,25 @@ instead (note 1.30). The following table gives the first cut's result.
 3 CPU time of the benches
 =========================
 
-The times below come from the final CI run (``.ci/run`` of commit f33244b in a
-fresh clone with an empty HOME, 8 cores). The whole run took 15,450 s of user
-and 73 s of system time, 15,524 s or 258.7 CPU minutes in all
-(``/usr/bin/time`` around ``.ci/run``), and 41.2 minutes of elapsed time, so it
+The times below come from the final CI run (``.ci/run`` of commit 037d417 in a
+fresh clone with an empty HOME, 8 cores). The whole run took 12,853 s of user
+and 64 s of system time, 12,918 s or 215.3 CPU minutes in all
+(``/usr/bin/time`` around ``.ci/run``), and 34.5 minutes of elapsed time, so it
 is over the 200-minute budget, which stays open in signoff/pending
-(cpu_budget, notes 1.58 and 1.64). The two columns before it come from the CI
-runs of commits cc89fa6 (250.2 CPU minutes, 38.0 minutes elapsed) and f7f1285
-(261.5 CPU minutes, 41.2 minutes elapsed), run the same way. The command
-benches (convert, transfer, startup, model, offset) record the CPU time (user
-plus system) of each ngspice, Icarus or iverilog run themselves. For the decks
-the table gives ngspice's analysis time, which leaves out netlist parsing and
-model loading. In the run of commit f33244b the rows sum to about 15,093 s; the
-rest is the flow, the builds, the layout checks and the tests. No single
-ngspice run took more than 660 s (the convert run at fast_cold), within the 15
-CPU minutes a run; in the two runs before, the slowest took 714 s and 766 s.
+(cpu_budget, notes 1.64 to 1.66). The columns before it come from the CI runs
+of commits cc89fa6 (250.2 CPU minutes, 38.0 minutes elapsed), f7f1285 (261.5
+CPU minutes, 41.2 minutes elapsed) and f33244b (258.7 CPU minutes, 41.2
+minutes elapsed), run the same way. The command benches (convert, transfer,
+startup, model, offset) record the CPU time (user plus system) of each
+ngspice, Icarus or iverilog run themselves. For the decks the table gives
+ngspice's analysis time, which leaves out netlist parsing and model loading.
+In the run of commit 037d417 the rows sum to about 12,516 s; the rest is the
+flow, the builds, the layout checks, the tests and the decks' parsing. No
+single ngspice run took more than 613 s (the convert run at fast_cold), within
+the 15 CPU minutes a run; in the three runs before, the slowest took 714 s,
+766 s and 660 s.
+
+The following table gives the CPU time of each bench in the last four CI runs.
 
 .. list-table::
    :header-rows: 1
@@ -1581,122 +1642,140 @@ CPU minutes a run; in the two runs before, the slowest took 714 s and 766 s.
      - cc89fa6 (s)
      - f7f1285 (s)
      - f33244b (s)
-     - Slowest run in f33244b (s)
+     - 037d417 (s)
+     - Slowest run in 037d417 (s)
      - Kind
    * - convert
      - five corners, one run of six captures each
      - 3,278
      - 3,234
      - 3,003
-     - 660 (fast_cold)
+     - 2,738
+     - 613 (fast_cold)
      - CPU
    * - transfer
      - typical, four runs of five or six captures, four at a time
      - 2,603
      - 2,276
      - 2,350
-     - 623
+     - 1,980
+     - 532
      - CPU
    * - startup
      - five corners, pilot and three runs each
      - 3,524
      - 3,595
      - 3,796
-     - 393 (fast_cold straddling run)
+     - 3,189
+     - 322 (fast_cold straddling run)
      - CPU
    * - model
      - five corners and eight samples at typical
      - 2,231
      - 2,178
      - 2,142
-     - 330 (typical, with the offset search)
+     - 1,703
+     - 249 (typical, with the offset search)
      - CPU
    * - offset
      - five corners, one step run and four search runs each
      - 727
      - 1,056
      - 818
-     - 41
+     - 799
+     - 39
      - CPU
    * - narrow isolation footer fault, model rerun
      - typical
      - 338
      - 439
      - 454
-     - 454
+     - 397
+     - 397
      - CPU
    * - line
      - five corners
      - 562
      - 693
      - 811
-     - 192 (fast_cold)
+     - 374
+     - 89 (fast_cold)
      - analysis
    * - line of the line alone (pv_line.toml)
      - five corners
      - 502
      - 669
      - 580
-     - 135 (fast_cold)
+     - 431
+     - 102 (fast_cold)
      - analysis
    * - zero
      - five corners
      - 280
      - 370
      - 333
-     - 74 (slow_cold)
+     - 275
+     - 65 (slow_cold)
      - analysis
    * - late-footer fault, zero rerun
      - five corners
      - 268
      - 316
      - 352
-     - 79
+     - 281
+     - 64
      - analysis
    * - energy
      - typical
      - 109
      - 142
      - 164
-     - 164
+     - 117
+     - 117
      - analysis
    * - buffers
      - 40 samples at typical
      - 89
      - 106
      - 98
-     - about 4
+     - 99
+     - about 5
      - analysis
    * - pair
      - 40 samples at typical
      - 56
      - 89
      - 85
-     - about 3
+     - 55
+     - about 2
      - analysis
    * - jitter
      - typical and slow_hot, line and noise runs
      - 66
      - 92
      - 97
-     - 28 (slow_hot)
+     - 72
+     - 21 (slow_hot)
      - analysis
    * - powerdown
      - fast_hot
      - 7
      - 9
      - 10
-     - 10
+     - 7
+     - 7
      - analysis
    * - sum of the rows above
      -
      - 14,640
      - 15,264
      - 15,093
+     - 12,516
      -
      -
    * - flow
      - one run
+     - not printed by the bench
      - not printed by the bench
      - not printed by the bench
      - not printed by the bench
@@ -1707,20 +1786,24 @@ CPU minutes a run; in the two runs before, the slowest took 714 s and 766 s.
      - not printed by the bench
      - not printed by the bench
      - not printed by the bench
+     - not printed by the bench
      -
      - seconds
 
 The three benches of the whole macro with its control (convert, transfer,
-startup) take 9,149 s in the run of commit f33244b, 59 % of it, against 9,405 s
-in the run of commit cc89fa6 and 7,456 s in the CI run of commit ef77e66
+startup) take 7,907 s in the run of commit 037d417, 61 % of it, against 9,149 s
+in the run of commit f33244b and 7,456 s in the CI run of commit ef77e66
 (189.4 CPU minutes in all), before the line was widened and took its step
-resistor. The convert runs took 22 % fewer iterations at typical than at
-commit cc89fa6 (41,288 against 53,282), yet the convert bench's time fell by
-only 8 %, and the benches whose decks did not change between the three runs
-(line, line alone, zero, late-footer fault, energy, buffers, pair, jitter,
-powerdown) took 10 to 52 % more time than at commit cc89fa6 (note 1.64). On
-a 2-core machine 258.7 CPU minutes give at least 129 minutes of elapsed time,
-over the two hours of CI. CI was not run on 2 cores.
+resistor. Between the runs of commits f33244b and 037d417 the conversion
+windows and the line decks moved to the trapezoidal rule and the line decks
+stop once DONE has risen (note 1.65), which shows in the line rows (811 s to
+374 s). The benches whose decks did not change (buffers, pair, jitter, energy,
+powerdown) took from 1 % more to 35 % less time than in the run of commit
+f33244b, so part
+of the fall is this machine's speed and not the change (note 1.64). On a
+2-core machine 215.3 CPU minutes give at least 108 minutes of elapsed time,
+and the slowest bench (startup at one corner, about 11 CPU minutes in a row)
+adds to the tail; CI was not run on 2 cores.
 
 4 Corner crossings
 ==================

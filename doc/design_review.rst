@@ -201,7 +201,8 @@ covers it.
        conversion windows and the power-up runs at a looser truncation
        tolerance (design notes 1.41).
      - The CPU table of the design notes (Section 3), from the final CI run
-       of commit ef77e66: 28.2 minutes on 8 cores.
+       of commit 037d417: 34.5 minutes on 8 cores (28.2 minutes in the run
+       of commit ef77e66, before the line was widened).
    * - 22
      - A start-seen flag sampled at the capture took a START that fired
        during a lone STOP's flight, and an event just after the release read
@@ -240,8 +241,10 @@ covers it.
        power-up per convert corner, a clock whose corners cut no step, and
        looser tolerances outside the conversion windows (design notes 1.41).
      - The CPU table of the design notes (Section 3), from the final CI run
-       of commit ef77e66, which includes the model's reference runs and every
-       fault's reruns: 189.4 CPU minutes.
+       of commit 037d417, which includes the model's reference runs and every
+       fault's reruns: 215.3 CPU minutes, over the budget, and open as
+       cpu_budget in signoff/pending. The run of commit ef77e66, before the
+       line was widened, took 189.4 CPU minutes.
 
 2 Review of the start-up and validity change
 =============================================
@@ -425,7 +428,7 @@ under the keys named.
      - Devices sized from the drawn pair for sigma and jitter together, at
        about 1.8 times the first drawing's charge.
      - Rows stage_sigma (1.41 ps), jitter (0.190 LSB at slow_hot) and energy
-       (5.44 pJ) on the resized line, in the CI run of commit f33244b.
+       (5.44 pJ) on the resized line, in the CI run of commit 037d417.
    * - 46
      - With ss transistors and bcs resistors the step falls to 0.83 to 0.88
        of the aligned one while jitter barely moves.

@@ -40,8 +40,8 @@ d_cosim with Icarus (spice/pv_ctrl.spice).
 
 ## 2 Results
 
-Every figure below comes from the final CI run, `.ci/run` of commit f33244b in
-a fresh clone with an empty HOME on 2026-12-24 (`signoff run` of
+Every figure below comes from the final CI run, `.ci/run` of commit 037d417 in
+a fresh clone with an empty HOME on 2026-12-25 (`signoff run` of
 signoff/pirvel.toml and signoff/pv_line.toml, whose logs are in build/signoff;
 both ended SIGNOFF PASS). Every bench that holds the line simulates the line's
 extracted netlist (C only, from Magic) with the other blocks as xschem
@@ -55,8 +55,8 @@ corner, with the margin left to the limit.
 
 | Row | Limit | Worst figure | Corner | Margin | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| lsb | 8 to 20 ps | 19.28 ps (11.41 ps at fast_hot, 14.14 ps at typical) | slow_cold | 3.6 % | line | extracted line | met |
-| dnl | 0.5 LSB | 0.058 LSB | slow_cold | 0.442 LSB | line | extracted line | met |
+| lsb | 8 to 20 ps | 19.34 ps (11.39 ps at fast_hot, 14.14 ps at typical) | slow_cold | 3.3 % | line | extracted line | met |
+| dnl | 0.5 LSB | 0.059 LSB | slow_hot | 0.441 LSB | line | extracted line | met |
 | stage_sigma | 2.4 ps | 1.41 ps (sigma of 40 samples) | typical | 41 % | pair | pairs cut from the extracted line | met |
 | jitter | 0.3 LSB | 0.190 LSB (estimate from .noise) | slow_hot | 37 % | jitter | leaf noise over the extracted line's step | met |
 | energy | 8 pJ | 5.44 pJ | typical | 32 % | energy | extracted line | met |
@@ -65,19 +65,19 @@ corner, with the margin left to the limit.
 | startup | 60 ns | 50.05 ns | slow_cold | 9.9 ns | startup | extracted line | met |
 | transfer | 1 LSB | 0.53 LSB | typical | 0.47 LSB | transfer | extracted line | met |
 | convert | 1 LSB | 0.35 LSB | typical | 0.65 LSB | convert | extracted line | met |
-| model_lsb | 4 % | 0.61 % (0.07 % at fast_cold) | typical | 3.4 points | model | model against the extracted line | met |
-| model_inl (stretch) | 1 LSB | 1.70 LSB (1 of 8 samples over 1 LSB, best 0.30) | typical, sample 2 | -70 % | model | model, mismatch runs of the extracted line | not met, stretch |
+| model_lsb | 4 % | 0.78 % (0.02 % at fast_cold) | typical | 3.2 points | model | model against the extracted line | met |
+| model_inl (stretch) | 1 LSB | 1.71 LSB (1 of 8 samples over 1 LSB, best 0.29) | typical, sample 2 | -71 % | model | model, mismatch runs of the extracted line | not met, stretch |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | one run | | logic | model and control in Icarus | met |
 | flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, +0.359 ns, +0.127 ns | slow and fast Liberty | 0.127 ns | flow | routed control | met |
 | underflow (project) | code 0 | 0 | every corner | | zero | extracted line | met |
 | offset (project) | -1.0 to 0.0 codes | -0.05 codes (-0.85 at slow_cold) | fast_hot | 0.05 codes | offset | extracted line | met |
-| model_offset (project) | -1.0 to 0.0 codes | -0.44 codes | typical | 0.44 codes | model | model against the extracted line | met |
+| model_offset (project) | -1.0 to 0.0 codes | -0.42 codes | typical | 0.42 codes | model | model against the extracted line | met |
 | buffer_skew (project) | 1.5 ps | 1.20 ps (sigma of 40 samples) | typical | 20 % | buffers | pairs cut from the extracted line | met |
-| lsb of the line alone | 8 to 20 ps | 19.91 ps (11.73 ps at fast_hot) | slow_cold | 0.4 % | line (pv_line.toml) | extracted line | met |
+| lsb of the line alone | 8 to 20 ps | 19.99 ps (11.70 ps at fast_hot) | slow_cold | 0.04 % | line (pv_line.toml) | extracted line | met |
 
-The lsb row holds at every corner, but with 0.09 ps to spare on the line
-alone at slow_cold, and the typical step is 14.1 ps against the nominal
-12 ps; the offset row holds with 0.05 codes to spare at fast_hot, the offset
+The lsb row holds at every corner, but with 0.007 ps to spare on the line
+alone at slow_cold (19.993 ps), and the typical step is 14.1 ps against the
+nominal 12 ps; the offset row holds with 0.05 codes to spare at fast_hot, the offset
 bench's own resolution. Re-centring the step and the isolation stack together
 is the next change (design notes 1.56). The drawn line is clean in DRC (the
 kit's KLayout deck) and matches its schematic in LVS, with 6,486 um2 of area
@@ -85,10 +85,10 @@ at a pair pitch of 5.15 um. The four planted faults were caught in the same
 run: the late-footer fault reads codes 4 to 8 in place of 0 in the underflow
 row, the narrow isolation footer moves the model's offset to +1.72 codes, the
 logic fault fails 37 checks of the logic bench, and the layout fault fails
-LVS. The whole CI run took 15,524 s of CPU time (user plus system, 258.7
-minutes) and 41.2 minutes on 8 cores, over the project's 200-minute budget;
-that is open in signoff/pending (cpu_budget, design notes 1.64 and Section
-3). No single ngspice run took more than 660 s. At typical the whole macro
+LVS. The whole CI run took 12,918 s of CPU time (user plus system, 215.3
+minutes) and 34.5 minutes on 8 cores, over the project's 200-minute budget;
+that is open in signoff/pending (cpu_budget, design notes 1.66 and Section
+3). No single ngspice run took more than 613 s. At typical the whole macro
 with its control converts 250 ps to code 17, with a best-fit step of 14.36 ps
 and an intercept of -0.77 codes.
 
@@ -157,10 +157,10 @@ jitter bench's leaf chain (layout/node_loads.py), which are committed with
 it, and `make pair-slice`, part of `make all`, cuts pairs 0 to 6 out of the
 extracted line for the pair and buffer benches (layout/pair_slice.py, into
 build/layout). The
-datasheet of commit f33244b was made with
+datasheet of commit 037d417 was made with
 
 ```
-make datasheet DATASHEET_RUN="CI run of commit f33244b" \
+make datasheet DATASHEET_RUN="CI run of commit 037d417" \
     DATASHEET_RECORD=build/signoff/pirvel/spec/model/typical_sample_2/record.csv
 ```
 
