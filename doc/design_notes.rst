@@ -1401,19 +1401,19 @@ iterations as in CI):
      - kept
 
 The failures of the trapezoidal rule all fell in the power-up, while VVDD
-ramps and the line is released, or in the loose stretches at xtrtol 50; why
-it failed there was not analysed. Inside the windows it ran at every corner. benches/convert.py therefore writes
-``option method=trap`` before each window's resume and ``option
-method=gear`` before the others (WINDOW_METHOD, OTHER_METHOD); a window that
-falls inside the power-up keeps gear. With this split the convert bench passed
-at all five corners: worst capture error 0.3537 LSB at typical (offset -0.769,
-codes 0, 6, 17, 27, 34 and 63, the same as in the CI run), 0.1429 at
-fast_hot, 0.2857 at slow_hot, 0.1429 at slow_cold and 0.3129 at fast_cold,
-in 2,224 s of CPU time in all against 3,003 s in the CI run. The start-up
-bench passed at all five corners with the CI run's figures (first valid
-36.169, 28.834, 49.423, 50.050 and 27.393 ns at typical, fast_hot, slow_hot,
-slow_cold and fast_cold; settled codes 33, 41, 26, 24 and 39) in 2,820 s
-against 3,796 s.
+ramps and the line is released, or in the loose stretches at xtrtol 50; why it
+failed there was not analysed. Inside the windows it ran at every corner.
+benches/convert.py therefore writes ``option method=trap`` before each
+window's resume and ``option method=gear`` before the others (WINDOW_METHOD,
+OTHER_METHOD); a window that falls inside the power-up keeps gear. With this
+split the convert bench passed at all five corners: worst capture error 0.3537
+LSB at typical (offset -0.769, codes 0, 6, 17, 27, 34 and 63, the same as in
+the CI run), 0.1429 at fast_hot, 0.2857 at slow_hot, 0.1429 at slow_cold and
+0.3129 at fast_cold, in 2,224 s of CPU time in all against 3,003 s in the CI
+run. The start-up bench passed at all five corners with the CI run's figures
+(first valid 36.169, 28.834, 49.423, 50.050 and 27.393 ns at typical,
+fast_hot, slow_hot, slow_cold and fast_cold; settled codes 33, 41, 26, 24 and
+39) in 2,820 s against 3,796 s.
 
 The line benches (line, line alone, and the model bench's line runs) were
 compared at slow_cold, the corner whose lsb is closest to its limit, against
@@ -1540,9 +1540,10 @@ each nanosecond of window) and the seven loose stretches of capture, line
 reset and idle clocks 17,799 (43 %). The loose stretches spend their points
 in two bursts a capture, the capture with its line reset and the re-arm;
 their idle clocks take two or three points each 2 ns. Iterations cost
-11.5 to 16.5 ms each, 85 % of it in the matrix load of the 1,900 or so PSP
-devices (1,518 of them in the extracted line), and the netlist parse and
-operating point about 10 s a run.
+11.5 to 16.5 ms each. In a short run of the same deck (operating point and
+0.5 ns of transient) the matrix load of the 1,900 or so PSP devices (1,518
+of them in the extracted line) took 85 % of the analysis, and the netlist
+parse and operating point about 10 s.
 
 .. list-table::
    :header-rows: 1
@@ -1567,14 +1568,15 @@ operating point about 10 s a run.
 None of these gives the 7 % that the budget needs, and the run-to-run spread
 of this machine (note 1.65) is larger than that. What sets the figure is the
 locked work on the extracted line: 52 captures in the convert and transfer
-benches (six at each corner, and the transfer's 20 intervals with an
-underflow and an overflow) and 24 power-ups in the whole-macro benches
-(three start-up runs a corner among them), the model's eight mismatch
-samples and five reference lines, and the five-corner offset bisection, at 900 Newton iterations a nanosecond
-of conversion. The start-up pilot (about 40 s a corner) repeats the release
-and PG times that benches/convert.py already types in, and is the one run
-left that could go; at 1.5 % of the run it would not close the budget alone,
-and was not changed. The budget stays open in signoff/pending (cpu_budget).
+benches (six at each corner, and the transfer's 20 intervals with an underflow
+and an overflow) and 24 power-ups in the whole-macro benches (three start-up
+runs a corner among them), the model's eight mismatch samples and five
+reference lines, and the five-corner offset bisection, at about 900 Newton
+iterations a nanosecond of conversion. The start-up pilot (about 40 s a
+corner) repeats the release and PG times that benches/convert.py already types
+in, and is the one run left that could go; at 1.5 % of the run it would not
+close the budget alone, and was not changed. The budget stays open in
+signoff/pending (cpu_budget).
 
 2 Line bench time step
 ======================
@@ -1791,19 +1793,18 @@ The following table gives the CPU time of each bench in the last four CI runs.
      - seconds
 
 The three benches of the whole macro with its control (convert, transfer,
-startup) take 7,907 s in the run of commit 037d417, 61 % of it, against 9,149 s
-in the run of commit f33244b and 7,456 s in the CI run of commit ef77e66
+startup) take 7,907 s in the run of commit 037d417, 61 % of it, against
+9,149 s in the run of commit f33244b and 7,456 s in the CI run of commit ef77e66
 (189.4 CPU minutes in all), before the line was widened and took its step
 resistor. Between the runs of commits f33244b and 037d417 the conversion
 windows and the line decks moved to the trapezoidal rule and the line decks
 stop once DONE has risen (note 1.65), which shows in the line rows (811 s to
 374 s). The benches whose decks did not change (buffers, pair, jitter, energy,
 powerdown) took from 1 % more to 35 % less time than in the run of commit
-f33244b, so part
-of the fall is this machine's speed and not the change (note 1.64). On a
-2-core machine 215.3 CPU minutes give at least 108 minutes of elapsed time,
-and the slowest bench (startup at one corner, about 11 CPU minutes in a row)
-adds to the tail; CI was not run on 2 cores.
+f33244b, so part of the fall is this machine's speed and not the change (note
+1.64). On a 2-core machine 215.3 CPU minutes give at least 108 minutes of
+elapsed time, and the slowest bench (startup at one corner, about 11 CPU
+minutes in a row) adds to the tail; CI was not run on 2 cores.
 
 4 Corner crossings
 ==================
