@@ -190,9 +190,10 @@ With the flag taken on the rising edge of DONE, a straddling event whose STOP
 fired alone was strobed valid at slow_hot. The next START, one clock after the
 first, fired the start buffer 8 ns after the lone STOP but before its DONE,
 because the stop line takes up to 8.7 ns there (startup bench, slow_hot, first
-version). The flag now samples SA 1 ns after the stop buffer fires, through an
-RC delay in pv_seen, and reads high only while DONE is high. A STOP up to
-about 1 ns ahead of its START still counts and reads code 0.
+version). The flag now samples SA through an RC delay in pv_seen after the
+stop buffer fires, and reads high only while DONE is high. The delay moves
+with the corners, so a STOP that comes ahead of its START reads code 0 or
+gives no strobe, depending on the corner.
 
 1.16 Start-up events mapped to the wrong DONE
 ---------------------------------------------

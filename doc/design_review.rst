@@ -208,8 +208,8 @@ covers it.
        during a lone STOP's flight, and an event just after the release read
        three codes low.
      - wrong code flagged valid
-     - SEEN samples SA 1 ns after SB rises and reads high only while DONE is
-       high. The buffers take no edge before LRSTB falls.
+     - SEEN samples SA an RC delay after SB rises and reads high only while
+       DONE is high. The buffers take no edge before LRSTB falls.
      - The straddling event of the startup bench at every corner, whose next
        START rises before the lone STOP's DONE at slow_hot.
    * - 23
@@ -458,3 +458,22 @@ under the keys named.
        1.54), and SA and SB are balanced.
      - Row offset at every corner; the offset bench at the crossings in
        ``make crossings`` (-0.85 to -0.15 codes, design notes Section 4.3).
+
+4 Reading of the documents against the corners
+===============================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 50
+     - The documents said a STOP up to 1 ns before START reads code 0, and
+       gave the energy without interval or load.
+     - integrator misled
+     - Window withdrawn, energy conditions stated.
+     - Reading only; no bench measures the window.

@@ -24,8 +24,10 @@ module pirvel_afe_model #(
     localparam int  STAGES = 66;
     localparam real NEVER  = 1.0e30;
 
-    // pv_seen closes its SA sample through an RC about 1 ns after SB rises.
-    // It is a fixed property of the cell, not a corner figure.
+    // pv_seen closes its SA sample through an RC delay after SB rises. The
+    // model takes 1 ns at every corner; the circuit's delay moves with the
+    // corners, so the model does not tell how far ahead of START a STOP
+    // still counts.
     localparam real SEEN_WINDOW_PS = 1000.0;
 
     // -------------------------------------------------------------------------
@@ -430,7 +432,7 @@ module pirvel_afe_model #(
 
     assign done = b_node[STAGES] && !lrst;
 
-    // Start-seen: SA sampled 1 ns after SB rises, read only while DONE is high
+    // Start-seen: SA sampled SEEN_WINDOW_PS after SB rises, read only while DONE is high
     logic stop_late;
     logic sample_closed;
     logic start_seen;

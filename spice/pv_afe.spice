@@ -45,10 +45,11 @@ Xline SA SB
 * -----------------------------------------------------------------------------
 * DONE clamp and start-seen flag
 * -----------------------------------------------------------------------------
-* SEEN holds SA as it was 1 ns after SB rose and reads high only while DONE
-* is high, so a STOP that fired alone reads low even if a later START fires
-* the start buffer before DONE. A STOP up to 1 ns ahead of its START still
-* counts, and reads code 0 as it should.
+* SEEN holds SA as it was a short RC delay after SB rose and reads high only
+* while DONE is high, so a STOP that fired alone reads low even if a later
+* START fires the start buffer before DONE. The delay moves with the corners,
+* so a STOP that comes ahead of its START reads code 0 or gives no strobe,
+* depending on the corner.
 Xseen SA SB DONEL LRST DONE SEEN VVDD VSS pv_seen
 
 .ends pv_afe

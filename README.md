@@ -59,8 +59,8 @@ corner, with the margin left to the limit.
 | dnl | 0.5 LSB | 0.059 LSB | slow_hot | 0.441 LSB | line | extracted line | met |
 | stage_sigma | 2.4 ps | 1.41 ps (sigma of 40 samples) | typical | 41 % | pair | pairs cut from the extracted line | met |
 | jitter | 0.3 LSB | 0.190 LSB (estimate from .noise) | slow_hot | 37 % | jitter | leaf noise over the extracted line's step | met |
-| energy | 8 pJ | 5.44 pJ | typical | 32 % | energy | extracted line | met |
-| energy_low (stretch) | 4 pJ | 5.44 pJ | typical | -36 % | energy | extracted line | not met, stretch |
+| energy | 8 pJ | 5.44 pJ for one 250 ps conversion (code 17) with one kit inverter input on each T pin, input drivers and leakage excluded; more at higher codes or T loads | typical | 32 % | energy | extracted line | met |
+| energy_low (stretch) | 4 pJ | 5.44 pJ (the energy row's conversion and loads) | typical | -36 % | energy | extracted line | not met, stretch |
 | powerdown | 200 nA | 123.9 nA | fast_hot | 38 % | powerdown | extracted line | met |
 | startup | 60 ns | 50.05 ns | slow_cold | 9.9 ns | startup | extracted line | met |
 | transfer | 1 LSB | 0.53 LSB | typical | 0.47 LSB | transfer | extracted line | met |
@@ -105,7 +105,7 @@ The macro's ports are listed in the following table.
 | T[63:0] | out | thermometer code of the frozen start line, low in power-down |
 | DONE | out | stop edge at the far end of the stop line, low while LRST is high |
 | PG | out | high once VVDD is within about 1 % and the input buffers have left reset and settled, low in power-down |
-| SEEN | out | high while DONE is high if the start buffer had fired by 1 ns after the stop buffer, low in power-down |
+| SEEN | out | high while DONE is high if the start buffer fired before, or within a short window after, the stop buffer; the window is an RC delay and moves with the corners; low in power-down |
 
 The control's ports are listed in the following table.
 
