@@ -432,7 +432,7 @@ module pirvel_afe_model #(
 
     assign done = b_node[STAGES] && !lrst;
 
-    // Start-seen: SA sampled SEEN_WINDOW_PS after SB rises, read only while DONE is high
+    // Start-seen: SA sampled 1 ns after SB rises, read only while DONE is high
     logic stop_late;
     logic sample_closed;
     logic start_seen;
