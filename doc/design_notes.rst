@@ -1617,23 +1617,33 @@ instead (note 1.30). The following table gives the first cut's result.
 3 CPU time of the benches
 =========================
 
-The times below come from the final CI run (``.ci/run`` of commit 037d417 in a
-fresh clone with an empty HOME, 8 cores). The whole run took 12,853 s of user
-and 64 s of system time, 12,918 s or 215.3 CPU minutes in all
-(``/usr/bin/time`` around ``.ci/run``), and 34.5 minutes of elapsed time, so it
+The times below come from the last CI run (``.ci/run`` of commit a8d197d in a
+fresh clone with an empty HOME, 8 cores). The whole run took 17,666 s of user
+and 80 s of system time, 17,746 s or 295.8 CPU minutes in all
+(``/usr/bin/time`` around ``.ci/run``), and 44.1 minutes of elapsed time, so it
 is over the 200-minute budget, which stays open in signoff/pending
 (cpu_budget, notes 1.64 to 1.66). The columns before it come from the CI runs
-of commits cc89fa6 (250.2 CPU minutes, 38.0 minutes elapsed), f7f1285 (261.5
-CPU minutes, 41.2 minutes elapsed) and f33244b (258.7 CPU minutes, 41.2
+of commits f7f1285 (261.5 CPU minutes, 41.2 minutes elapsed), f33244b (258.7
+CPU minutes, 41.2 minutes elapsed) and 037d417 (215.3 CPU minutes, 34.5
 minutes elapsed), run the same way. The command benches (convert, transfer,
 startup, model, offset) record the CPU time (user plus system) of each
 ngspice, Icarus or iverilog run themselves. For the decks the table gives
 ngspice's analysis time, which leaves out netlist parsing and model loading.
-In the run of commit 037d417 the rows sum to about 12,516 s; the rest is the
+In the run of commit a8d197d the rows sum to about 17,403 s; the rest is the
 flow, the builds, the layout checks, the tests and the decks' parsing. No
-single ngspice run took more than 613 s (the convert run at fast_cold), within
-the 15 CPU minutes a run; in the three runs before, the slowest took 714 s,
-766 s and 660 s.
+single ngspice run took more than 890 s (the second transfer run), 10 s
+inside the 15 CPU minutes a run; in the three runs before, the slowest took
+766 s, 660 s and 613 s.
+
+Commit a8d197d changed only documents and comments, so its decks are those of
+commit 037d417, and every figure that the README's table gives for that run
+reads the same in this run's values.csv (both configurations). Its 37 % more
+CPU time is therefore this machine's speed from one run to the next, which
+moved more than note 1.64 recorded: against the run of commit 037d417 the
+decks took from 0.77 times (buffers) to 2.6 times (jitter) as long, the line
+374 s to 884 s and the energy 117 s to 274 s while the zero and line-alone
+decks fell, the whole-macro benches rose 28 % (convert) to 73 % (transfer),
+and the model and offset benches stayed within 6 %.
 
 The following table gives the CPU time of each bench in the last four CI runs.
 
@@ -1642,138 +1652,138 @@ The following table gives the CPU time of each bench in the last four CI runs.
 
    * - Bench
      - Corners or samples
-     - cc89fa6 (s)
      - f7f1285 (s)
      - f33244b (s)
      - 037d417 (s)
-     - Slowest run in 037d417 (s)
+     - a8d197d (s)
+     - Slowest run in a8d197d (s)
      - Kind
    * - convert
      - five corners, one run of six captures each
-     - 3,278
      - 3,234
      - 3,003
      - 2,738
-     - 613 (fast_cold)
+     - 3,494
+     - 888 (typical)
      - CPU
    * - transfer
      - typical, four runs of five or six captures, four at a time
-     - 2,603
      - 2,276
      - 2,350
      - 1,980
-     - 532
+     - 3,418
+     - 890
      - CPU
    * - startup
      - five corners, pilot and three runs each
-     - 3,524
      - 3,595
      - 3,796
      - 3,189
-     - 322 (fast_cold straddling run)
+     - 5,133
+     - 566 (fast_cold straddling run)
      - CPU
    * - model
      - five corners and eight samples at typical
-     - 2,231
      - 2,178
      - 2,142
      - 1,703
-     - 249 (typical, with the offset search)
+     - 1,812
+     - 328 (typical, with the offset search)
      - CPU
    * - offset
      - five corners, one step run and four search runs each
-     - 727
      - 1,056
      - 818
      - 799
-     - 39
+     - 803
+     - 38
      - CPU
    * - narrow isolation footer fault, model rerun
      - typical
-     - 338
      - 439
      - 454
      - 397
-     - 397
+     - 344
+     - 344
      - CPU
    * - line
      - five corners
-     - 562
      - 693
      - 811
      - 374
-     - 89 (fast_cold)
+     - 884
+     - 207 (fast_cold)
      - analysis
    * - line of the line alone (pv_line.toml)
      - five corners
-     - 502
      - 669
      - 580
      - 431
-     - 102 (fast_cold)
+     - 404
+     - 92 (fast_cold)
      - analysis
    * - zero
      - five corners
-     - 280
      - 370
      - 333
      - 275
-     - 65 (slow_cold)
+     - 232
+     - 53 (slow_cold)
      - analysis
    * - late-footer fault, zero rerun
      - five corners
-     - 268
      - 316
      - 352
      - 281
-     - 64
+     - 227
+     - 49 (fast_cold)
      - analysis
    * - energy
      - typical
-     - 109
      - 142
      - 164
      - 117
-     - 117
+     - 274
+     - 274
      - analysis
    * - buffers
      - 40 samples at typical
-     - 89
      - 106
      - 98
      - 99
-     - about 5
+     - 76
+     - about 2
      - analysis
    * - pair
      - 40 samples at typical
-     - 56
      - 89
      - 85
      - 55
-     - about 2
+     - 102
+     - about 3
      - analysis
    * - jitter
      - typical and slow_hot, line and noise runs
-     - 66
      - 92
      - 97
      - 72
-     - 21 (slow_hot)
+     - 184
+     - 54 (slow_hot noise run)
      - analysis
    * - powerdown
      - fast_hot
-     - 7
      - 9
      - 10
      - 7
-     - 7
+     - 16
+     - 16
      - analysis
    * - sum of the rows above
      -
-     - 14,640
      - 15,264
      - 15,093
      - 12,516
+     - 17,403
      -
      -
    * - flow
@@ -1805,7 +1815,10 @@ powerdown) took from 1 % more to 35 % less time than in the run of commit
 f33244b, so part of the fall is this machine's speed and not the change (note
 1.64). On a 2-core machine 215.3 CPU minutes give at least 108 minutes of
 elapsed time, and the slowest bench (startup at one corner, about 11 CPU
-minutes in a row) adds to the tail; CI was not run on 2 cores.
+minutes in a row) adds to the tail; CI was not run on 2 cores. In the run of
+commit a8d197d the same three benches took 12,045 s, 68 % of the whole, and
+its 295.8 CPU minutes would give at least 148 minutes on 2 cores, over the
+two hours that CI must end within there.
 
 4 Corner crossings
 ==================

@@ -88,7 +88,11 @@ logic fault fails 37 checks of the logic bench, and the layout fault fails
 LVS. The whole CI run took 12,918 s of CPU time (user plus system, 215.3
 minutes) and 34.5 minutes on 8 cores, over the project's 200-minute budget;
 that is open in signoff/pending (cpu_budget, design notes 1.66 and Section
-3). No single ngspice run took more than 613 s. At typical the whole macro
+3). No single ngspice run took more than 613 s. The CI run of commit a8d197d,
+which changed only documents and comments, gave the same figure in every row
+of the table above, caught the four planted faults and took 17,746 s of CPU
+time (295.8 minutes) and 44.1 minutes, with no ngspice run over 890 s (design
+notes Section 3). At typical the whole macro
 with its control converts 250 ps to code 17, with a best-fit step of 14.36 ps
 and an intercept of -0.77 codes.
 
